@@ -1,0 +1,196 @@
+Design review
+=============
+
+This table records what the design review of the plan found (findings R1 to
+R10 and one check, from ``shared/design-review.md``) and four cases from a
+second review (C1 to C4). Every figure here comes from the reviewers' short
+ngspice decks on the sky130A combined models. The project has simulated
+nothing more yet. No requirement was eased. Each row names the part of the
+build that holds its covering test. When that part lands, the row gets the
+name of the test or row and the run that passed it. A case that fails stays
+in the table and is listed in ``signoff/pending``. The lead fills the result
+column of the second table.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - A stored 1 was timed from its overshoot above VDD. When WWL returns to
+       VDD, a written 1 is coupled up to 1.0 V to 1.2 V, and MW drains it back
+       (1.36 nA at 1.15 V, fs). Measured from the peak, a 0.1 V loss took
+       3.5 us at fs, and at ss a 0.15 V loss was never reached, so the
+       measure failed. The single-leakage formula of ``size`` predicted 398 us
+       where the cell held 49 us.
+     - high
+     - A 1 is lost below V1_min, counted from VDD. A 0 is lost above V0_max.
+       ``size`` integrates ``C_SN dV / I_MW(V)`` from the level after release,
+       using MW's real biases. It takes C_SN with MR's gate in hold (about
+       0.28 fF, not 0.46 fF). A level still inside its bound at the end of the
+       span prints the span as a lower bound.
+     - Retention bench at every corner (*gc2t benches and rows*). tret by
+       hand at one table point in the size tests (*device tables and size
+       -topo 2T*). ``compare`` (*bench through CACE and ngspice, and
+       compare*).
+   * - R2
+     - The falling RWL (MR's source) pulls SN down while MR conducts. A 1 at
+       1.19 V reads with its gate at 0.87 V (MR 0.42 um) or 0.73 V (MR
+       1.26 um). The wider MR is slower: RBL reaches 0.6 V in 2.7 ns against
+       9.8 ns at ss. ``size`` took the gate at the stored level, so it would
+       have favoured a wide MR.
+     - high
+     - ``size`` subtracts the RWL step ``Cgs(MR) x VDD / C_SN`` while MR
+       conducts. A metal capacitor on SN becomes a sizing variable.
+     - RWL step in ``size`` (*device tables and size -topo 2T*). Read column
+       bench (*gc2t benches and rows*). ``compare`` of the clamp level and
+       read current (*bench through CACE and ngspice, and compare*).
+   * - R3
+     - The sense inverter runs below threshold at the clamp level. RBL clamps
+       at 0.37 V to 0.46 V, so a pfet_01v8 pull-up sees 0.49 V to 0.53 V
+       against a threshold of 0.66 V to 0.82 V. Access took 57 ns at ss. At
+       sf, DOUT stopped at 0.375 V, so every 1 read as 0.
+     - high
+     - The pull-up is a pfet_01v8_lvt: 12 ns at ss and 2.5 ns at sf at
+       1.26/0.35 um in a review deck. ``size`` takes the buffer delay from the
+       tables at each corner's clamp level.
+     - Row read_access at ss and the nominal access at every corner
+       (*gc16x16 macro*, with the buffer drawn in *macro periphery*).
+   * - R4
+     - read_w_third cannot fail the 40 ns access row. Every MR shrinks
+       together, so the clamp ratio stays the same and access only grows
+       about three times (4.2 ns to 12 ns at ss). Only a nominal access
+       between 13 ns and 40 ns would be caught. A third of 0.42 um has no
+       model, and a crash is no catch.
+     - high
+     - The fault points at the project's row access_datasheet. That row holds
+       access at every corner to the datasheet's promise, which is at most 1.5
+       times the worst signed-off access. The fault also needs MR of at least
+       1.26 um. MR is never widened for it. While MR is narrower, the fault
+       stays a listed miss with that reason.
+     - The read_w_third ``[[fault]]`` of gc16x16 and row access_datasheet
+       (*gc16x16 macro*). The MR width is a size constraint. *gc2t tile*
+       does not change it.
+   * - R5
+     - A 0 reads as 1 when RSEL stays high. A 0 that has risen to 0.4 V lets
+       MR conduct: RBL settled at 0.57 V, and DOUT flipped after 73 ns at ff
+       and 367 ns at tt. A slow controller may hold RSEL for microseconds.
+     - medium
+     - The datasheet, Liberty and the Verilog model give a longest read
+       window, after which DOUT is x. The pattern bench samples DOUT at the
+       sense time and at the end of that window.
+     - Pattern rows of gc16x16 (*gc16x16 macro*). The read window in the
+       datasheet, Liberty and Verilog (*views*).
+   * - R6
+     - ``compare`` flags retention on the clean copy. ``size`` shifted Vt by
+       3 sigma, but the bench reports the worst of 40 samples (about
+       2.25 sigma). The clean gap therefore sat near 1.4 to 1.6 and crossed
+       1.5 for about half of all seeds, so the size faults' tests would fail
+       on the clean copy. Also, dropping W moves the leakage only 1.19 times
+       at W = 0.84 um.
+     - medium
+     - ``size`` prints a nominal prediction and the expected worst of the
+       bench's sample count. ``compare`` holds nominal against nominal at each
+       corner, and the expected worst against the worst sample. Both size
+       faults run on a fixed case in ``tests/cases`` with MW at 0.42 um: no
+       flag without the patch, a flag with it.
+     - The two predictions (*device tables and size -topo 2T*). The own tests
+       of size_drops_w and size_min_max (*bench through CACE and ngspice, and
+       compare*).
+   * - R7
+     - The macro benches would exceed CI's 60 minutes. 256 cells and 80
+       driver transistors ran at 0.32 s per simulated ns before parasitics.
+       That is 5 to 9 minutes for a 16-cycle run, and 40 to 60 minutes on 2
+       cores for ten pattern runs and 40 mismatch access runs. A second claim,
+       4.9 s of model loading per run, did not hold: 40 samples at fs took 19 s
+       of CPU.
+     - high
+     - The macro's mismatch row is dropped, because the cells carry 40 samples
+       at every corner. Macro benches start from ``.ic`` states with cycles of
+       about 30 ns. Each bench gets a budget in simulated ns, measured first.
+       ``.ci/run`` prints every step's time.
+     - Bench budgets and the step times of ``.ci/run`` (*gc16x16 macro*).
+   * - R8
+     - The VNEG search ends exactly at the stress bound. At VNEG = -1.05 V,
+       writing a 1 over a 1 put exactly 1.950 V between WWL and SN at ff with
+       ideal edges. A real driver overshoots.
+     - medium
+     - The VNEG search stops at -0.95 V.
+     - Search bound (*device tables and size -topo 2T*). Stress row of gc2t
+       (*gc2t benches and rows*). Stress row of gc16x16 (*gc16x16 macro*).
+   * - R9
+     - Liberty's slow view is not the slowest read. The slowest read is at fs,
+       30 % to 110 % slower than at ss.
+     - low
+     - Liberty is characterised at all five corners, and the datasheet names
+       the slowest.
+     - One Liberty arc against a fresh ngspice run at fs (*views*).
+   * - R10
+     - Retention power cannot reach 10 pW/bit with every cell at 1. A read
+       draws the clamp current, about 72 fJ per bit for 5 ns of RWL low, so
+       refreshing every millisecond costs about 80 pW/bit.
+     - low (stretch)
+     - No fix to the row, which is a stretch row and gates nothing. The study
+       ends RWL at the sense time and uses hvt devices in the periphery that
+       is off in hold. It reports the figure with every cell at 1 and with
+       half at 1.
+     - Stretch row retention_power (*stretch studies*).
+   * - check
+     - MW leakage at fs over 40 signoff samples (0.42/0.15 um, VGS 0, 0.9 V
+       across) ran from 56 fA to 1.8 pA, 7.4 times the nominal 245 fA.
+     - none (a check)
+     - None needed. The mismatch row of retention, not the nominal one, sets
+       the cell.
+     - Retention row with 40 samples at every corner (*gc2t benches and
+       rows*).
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 5 30 30 20 10
+
+   * - ID
+     - Case
+     - Suggested check
+     - Status
+     - Result
+   * - C1
+     - A risen 0 in a column of 0s can read as 1. At sf, the selected cell is
+       at V0_max and the other 15 cells are at 0, so nothing holds RBL up. RBL
+       may fall through the buffer trip before the sense time or before the
+       end of the read window.
+     - A project row that counts DOUT errors with the selected cell at V0_max
+       and the other 15 at 0, at every corner. It sets the trip point and the
+       read window.
+     - not built yet: *gc2t benches and rows* (read column), *gc16x16 macro*
+     - to be run
+   * - C2
+     - WSEL high with WE low writes 0 into the whole row. WBL is at VSS
+       whenever WE is low, while WWL may still be at VNEG.
+     - Gate each WWL with WE, and hold the data on WBL until WWL is back at
+       VDD. The pattern bench ends writes with WE first, and with both
+       together.
+     - not built yet: *macro periphery*, *gc16x16 macro*, *views*
+     - to be run
+   * - C3
+     - The macro's promised T_RET ignores mismatch among its 256 cells.
+       hold.tret_us has no samples, and the worst of 40 gc2t samples still
+       overstates the worst of 256 cells.
+     - Fit the log retention of the gc2t samples at the worst corner. Set
+       T_RET at its low tail for 256 cells at a stated yield, and never above
+       the macro's hold figure.
+     - not built yet: *gc2t benches and rows*, *views*
+     - to be run
+   * - C4
+     - Retention can start from a deeper 0 than the promised write pulse
+       leaves. The final level is taken after a 200 ns pulse, but a user's
+       pulse may last only t90.
+     - One design value for the shortest write pulse, promised in the
+       datasheet and Liberty. Retention, hold and pattern start from the
+       levels that this pulse leaves at each corner, written over the
+       opposite value.
+     - not built yet: *gc2t benches and rows*, *views*
+     - to be run

@@ -1,0 +1,40 @@
+package require Tcl 8.6
+package provide bugram 0.1
+
+namespace eval ::bugram {
+    variable library [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library]]
+    variable blocks {gc2t}
+    variable commands {layout check pex size bench views}
+}
+
+foreach file {kit/sky130.tcl geometry.tcl design.tcl magic.tcl options.tcl
+              cells/gc2t.tcl cells/gc2t_tile.tcl
+              layout.tcl check.tcl pex.tcl size.tcl bench.tcl views.tcl} {
+    source [file join $::bugram::library $file]
+}
+unset file
+
+proc ::bugram::kits {} {
+    set kits {}
+    foreach ns [namespace children ::bugram::kit] {
+        lappend kits [namespace tail $ns]
+    }
+    return [lsort $kits]
+}
+
+namespace eval ::bugram {
+    namespace ensemble create -command ::bugram -map {
+        layout ::bugram::layout::run
+        check  ::bugram::check::run
+        pex    ::bugram::pex::run
+        size   ::bugram::size::run
+        bench  ::bugram::bench::run
+        views  ::bugram::views::run
+    } -unknown ::bugram::Unknown
+}
+
+proc ::bugram::Unknown {ensemble command args} {
+    variable commands
+    error "unknown command '$command'; allowed: [join $commands {, }]"
+}

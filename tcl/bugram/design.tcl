@@ -1,0 +1,102 @@
+namespace eval ::bugram::design {
+    variable keys {
+        2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg v1_min v0_max t_sense_ns t_window_ns}
+    }
+    variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg v1_min v0_max t_sense_ns t_window_ns}
+}
+
+proc ::bugram::design::path {block} {
+    return [file join $::bugram::root designs $block.tcl]
+}
+
+# A design file is Tcl with one command, design NAME {key value ...}, read in a
+# safe interpreter so that a file can set values and do nothing else.
+proc ::bugram::design::load {block {file ""}} {
+    variable keys
+    variable numeric
+    if {$file eq ""} {
+        set file [path $block]
+    }
+    if {![file readable $file]} {
+        error "no design file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    interp alias $interp design {} ::bugram::design::Capture $block
+    set ::bugram::design::captured {}
+    set failed [catch {interp eval $interp $text} message]
+    interp delete $interp
+    if {$failed} {
+        error "design file $file: $message"
+    }
+    set design $::bugram::design::captured
+    if {$design eq {}} {
+        error "design file $file: no design $block in it"
+    }
+
+    if {![dict exists $design topo]} {
+        error "design file $file: no topo; allowed: [join [dict keys $keys] {, }]"
+    }
+    set topo [dict get $design topo]
+    if {![dict exists $keys $topo]} {
+        error "design file $file: unknown topo $topo; allowed: [join [dict keys $keys] {, }]"
+    }
+    foreach key [dict get $keys $topo] {
+        if {![dict exists $design $key]} {
+            error "design file $file: missing $key"
+        }
+    }
+    dict for {key value} $design {
+        if {$key ni [dict get $keys $topo]} {
+            error "design file $file: unknown key $key; allowed: [join [dict get $keys $topo] {, }]"
+        }
+        if {$key in $numeric && ![string is double -strict $value]} {
+            error "design file $file: $key is '$value', not a number"
+        }
+    }
+
+    set kit [dict get $design kit]
+    if {$kit ni [::bugram::kits]} {
+        error "design file $file: unknown kit $kit; allowed: [join [::bugram::kits] {, }]"
+    }
+    foreach role {mw mr} {
+        set model [dict get $design $role]
+        if {[catch {::bugram::kit::${kit}::device $model} message]} {
+            error "design file $file: $role: $message"
+        }
+        set device [::bugram::kit::${kit}::device $model]
+        foreach {size limit} [list w wmin l lmin] {
+            set value [dict get $design ${role}_$size]
+            if {$value < [dict get $device $limit] - 1e-9} {
+                error "design file $file: ${role}_$size $value is below the $limit [dict get $device $limit] of $model"
+            }
+        }
+    }
+    return $design
+}
+
+proc ::bugram::design::Capture {block name body} {
+    if {$name ne $block} {
+        error "holds design $name, not $block"
+    }
+    if {[catch {dict size $body}]} {
+        error "design $name is not a list of key and value pairs"
+    }
+    set ::bugram::design::captured $body
+    return
+}
+
+# One value of a design, for schematics: W=tcleval([::bugram::param gc2t mw_w]).
+proc ::bugram::param {block key} {
+    variable params
+    if {![info exists params($block)]} {
+        set params($block) [::bugram::design::load $block]
+    }
+    if {![dict exists $params($block) $key]} {
+        error "design $block has no $key"
+    }
+    return [dict get $params($block) $key]
+}

@@ -1,0 +1,5 @@
+namespace eval ::bugram::views {}
+
+proc ::bugram::views::run {args} {
+    error "views: not built yet; see signoff/pending"
+}
