@@ -24,6 +24,9 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/gc2t.sch designs/gc2t.tcl tcl/bugr
 	test -s $@ && grep -q '^\.subckt $*' $@
 
 # TESTS
+STEP = sh -c 'start=$$(date +%s); echo "== $$0"; "$$@"; status=$$?; \
+	echo "== $$0 took $$(( $$(date +%s) - start )) s"; exit $$status'
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -32,9 +35,14 @@ signoff: layout netlist
 
 pending:
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending
 
-test: unit signoff pending
+test:
+	@$(STEP) unit $(TCLSH) tests/all.tcl
+	@$(STEP) layout bin/bugram layout gc2t
+	@$(STEP) netlist $(MAKE) --no-print-directory netlist
+	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf $(BUILD)

@@ -25,6 +25,7 @@ proc ::bugram::design::load {block {file ""}} {
     close $channel
 
     set interp [interp create -safe]
+    interp limit $interp command -value 10000
     interp alias $interp design {} ::bugram::design::Capture $block
     set ::bugram::design::captured {}
     set failed [catch {interp eval $interp $text} message]
@@ -53,8 +54,8 @@ proc ::bugram::design::load {block {file ""}} {
         if {$key ni [dict get $keys $topo]} {
             error "design file $file: unknown key $key; allowed: [join [dict get $keys $topo] {, }]"
         }
-        if {$key in $numeric && ![string is double -strict $value]} {
-            error "design file $file: $key is '$value', not a number"
+        if {$key in $numeric && ![::bugram::design::is_number $value]} {
+            error "design file $file: $key is '$value', not a decimal number"
         }
     }
 
@@ -62,12 +63,15 @@ proc ::bugram::design::load {block {file ""}} {
     if {$kit ni [::bugram::kits]} {
         error "design file $file: unknown kit $kit; allowed: [join [::bugram::kits] {, }]"
     }
-    foreach role {mw mr} {
+    foreach {role type} {mw p mr n} {
         set model [dict get $design $role]
         if {[catch {::bugram::kit::${kit}::device $model} message]} {
             error "design file $file: $role: $message"
         }
         set device [::bugram::kit::${kit}::device $model]
+        if {[dict get $device type] ne $type} {
+            error "design file $file: $role is $model, not a ${type}-type device"
+        }
         foreach {size limit} [list w wmin l lmin] {
             set value [dict get $design ${role}_$size]
             if {$value < [dict get $device $limit] - 1e-9} {
@@ -76,6 +80,14 @@ proc ::bugram::design::load {block {file ""}} {
         }
     }
     return $design
+}
+
+# Plain decimals only: string is double also takes NaN, Inf and hexadecimal.
+proc ::bugram::design::is_number {value} {
+    if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $value]} {
+        return 0
+    }
+    return [expr {abs($value) < 1e6}]
 }
 
 proc ::bugram::design::Capture {block name body} {

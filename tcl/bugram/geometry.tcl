@@ -15,7 +15,7 @@ proc ::bugram::geometry::snap_up {kit value} {
 
 proc ::bugram::geometry::round_grid {kit value} {
     set grid [::bugram::kit::${kit}::rule grid]
-    return [expr {round($value / $grid) * $grid}]
+    return [format %.4g [expr {round($value / $grid) * $grid}]]
 }
 
 # Mirror and shift a list of {layer x0 y0 x1 y1}: x' = sx * x + dx, y' = sy * y + dy.

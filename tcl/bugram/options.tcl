@@ -5,6 +5,9 @@ proc ::bugram::options::parse {command spec arguments} {
     set values $spec
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
+        if {![dict size $spec]} {
+            error "$command: unknown option '$option'; $command takes none"
+        }
         if {![dict exists $spec $option]} {
             error "$command: unknown option '$option'; allowed: [join [dict keys $spec] {, }]"
         }

@@ -22,10 +22,13 @@ proc ::bugram::cells::gc2t::plan {design} {
             error "gc2t: $name $value is below poly.1a [$rule poly.1a]"
         }
     }
-    set wmin [expr {$cut + 2 * [$rule licon.5c]}]
-    foreach {name value} [list mr_w $mr_w mw_w $mw_w] {
-        if {$value < $wmin - 1e-9} {
-            error "gc2t: $name $value leaves less than licon.5c [$rule licon.5c] around a contact"
+    foreach role {mr mw} {
+        set device [::bugram::kit::${kit}::device [dict get $design $role]]
+        foreach {size limit} {w wmin l lmin} {
+            set value [dict get $design ${role}_$size]
+            if {$value < [dict get $device $limit] - 1e-9} {
+                error "gc2t: ${role}_$size $value is below the $limit [dict get $device $limit] of [dict get $design $role]"
+            }
         }
     }
 
@@ -85,6 +88,9 @@ proc ::bugram::cells::gc2t::plan {design} {
     set wc_y0 [expr {max($mr_top + [$rule licon.14], $npc_clear)}]
     set wc_y1 [expr {$wc_y0 + $cut}]
 
+    foreach name {width height} {
+        set $name [::bugram::geometry::round_grid $kit [set $name]]
+    }
     return [dict create kit $kit width $width height $height \
         xr0 $xr0 xr1 $xr1 xw0 $xw0 xw1 $xw1 xr $xr xw $xw \
         g0 $g0 g1 $g1 rwl0 $rwl0 rwl1 $rwl1 mr_top $mr_top \

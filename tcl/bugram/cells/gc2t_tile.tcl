@@ -43,8 +43,10 @@ proc ::bugram::cells::gc2t_tile::plan {design} {
     # The p-tap stops short of MW so that the two p+ implants do not merge.
     set ptap_x1 [expr {min($xw0 - [$rule difftap.8] - [$rule difftap.11], \
         $xw0 - 2 * [$rule psd.5a] - [$rule psd.2])}]
+    set tile_width [::bugram::geometry::round_grid $kit [expr {2 * $width}]]
+    set tile_height [::bugram::geometry::round_grid $kit [expr {2 * $height + $tap_row}]]
     return [dict create kit $kit cell_width $width cell_height $height \
-        width [expr {2 * $width}] height [expr {2 * $height + $tap_row}] tap_row $tap_row \
+        width $tile_width height $tile_height tap_row $tap_row \
         tap0 $tap0 ntap1 $ntap1 ntap_cut0 $ntap_cut0 ptap1 $ptap1 vss_cut0 $vss_cut0 \
         vdd0 $vdd0 vdd1 $vdd1 vss0 $vss0 vss1 $vss1 ptap_x1 $ptap_x1 xw0 $xw0 \
         xr [dict get $cell xr] xw [dict get $cell xw]]

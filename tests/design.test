@@ -1,0 +1,75 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require bugram
+
+set cases [file join $root tests cases]
+set scratch [file join $root build tests design]
+file delete -force $scratch
+file mkdir $scratch
+
+# Load a case and return its error, or "loaded" when it passes.
+proc load_case {name} {
+    if {![catch {::bugram::design::load gc2t [file join $::cases $name.tcl]} message]} {
+        return loaded
+    }
+    if {[llength [split $message \n]] != 1} {
+        return "not one line: $message"
+    }
+    return $message
+}
+
+# COMMITTED DESIGN
+test design-committed {designs/gc2t.tcl loads with every key of a 2T design} -body {
+    set design [::bugram::design::load gc2t]
+    lsort [dict keys $design]
+} -result [lsort [dict get $::bugram::design::keys 2T]]
+
+test design-param {param reads one value of the committed design} -body {
+    ::bugram::param gc2t mw_w
+} -result 0.42
+
+test design-missing-file {a block with no design file} -body {
+    ::bugram::design::load gc2t [file join $cases design_absent.tcl]
+} -returnCodes error -match glob -result {no design file *design_absent.tcl}
+
+# BAD DESIGN FILES
+foreach {name description pattern} {
+    garbled      {unbalanced braces}                    {design file *design_garbled.tcl: missing close-brace}
+    nokit        {kit nokit, named with the allowed kits} {design file *: unknown kit nokit; allowed: sky130}
+    missing_key  {no mr_l}                              {design file *: missing mr_l}
+    not_number   {mw_w 0.42u}                           {design file *: mw_w is '0.42u', not a decimal number}
+    nan          {mw_w NaN}                             {design file *: mw_w is 'NaN', not a decimal number}
+    wrong_name   {holds gc3t}                           {design file *: holds design gc3t, not gc2t}
+    unknown_key  {ms_w in a 2T design}                  {design file *: unknown key ms_w; allowed: topo, kit, *}
+    odd_list     {key without a value}                  {design file *: design gc2t is not a list of key and value pairs}
+} {
+    test design-$name "design file refused: $description" -body {
+        load_case design_$name
+    } -match glob -result $pattern
+}
+
+# SAFE INTERPRETER
+test design-unsafe {file delete in a design file fails and deletes nothing} -setup {
+    set here [pwd]
+    cd $scratch
+    close [open unsafe_design_sentinel w]
+} -body {
+    list [load_case design_unsafe] [file exists unsafe_design_sentinel]
+} -cleanup {
+    cd $here
+} -match glob -result {{design file *: invalid command name "file"} 1}
+
+test design-unsafe-exec {exec in a design file fails and runs nothing} -setup {
+    set here [pwd]
+    cd $scratch
+} -body {
+    list [load_case design_unsafe_exec] [file exists unsafe_design_ran]
+} -cleanup {
+    cd $here
+} -match glob -result {{design file *: invalid command name "exec"} 0}
+
+rename load_case {}
+cleanupTests

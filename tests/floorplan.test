@@ -1,0 +1,144 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require bugram
+
+set scratch [file join $root build tests floorplan]
+file delete -force $scratch
+file mkdir $scratch
+
+proc rule {name} {
+    return [::bugram::kit::sky130::rule $name]
+}
+
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach a $expected b $actual {
+        if {![string is double -strict $b] || abs($a - $b) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# Committed design with some keys changed, written out and read back through the loader.
+proc variant {name changes} {
+    set design [::bugram::design::load gc2t]
+    dict for {key value} $changes {
+        dict set design $key $value
+    }
+    set file [file join $::scratch $name.tcl]
+    set channel [open $file w]
+    puts $channel "design gc2t {"
+    dict for {key value} $design {
+        puts $channel "    $key $value"
+    }
+    puts $channel "}"
+    close $channel
+    return [::bugram::design::load gc2t $file]
+}
+
+# EXPECTED SIZES FROM THE RULES
+proc cell_width {design} {
+    set xr0 [expr {max([rule difftap.3] / 2.0, [rule poly.8] + [rule poly.2] / 2.0)}]
+    set gap [expr {max([rule lvtn.9], [rule difftap.9] + [rule difftap.8], 2 * [rule licon.14] + [rule licon.1])}]
+    return [expr {$xr0 + [dict get $design mr_w] + $gap + [dict get $design mw_w] + [rule difftap.3] / 2.0}]
+}
+
+# MR from the shared RBL contact up, then MW past the poly spacing, then half a diffusion space.
+proc cell_height {design} {
+    set cut [rule licon.1]
+    set mr [expr {$cut / 2.0 + [rule licon.11] + [dict get $design mr_l] + [rule licon.11] + $cut + [rule licon.5a]}]
+    set mw [expr {[rule poly.4] + [dict get $design mw_l] + [rule licon.11] + $cut + [rule licon.5a]}]
+    return [expr {$mr + $mw + [rule difftap.3] / 2.0}]
+}
+
+# VDD and VSS rails stacked from the n-tap contact, and met1.2 kept past the
+# top rail to the WBL via pad of the next tile.
+proc tap_row {} {
+    set cut [rule licon.1]
+    set vdd0 [expr {[rule difftap.3] / 2.0 + [rule licon.5a] - [rule met1.4]}]
+    set vss1 [expr {$vdd0 + 2 * ($cut + 2 * [rule met1.4]) + [rule met1.2]}]
+    set pad [expr {[rule licon.5a] + [rule difftap.3] / 2.0 + $cut / 2.0 - [rule via.1a] / 2.0 - [rule via.5a]}]
+    return [::bugram::geometry::snap_up sky130 [expr {$vss1 + [rule met1.2] - $pad}]]
+}
+
+# FLOORPLANS
+set committed [::bugram::design::load gc2t]
+set wide [variant wide {mr_w 1.26 mw_l 0.35}]
+
+test floorplan-cell {bitcell of the committed design} -body {
+    ::bugram::cells::gc2t::floorplan $committed
+} -match near -result [list [cell_width $committed] [cell_height $committed]]
+
+test floorplan-cell-numbers {worked sizes of the committed bitcell in um} -body {
+    list [cell_width $committed] [cell_height $committed] [tap_row]
+} -match near -result {1.95 1.18 0.785}
+
+test floorplan-tile {tile of the committed design} -body {
+    ::bugram::cells::gc2t_tile::floorplan $committed
+} -match near -result [list [expr {2 * [cell_width $committed]}] \
+    [expr {2 * [cell_height $committed] + [tap_row]}]]
+
+test floorplan-tile-row {tile plan tap row} -body {
+    dict get [::bugram::cells::gc2t_tile::plan $committed] tap_row
+} -match near -result [tap_row]
+
+test floorplan-wide-cell {bitcell with mr_w 1.26 and mw_l 0.35} -body {
+    ::bugram::cells::gc2t::floorplan $wide
+} -match near -result [list [cell_width $wide] [cell_height $wide]]
+
+test floorplan-wide-tile {tile with mr_w 1.26 and mw_l 0.35} -body {
+    ::bugram::cells::gc2t_tile::floorplan $wide
+} -match near -result [list [expr {2 * [cell_width $wide]}] \
+    [expr {2 * [cell_height $wide] + [tap_row]}]]
+
+test floorplan-wide-numbers {worked sizes of the wide bitcell in um} -body {
+    list [cell_width $wide] [cell_height $wide]
+} -match near -result {2.79 1.38}
+
+# LIMITS
+test floorplan-poly-1a {mw_l 0.145 is refused by plan naming poly.1a} -body {
+    ::bugram::cells::gc2t::plan [dict replace $committed mw_l 0.145]
+} -returnCodes error -result {gc2t: mw_l 0.145 is below poly.1a 0.15}
+
+test floorplan-poly-1a-inside {mw_l 0.15 passes plan} -body {
+    ::bugram::cells::gc2t_tile::floorplan [variant mw_l_0150 {mw_l 0.15}]
+} -match near -result [list [expr {2 * [cell_width $committed]}] \
+    [expr {2 * [cell_height $committed] + [tap_row]}]]
+
+test floorplan-wmin-loader {mr_w 0.415 is refused by the loader below the model minimum} -body {
+    variant mr_w_0415 {mr_w 0.415}
+} -returnCodes error -match glob -result {design file *: mr_w 0.415 is below the wmin 0.42 of nfet_01v8_lvt}
+
+# Plan must refuse a width below the model minimum itself, because the kit holds
+# no transistor width rule and licon.1 + 2 licon.5c is only 0.29 um.
+test floorplan-wmin-plan {mr_w 0.415 fed to plan directly is refused} -body {
+    ::bugram::cells::gc2t::plan [dict replace $committed mr_w 0.415]
+} -returnCodes error -match glob -result {gc2t: mr_w 0.415 is below the wmin 0.42 of nfet_01v8_lvt}
+
+test floorplan-wmin-inside {mr_w 0.42 passes the loader and plan} -body {
+    ::bugram::cells::gc2t_tile::floorplan [variant mr_w_0420 {mr_w 0.42}]
+} -match near -result [list [expr {2 * [cell_width $committed]}] \
+    [expr {2 * [cell_height $committed] + [tap_row]}]]
+
+test floorplan-grid {mw_w 0.4225 passes the loader and is refused by plan as off grid} -body {
+    ::bugram::cells::gc2t::plan [variant mw_w_04225 {mw_w 0.4225}]
+} -returnCodes error -result {mw_w 0.4225 is off the 0.005 um grid}
+
+test floorplan-grid-tile {the tile plan refuses the off-grid size too} -body {
+    ::bugram::cells::gc2t_tile::plan [dict replace $committed mr_l 0.4225]
+} -returnCodes error -result {mr_l 0.4225 is off the 0.005 um grid}
+
+rename rule {}
+rename near {}
+rename variant {}
+rename cell_width {}
+rename cell_height {}
+rename tap_row {}
+cleanupTests

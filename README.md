@@ -1,0 +1,74 @@
+# bugram
+
+bugram sizes, draws, simulates and signs off gain-cell eDRAM on the sky130A
+PDK. It is a Tcl package that loads in tclsh, xschem and Magic, and the same
+words run from a shell through `bin/bugram`.
+
+The first block is gc2t, a hybrid 2T gain cell with a pfet_01v8_hvt write
+device (MW) and an nfet_01v8_lvt read and storage device (MR). Its signed-off
+unit is the tile `gc2t_tile`: two rows of two cells and a tap row, 4 bits in
+3.9 x 3.145 um. doc/gc2t.md describes the cell, its layout and its first
+sizing. gc3t (a 3T cell) and gc16x16 (a 16 x 16 macro of gc2t cells) follow.
+
+## Getting started
+
+On a fresh machine with the tools below, draw and check gc2t:
+
+    make signoff
+
+Run the tests, every layout and netlist from source, and the sign-off:
+
+    make test
+
+`make test` is what CI runs (`.ci/run`). It prints the time of every step and
+ends by printing `signoff/pending`, the list of items not built or not met yet.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the package and its tests |
+| Magic | layout generators, GDS and LEF |
+| xschem | schematics and their netlists |
+| ngspice, Netgen, KLayout | through signoff |
+| sky130A under `$PDK_ROOT` | models, Magic and xschem set-up |
+| `signoff` | DRC, LVS, extraction, LEF, specification rows, goals and faults |
+
+`signoff` is the project's sign-off tool and the project needs it. bugram has
+no DRC, LVS or extraction of its own: `bugram check` and `bugram pex` call
+signoff and return its exit status. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `bugram layout gc2t` | draws gc2t and gc2t_tile into build/mag, build/gds and build/lef, inside a running Magic or through `magic -dnull` |
+| `bugram check gc2t` | `signoff run signoff/gc2t.toml --only drc,lvs` |
+| `bugram pex gc2t` | `signoff extract signoff/gc2t.toml` |
+| `bugram size`, `bench`, `views` | not built yet, listed in signoff/pending |
+
+A bad block or option, or an unset `PDK_ROOT`, gives a one-line error and exit
+status 1. In tclsh, `lappend auto_path tcl` and `package require bugram` give
+the same `bugram` command. Magic started with the kit's magicrc loads it the
+same way, and `xschem --rcfile xschem/xschemrc` loads it for the schematics,
+whose device sizes come from designs/gc2t.tcl.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| bin/bugram | shell entry |
+| tcl/bugram/ | the package, one file per command |
+| tcl/bugram/kit/sky130.tcl | devices and logic rules under the kit's rule names |
+| tcl/bugram/cells/ | Magic generators, one cell per file |
+| designs/ | sizes and design values of each block |
+| xschem/ | schematics and symbols |
+| signoff/ | configurations, locked limits, pending list |
+| doc/ | cell notes and the design review table |
+| tests/ | tcltest suites, cases, fixtures and fault patches |
+
+Layouts, netlists and sign-off reports go under build/ and are not committed.
+The locked limits in signoff/ are copies of the specification and are never
+edited here.
