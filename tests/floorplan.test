@@ -137,7 +137,44 @@ test floorplan-grid-tile {the tile plan refuses the off-grid size too} -body {
 
 rename rule {}
 rename near {}
+# The checks inside plan guard the construction against the rules dict, so
+# each is reached by raising one rule for the length of a test.
+proc with_rule {name value script} {
+    set saved $::bugram::kit::sky130::rules
+    dict set ::bugram::kit::sky130::rules $name $value
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::bugram::kit::sky130::rules $saved
+    }
+}
+
+test floorplan-rule-difftap-3 {MW closer to its mirror than difftap.3 is refused} -body {
+    with_rule difftap.3 0.8 {::bugram::cells::gc2t::plan $committed}
+} -returnCodes error -match glob -result {gc2t: MW diffusion comes within * um of its mirror, below difftap.3}
+
+test floorplan-rule-poly-2 {SN poly pad closer to WWL than poly.2 is refused} -body {
+    with_rule poly.2 0.4 {::bugram::cells::gc2t::plan $committed}
+} -returnCodes error -match glob -result {gc2t: SN poly pad comes within * um of WWL, below poly.2}
+
+test floorplan-rule-licon-14 {SN poly contact pushed within licon.14 of MW is refused} -body {
+    with_rule li.3 0.6 {::bugram::cells::gc2t::plan $committed}
+} -returnCodes error -match glob -result {gc2t: SN poly contact comes within * um of MW, below licon.14}
+
+test floorplan-rule-met1-2 {VDD rail closer to a WBL pad than met1.2 is refused} -body {
+    with_rule met1.4 0.2 {::bugram::cells::gc2t_tile::plan $committed}
+} -returnCodes error -match glob -result {gc2t_tile: VDD rail comes within * um of a WBL pad, below met1.2}
+
+test floorplan-rule-ntap {n-tap closer to MW of the next tile than difftap.3 is refused} -body {
+    with_rule licon.5a 0.35 {::bugram::cells::gc2t_tile::plan $committed}
+} -returnCodes error -match glob -result {gc2t_tile: n-tap comes within * um of MW, below difftap.3}
+
+test floorplan-rule-restored {the rules dict is whole again after the cases above} -body {
+    ::bugram::cells::gc2t_tile::floorplan $committed
+} -result {3.9 3.145}
+
 rename variant {}
+rename with_rule {}
 rename cell_width {}
 rename cell_height {}
 rename tap_row {}
