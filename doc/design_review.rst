@@ -1,15 +1,14 @@
 Design review
 =============
 
-This table records what the design review of the plan found (findings R1 to
-R10 and one check, from ``shared/design-review.md``) and four cases from a
-second review (C1 to C4). Every figure here comes from the reviewers' short
-ngspice decks on the sky130A combined models. The project has simulated
-nothing more yet. No requirement was eased. Each row names the part of the
-build that holds its covering test. When that part lands, the row gets the
-name of the test or row and the run that passed it. A case that fails stays
-in the table and is listed in ``signoff/pending``. The lead fills the result
-column of the second table.
+The first table holds what the design review of the plan found (findings R1
+to R10 and one check). Its figures come from the reviewers' short ngspice
+decks on the sky130A combined models, and no requirement was eased. The
+second table holds four cases from a second reading of the plan, with the
+shortest simulation run for each so far. Each row names the part that holds
+its covering test. When that part lands, the row names the test or row and the
+run that passed it. A case that fails stays in the table and in
+``signoff/pending``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1

@@ -10,8 +10,13 @@ proc ::bugram::layout::run {args} {
     set design [::bugram::design::load $block [dict get $options -design]]
     set out [file normalize [dict get $options -out]]
     if {[::bugram::magic::inside]} {
-        foreach cell [dict get $cells $block] {
-            write $cell $design $out
+        set here [pwd]
+        try {
+            foreach cell [dict get $cells $block] {
+                write $cell $design $out
+            }
+        } finally {
+            cd $here
         }
         return
     }
