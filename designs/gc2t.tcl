@@ -4,14 +4,14 @@ design gc2t {
     kit         sky130
     mw          pfet_01v8_hvt
     mw_w        0.42
-    mw_l        0.15
+    mw_l        0.25
     mr          nfet_01v8_lvt
     mr_w        0.42
-    mr_l        0.15
+    mr_l        0.25
     vdd         0.9
-    vneg        -0.7
-    v1_min      0.60
+    vneg        -0.8
+    v1_min      0.85
     v0_max      0.35
-    t_sense_ns  5
-    t_window_ns 40
+    t_sense_ns  10
+    t_window_ns 100
 }
