@@ -26,9 +26,9 @@ proc near {expected actual} {
 }
 customMatch near near
 
-# Committed design with some keys changed, written out and read back through the loader.
+# The fixed case with some keys changed, written out and read back through the loader.
 proc variant {name changes} {
-    set design [::bugram::design::load gc2t]
+    set design [::bugram::design::load gc2t $::fixed_file]
     dict for {key value} $changes {
         dict set design $key $value
     }
@@ -69,6 +69,8 @@ proc tap_row {} {
 }
 
 # FLOORPLANS
+set fixed_file [file join $root tests cases design_fixed.tcl]
+set fixed [::bugram::design::load gc2t $fixed_file]
 set committed [::bugram::design::load gc2t]
 set wide [variant wide {mr_w 1.26 mw_l 0.35}]
 
@@ -76,8 +78,8 @@ test floorplan-cell {bitcell of the committed design} -body {
     ::bugram::cells::gc2t::floorplan $committed
 } -match near -result [list [cell_width $committed] [cell_height $committed]]
 
-test floorplan-cell-numbers {worked sizes of the committed bitcell in um} -body {
-    list [cell_width $committed] [cell_height $committed] [tap_row]
+test floorplan-cell-numbers {worked sizes of the fixed bitcell in um} -body {
+    list [cell_width $fixed] [cell_height $fixed] [tap_row]
 } -match near -result {1.95 1.18 0.785}
 
 test floorplan-tile {tile of the committed design} -body {
@@ -86,7 +88,7 @@ test floorplan-tile {tile of the committed design} -body {
     [expr {2 * [cell_height $committed] + [tap_row]}]]
 
 test floorplan-tile-row {tile plan tap row} -body {
-    dict get [::bugram::cells::gc2t_tile::plan $committed] tap_row
+    dict get [::bugram::cells::gc2t_tile::plan $fixed] tap_row
 } -match near -result [tap_row]
 
 test floorplan-wide-cell {bitcell with mr_w 1.26 and mw_l 0.35} -body {
@@ -104,13 +106,13 @@ test floorplan-wide-numbers {worked sizes of the wide bitcell in um} -body {
 
 # LIMITS
 test floorplan-poly-1a {mw_l 0.145 is refused by plan naming poly.1a} -body {
-    ::bugram::cells::gc2t::plan [dict replace $committed mw_l 0.145]
+    ::bugram::cells::gc2t::plan [dict replace $fixed mw_l 0.145]
 } -returnCodes error -result {gc2t: mw_l 0.145 is below poly.1a 0.15}
 
 test floorplan-poly-1a-inside {mw_l 0.15 passes plan} -body {
     ::bugram::cells::gc2t_tile::floorplan [variant mw_l_0150 {mw_l 0.15}]
-} -match near -result [list [expr {2 * [cell_width $committed]}] \
-    [expr {2 * [cell_height $committed] + [tap_row]}]]
+} -match near -result [list [expr {2 * [cell_width $fixed]}] \
+    [expr {2 * [cell_height $fixed] + [tap_row]}]]
 
 test floorplan-wmin-loader {mr_w 0.415 is refused by the loader below the model minimum} -body {
     variant mr_w_0415 {mr_w 0.415}
@@ -119,20 +121,20 @@ test floorplan-wmin-loader {mr_w 0.415 is refused by the loader below the model 
 # Plan must refuse a width below the model minimum itself, because the kit holds
 # no transistor width rule and licon.1 + 2 licon.5c is only 0.29 um.
 test floorplan-wmin-plan {mr_w 0.415 fed to plan directly is refused} -body {
-    ::bugram::cells::gc2t::plan [dict replace $committed mr_w 0.415]
+    ::bugram::cells::gc2t::plan [dict replace $fixed mr_w 0.415]
 } -returnCodes error -match glob -result {gc2t: mr_w 0.415 is below the wmin 0.42 of nfet_01v8_lvt}
 
 test floorplan-wmin-inside {mr_w 0.42 passes the loader and plan} -body {
     ::bugram::cells::gc2t_tile::floorplan [variant mr_w_0420 {mr_w 0.42}]
-} -match near -result [list [expr {2 * [cell_width $committed]}] \
-    [expr {2 * [cell_height $committed] + [tap_row]}]]
+} -match near -result [list [expr {2 * [cell_width $fixed]}] \
+    [expr {2 * [cell_height $fixed] + [tap_row]}]]
 
 test floorplan-grid {mw_w 0.4225 passes the loader and is refused by plan as off grid} -body {
     ::bugram::cells::gc2t::plan [variant mw_w_04225 {mw_w 0.4225}]
 } -returnCodes error -result {mw_w 0.4225 is off the 0.005 um grid}
 
 test floorplan-grid-tile {the tile plan refuses the off-grid size too} -body {
-    ::bugram::cells::gc2t_tile::plan [dict replace $committed mr_l 0.4225]
+    ::bugram::cells::gc2t_tile::plan [dict replace $fixed mr_l 0.4225]
 } -returnCodes error -result {mr_l 0.4225 is off the 0.005 um grid}
 
 rename rule {}
@@ -150,27 +152,27 @@ proc with_rule {name value script} {
 }
 
 test floorplan-rule-difftap-3 {MW closer to its mirror than difftap.3 is refused} -body {
-    with_rule difftap.3 0.8 {::bugram::cells::gc2t::plan $committed}
+    with_rule difftap.3 0.8 {::bugram::cells::gc2t::plan $fixed}
 } -returnCodes error -match glob -result {gc2t: MW diffusion comes within * um of its mirror, below difftap.3}
 
 test floorplan-rule-poly-2 {SN poly pad closer to WWL than poly.2 is refused} -body {
-    with_rule poly.2 0.4 {::bugram::cells::gc2t::plan $committed}
+    with_rule poly.2 0.4 {::bugram::cells::gc2t::plan $fixed}
 } -returnCodes error -match glob -result {gc2t: SN poly pad comes within * um of WWL, below poly.2}
 
 test floorplan-rule-licon-14 {SN poly contact pushed within licon.14 of MW is refused} -body {
-    with_rule li.3 0.6 {::bugram::cells::gc2t::plan $committed}
+    with_rule li.3 0.6 {::bugram::cells::gc2t::plan $fixed}
 } -returnCodes error -match glob -result {gc2t: SN poly contact comes within * um of MW, below licon.14}
 
 test floorplan-rule-met1-2 {VDD rail closer to a WBL pad than met1.2 is refused} -body {
-    with_rule met1.4 0.2 {::bugram::cells::gc2t_tile::plan $committed}
+    with_rule met1.4 0.2 {::bugram::cells::gc2t_tile::plan $fixed}
 } -returnCodes error -match glob -result {gc2t_tile: VDD rail comes within * um of a WBL pad, below met1.2}
 
 test floorplan-rule-ntap {n-tap closer to MW of the next tile than difftap.3 is refused} -body {
-    with_rule licon.5a 0.35 {::bugram::cells::gc2t_tile::plan $committed}
+    with_rule licon.5a 0.35 {::bugram::cells::gc2t_tile::plan $fixed}
 } -returnCodes error -match glob -result {gc2t_tile: n-tap comes within * um of MW, below difftap.3}
 
 test floorplan-rule-restored {the rules dict is whole again after the cases above} -body {
-    ::bugram::cells::gc2t_tile::floorplan $committed
+    ::bugram::cells::gc2t_tile::floorplan $fixed
 } -result {3.9 3.145}
 
 rename variant {}

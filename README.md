@@ -7,7 +7,7 @@ words run from a shell through `bin/bugram`.
 The first block is gc2t, a hybrid 2T gain cell with a pfet_01v8_hvt write
 device (MW) and an nfet_01v8_lvt read and storage device (MR). Its signed-off
 unit is the tile `gc2t_tile`: two rows of two cells and a tap row, 4 bits in
-3.9 x 3.145 um. doc/gc2t.md describes the cell, its layout and its first
+3.9 x 3.545 um. doc/gc2t.md describes the cell, its layout and its first
 sizing. gc3t (a 3T cell) and gc16x16 (a 16 x 16 macro of gc2t cells) follow.
 
 ## Getting started
