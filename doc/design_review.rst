@@ -165,7 +165,12 @@ run that passed it. A case that fails stays in the table and in
        and the other 15 at 0, at every corner. It sets the trip point and the
        read window.
      - not built yet: *gc2t benches and rows* (read column), *gc16x16 macro*
-     - to be run
+     - Held for the plan, not failing this sizing. In a scratch column at
+       sf (sizes of designs/gc2t.tcl, trip 0.72 V) RBL crossed the trip
+       1.84 us after the RWL edge with the other cells at 0, and 485 ns for
+       the fastest of 40 samples (362 ns at 85 C, nominal). With the other
+       cells at 1 it settled at 0.864 V. The read window is 100 ns. Listed
+       as ``bugram:gc2t:read_column_zeros``.
    * - C2
      - WSEL high with WE low writes 0 into the whole row. WBL is at VSS
        whenever WE is low, while WWL may still be at VNEG.
@@ -173,7 +178,8 @@ run that passed it. A case that fails stays in the table and in
        VDD. The pattern bench ends writes with WE first, and with both
        together.
      - not built yet: *macro periphery*, *gc16x16 macro*, *views*
-     - to be run
+     - Not run: the macro periphery is not drawn. Listed as
+       ``bugram:gc16x16:write_gating``.
    * - C3
      - The macro's promised T_RET ignores mismatch among its 256 cells.
        hold.tret_us has no samples, and the worst of 40 gc2t samples still
@@ -182,7 +188,8 @@ run that passed it. A case that fails stays in the table and in
        T_RET at its low tail for 256 cells at a stated yield, and never above
        the macro's hold figure.
      - not built yet: *gc2t benches and rows*, *views*
-     - to be run
+     - Not run: the benches and views are not built. Listed as
+       ``bugram:views:t_ret_256``.
    * - C4
      - Retention can start from a deeper 0 than the promised write pulse
        leaves. The final level is taken after a 200 ns pulse, but a user's
@@ -192,4 +199,56 @@ run that passed it. A case that fails stays in the table and in
        levels that this pulse leaves at each corner, written over the
        opposite value.
      - not built yet: *gc2t benches and rows*, *views*
-     - to be run
+     - Held for the plan. In a scratch deck a pulse of t90 left a 0 at
+       0.219 V after release at ss and 0.223 V at sf, against 0.087 V and
+       0.097 V after 200 ns, which halves the allowed loss to V0_max
+       (0.35 V). Listed as ``bugram:gc2t:write_pulse``.
+
+.. list-table:: Findings of the first sizing
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - ID
+     - Finding (scratch decks of the sizing in the gc2t notes)
+     - Consequence
+     - Part that acts on it
+   * - S1
+     - RBL of a 1 clamps at 0.51 V to 0.54 V, and a pfet_01v8_lvt 1.26/0.35 um
+       over an nfet_01v8 trips at 0.51 V to 0.55 V at sf.
+     - An inverter sense buffer is marginal at sf. A metal capacitor on SN
+       lowers the clamp (about 0.45 V with 1 fF).
+     - *device tables and size -topo 2T* (metal capacitor), *macro
+       periphery* (buffer trip)
+   * - S2
+     - The step at release is 0.25 V to 0.27 V for a 1 and depends on the WWL
+       edge (1.28 V with a 50 ps edge, 1.06 V with 1 ns at tt). The plan's
+       Cgd (VDD - VNEG) / C_SN gives 0.07 V. For a 0 it gives 0.074 V against
+       0.087 V to 0.120 V.
+     - ``size`` cannot take the level of a fresh 1 from the equation, and the
+       benches must use the row driver's edge.
+     - *device tables and size -topo 2T*, *gc2t benches and rows*
+   * - S3
+     - The RWL step on a 1 at 0.85 V is 0.26 V at tt, because MR conducts
+       only over the last 0.3 V of the RWL swing.
+     - The full inversion Cgs overstates the step.
+     - *device tables and size -topo 2T*
+   * - S4
+     - pfet_01v8_hvt 0.42/0.5 um at ss has a threshold of 0.41 V and leaks
+       17 pA (model bin 45).
+     - Tables and ``size`` must not interpolate across that bin.
+     - *device tables and size -topo 2T*
+   * - S5
+     - MW leakage is not proportional to W: at fs and L = 0.15 um, W = 0.84 um
+       leaks 107 fA against 245 fA at 0.42 um.
+     - The W factor of ``size`` must come from the table at that W.
+     - *device tables and size -topo 2T*
+   * - S6
+     - In this ngspice only ``.option seed=N`` repeats a mismatch draw;
+       ``setseed`` and ``rndseed`` did not.
+     - Benches fix their seeds with ``.option seed``.
+     - *gc2t benches and rows*
+   * - S7
+     - About 0.8 fA of the 1.5 fA leakage floor of a 0 is gmin (1e-15 S)
+       itself.
+     - Retention of a 0 at tt, ss and sf is partly set by the simulator.
+     - *gc2t benches and rows*

@@ -4,7 +4,7 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-We sized the cell by hand from short ngspice decks, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. No metal capacitor is placed on SN at this stage.
+The cell was sized by hand from short ngspice decks, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. No metal capacitor is placed on SN at this stage.
 
 | value | chosen | main reason |
 |---|---|---|
@@ -18,7 +18,7 @@ We sized the cell by hand from short ngspice decks, because `bugram size` does n
 
 ### Decks
 
-All numbers come from ngspice-45 batch runs in build/scratch/sizing at 27 C. Every deck has `.option gmin=1e-15`, and a `.spiceinit` in that folder holds `set ngbehavior=hsa`. To keep each run near 0.2 s, the decks include only the FET part of the combined models instead of `.lib sky130.lib.spice` (about 10 s of CPU per run). The include file for corner C is
+All numbers come from scratch ngspice-45 batch runs at 27 C, on decks and small generator scripts that are not kept in the repository. The key lines of each deck are given below. Every deck has `.option gmin=1e-15`, and a `.spiceinit` in that folder holds `set ngbehavior=hsa`. To keep each run near 0.2 s, the decks include only the FET part of the combined models instead of `.lib sky130.lib.spice` (about 10 s of CPU per run). The include file for corner C is
 
     .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
     .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_C.spice
