@@ -20,11 +20,11 @@ proc ::bugram::layout::run {args} {
         }
         return
     }
-    return [magic_batch $block [dict get $options -design] $out]
-}
-
-proc ::bugram::magic::inside {} {
-    return [expr {[info commands ::magic::box] ne ""}]
+    set design_file [dict get $options -design]
+    if {$design_file ne ""} {
+        set design_file [file normalize $design_file]
+    }
+    return [magic_batch $block $design_file $out]
 }
 
 # Draw one cell in the running Magic and write its .mag, GDS and LEF.

@@ -8,6 +8,10 @@ namespace eval ::bugram::magic {
     }
 }
 
+proc ::bugram::magic::inside {} {
+    return [expr {[info commands ::magic::box] ne ""}]
+}
+
 proc ::bugram::magic::require {} {
     if {[info commands ::magic::box] eq "" && [info commands box] eq ""} {
         error "this needs Magic: run it inside Magic or through bugram layout"

@@ -1,7 +1,5 @@
 namespace eval ::bugram::cells::gc2t_tile {
     variable ports {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
-    variable rows 2
-    variable columns 2
 }
 
 # Two rows of two bitcells and a tap row on top. The rows share the RBL
@@ -55,12 +53,6 @@ proc ::bugram::cells::gc2t_tile::plan {design} {
 proc ::bugram::cells::gc2t_tile::floorplan {design} {
     set plan [plan $design]
     return [list [dict get $plan width] [dict get $plan height]]
-}
-
-proc ::bugram::cells::gc2t_tile::bits {} {
-    variable rows
-    variable columns
-    return [expr {$rows * $columns}]
 }
 
 # Placement of the bitcell in row r and column c: {sx sy dx dy}.
