@@ -139,6 +139,10 @@ test floorplan-grid-tile {the tile plan refuses the off-grid size too} -body {
 
 rename rule {}
 rename near {}
+test floorplan-round-grid {rounding to the grid keeps every digit of a macro-sized value} -body {
+    lmap value {123.455 41.2349 0.0049} {::bugram::geometry::round_grid sky130 $value}
+} -result {123.455 41.235 0.005}
+
 # The checks inside plan guard the construction against the rules dict, so
 # each is reached by raising one rule for the length of a test.
 proc with_rule {name value script} {

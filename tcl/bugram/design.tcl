@@ -72,14 +72,26 @@ proc ::bugram::design::load {block {file ""}} {
         if {[dict get $device type] ne $type} {
             error "design file $file: $role is $model, not a ${type}-type device"
         }
-        foreach {size limit} [list w wmin l lmin] {
+    }
+    if {[catch {device_limits $design} message]} {
+        error "design file $file: $message"
+    }
+    return $design
+}
+
+# Every size of every device against the model minima of the kit.
+proc ::bugram::design::device_limits {design} {
+    set kit [dict get $design kit]
+    foreach role {mw mr} {
+        set model [dict get $design $role]
+        set device [::bugram::kit::${kit}::device $model]
+        foreach {size limit} {w wmin l lmin} {
             set value [dict get $design ${role}_$size]
             if {$value < [dict get $device $limit] - 1e-9} {
-                error "design file $file: ${role}_$size $value is below the $limit [dict get $device $limit] of $model"
+                error "${role}_$size $value is below the $limit [dict get $device $limit] of $model"
             }
         }
     }
-    return $design
 }
 
 # Plain decimals only: string is double also takes NaN, Inf and hexadecimal.

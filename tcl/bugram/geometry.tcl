@@ -15,7 +15,8 @@ proc ::bugram::geometry::snap_up {kit value} {
 
 proc ::bugram::geometry::round_grid {kit value} {
     set grid [::bugram::kit::${kit}::rule grid]
-    return [format %.4g [expr {round($value / $grid) * $grid}]]
+    set digits [expr {max(0, int(ceil(-log10($grid) - 1e-9)))}]
+    return [expr {double([format %.${digits}f [expr {round($value / $grid) * $grid}]])}]
 }
 
 # Mirror and shift a list of {layer x0 y0 x1 y1}: x' = sx * x + dx, y' = sy * y + dy.

@@ -13,7 +13,7 @@ proc ::bugram::magic::inside {} {
 }
 
 proc ::bugram::magic::require {} {
-    if {[info commands ::magic::box] eq "" && [info commands box] eq ""} {
+    if {![inside]} {
         error "this needs Magic: run it inside Magic or through bugram layout"
     }
 }

@@ -22,14 +22,8 @@ proc ::bugram::cells::gc2t::plan {design} {
             error "gc2t: $name $value is below poly.1a [$rule poly.1a]"
         }
     }
-    foreach role {mr mw} {
-        set device [::bugram::kit::${kit}::device [dict get $design $role]]
-        foreach {size limit} {w wmin l lmin} {
-            set value [dict get $design ${role}_$size]
-            if {$value < [dict get $device $limit] - 1e-9} {
-                error "gc2t: ${role}_$size $value is below the $limit [dict get $device $limit] of [dict get $design $role]"
-            }
-        }
+    if {[catch {::bugram::design::device_limits $design} message]} {
+        error "gc2t: $message"
     }
 
     # COLUMNS
