@@ -2,7 +2,7 @@ BLOCKS    := gc2t
 TCLSH     ?= tclsh
 XSCHEM    ?= xschem
 BUILD     := build
-NETLISTS  := $(BUILD)/netlist/gc2t_tile.spice $(BUILD)/netlist/gc2t.spice
+NETLISTS  := $(BUILD)/netlist/gc2t_array.spice $(BUILD)/netlist/gc2t_tile.spice $(BUILD)/netlist/gc2t.spice
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
 .PHONY: all layout netlist unit signoff test pending clean
@@ -23,11 +23,14 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/gc2t.sch designs/gc2t.tcl tcl/bugr
 	    --tcl 'set lvs_netlist 1; set undo_type memory' -o $(BUILD)/netlist $< </dev/null
 	test -s $@ && grep -q '^\.subckt $*' $@
 
+$(BUILD)/netlist/gc2t_array.spice: xschem/gc2t_tile.sch xschem/gc2t_tile.sym
+
 # TESTS
 STEP = sh -c 'start=$$(date +%s); echo "== $$0"; "$$@"; status=$$?; \
 	echo "== $$0 took $$(( $$(date +%s) - start )) s"; exit $$status'
 
-unit:
+# The tile tests read the built GDS and LEF, so the layout comes first.
+unit: layout
 	$(TCLSH) tests/all.tcl
 
 signoff: layout netlist
@@ -38,9 +41,9 @@ pending:
 	@grep -v '^#' signoff/pending
 
 test:
-	@$(STEP) unit $(TCLSH) tests/all.tcl
 	@$(STEP) layout bin/bugram layout gc2t
 	@$(STEP) netlist $(MAKE) --no-print-directory netlist
+	@$(STEP) unit $(TCLSH) tests/all.tcl
 	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
 	@$(MAKE) --no-print-directory pending
 

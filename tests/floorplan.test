@@ -50,22 +50,31 @@ proc cell_width {design} {
     return [expr {$xr0 + [dict get $design mr_w] + $gap + [dict get $design mw_w] + [rule difftap.3] / 2.0}]
 }
 
-# MR from the shared RBL contact up, then MW past the poly spacing, then half a diffusion space.
+# MR from the partner gap up, then MW past the poly spacing, then the n-well
+# margin of MW.
 proc cell_height {design} {
     set cut [rule licon.1]
-    set mr [expr {$cut / 2.0 + [rule licon.11] + [dict get $design mr_l] + [rule licon.11] + $cut + [rule licon.5a]}]
+    set gate [expr {max($cut / 2.0 + [rule licon.11], $::bugram::cells::gc2t::partner_gap)}]
+    set mr [expr {$gate + [dict get $design mr_l] + [rule licon.11] + $cut + [rule licon.5a]}]
     set mw [expr {[rule poly.4] + [dict get $design mw_l] + [rule licon.11] + $cut + [rule licon.5a]}]
-    return [expr {$mr + $mw + [rule difftap.3] / 2.0}]
+    return [expr {$mr + $mw + [margin]}]
 }
 
-# VDD and VSS rails stacked from the n-tap contact, and met1.2 kept past the
-# top rail to the WBL via pad of the next tile.
+proc margin {} {
+    return [expr {max([rule difftap.3] / 2.0, [rule difftap.8])}]
+}
+
+# VDD and VSS rails stacked from the n-tap contact, then met1.2 kept past the
+# top rail to the WBL via pad of the next tile, or the p-tap's implant kept
+# inside the pitch, whichever is taller.
 proc tap_row {} {
     set cut [rule licon.1]
-    set vdd0 [expr {[rule difftap.3] / 2.0 + [rule licon.5a] - [rule met1.4]}]
+    set vdd0 [expr {[rule difftap.3] - [margin] + [rule licon.5a] - [rule met1.4]}]
     set vss1 [expr {$vdd0 + 2 * ($cut + 2 * [rule met1.4]) + [rule met1.2]}]
-    set pad [expr {[rule licon.5a] + [rule difftap.3] / 2.0 + $cut / 2.0 - [rule via.1a] / 2.0 - [rule via.5a]}]
-    return [::bugram::geometry::snap_up sky130 [expr {$vss1 + [rule met1.2] - $pad}]]
+    set pad [expr {[rule licon.5a] + [margin] + $cut / 2.0 - [rule via.1a] / 2.0 - [rule via.5a]}]
+    set ptap1 [expr {$vss1 - [rule met1.4] + [rule licon.5a]}]
+    set implant [expr {max([rule difftap.3] / 2.0, [rule psd.5a])}]
+    return [::bugram::geometry::snap_up sky130 [expr {max($vss1 + [rule met1.2] - $pad, $ptap1 + $implant)}]]
 }
 
 # FLOORPLANS
@@ -80,7 +89,7 @@ test floorplan-cell {bitcell of the committed design} -body {
 
 test floorplan-cell-numbers {worked sizes of the fixed bitcell in um} -body {
     list [cell_width $fixed] [cell_height $fixed] [tap_row]
-} -match near -result {1.95 1.18 0.785}
+} -match near -result {1.95 1.475 0.845}
 
 test floorplan-tile {tile of the committed design} -body {
     ::bugram::cells::gc2t_tile::floorplan $committed
@@ -102,7 +111,27 @@ test floorplan-wide-tile {tile with mr_w 1.26 and mw_l 0.35} -body {
 
 test floorplan-wide-numbers {worked sizes of the wide bitcell in um} -body {
     list [cell_width $wide] [cell_height $wide]
-} -match near -result {2.79 1.38}
+} -match near -result {2.79 1.675}
+
+# PARTNER GAPS
+# The SN pad hangs below WWL, so a shorter MR brings it towards the shared RBL
+# edge. At MR 0.22 um its lower edge sits exactly on the pad gap of 0.36 um.
+test floorplan-pad-gap {mr_l 0.215 puts the SN pad inside the pad gap and is refused} -body {
+    ::bugram::cells::gc2t::plan [variant mr_l_0215 {mr_l 0.215}]
+} -returnCodes error -result {gc2t: SN pad comes within 0.355 um of the shared RBL edge, inside the pad gap 0.36}
+
+test floorplan-pad-gap-inside {mr_l 0.22 puts the SN pad on the pad gap and passes} -body {
+    dict get [::bugram::cells::gc2t::plan [variant mr_l_0220 {mr_l 0.22}]] pad_y0
+} -match near -result 0.36
+
+test floorplan-partner-gap {MR's gate keeps the partner gap from the shared RBL edge} -body {
+    dict get [::bugram::cells::gc2t::plan $fixed] g0
+} -match near -result $::bugram::cells::gc2t::partner_gap
+
+test floorplan-tile-tap {the tile's p-taps and their implant stay inside the pitch} -body {
+    set plan [::bugram::cells::gc2t_tile::plan $fixed]
+    list [dict get $plan ptap_x0] [expr {[dict get $plan tap_row] - [dict get $plan ptap1] >= [rule psd.5a] - 1e-9}]
+} -match near -result {0.135 1}
 
 # LIMITS
 test floorplan-poly-1a {mw_l 0.145 is refused by plan naming poly.1a} -body {
@@ -155,13 +184,19 @@ proc with_rule {name value script} {
     }
 }
 
-test floorplan-rule-difftap-3 {MW closer to its mirror than difftap.3 is refused} -body {
-    with_rule difftap.3 0.8 {::bugram::cells::gc2t::plan $fixed}
-} -returnCodes error -match glob -result {gc2t: MW diffusion comes within * um of its mirror, below difftap.3}
+# The shield's n-tap lies between MW and its mirror, so its spacing holds MW apart too.
+test floorplan-rule-difftap-3 {the shield's n-tap closer to MW than difftap.3 is refused} -body {
+    with_rule difftap.3 0.5 {::bugram::cells::gc2t::plan $fixed}
+} -returnCodes error -match glob -result {gc2t: n-tap comes within * um of MW, below difftap.3}
 
-test floorplan-rule-poly-2 {SN poly pad closer to WWL than poly.2 is refused} -body {
+test floorplan-rule-poly-2 {an SN pad pushed into the pad gap by poly.2 to WWL is refused} -body {
     with_rule poly.2 0.4 {::bugram::cells::gc2t::plan $fixed}
-} -returnCodes error -match glob -result {gc2t: SN poly pad comes within * um of WWL, below poly.2}
+} -returnCodes error -match glob -result {gc2t: SN pad comes within * um of the shared RBL edge, inside the pad gap 0.36}
+
+# At MR 0.22 um the SN contact sits lowest, 0.335 um from the shield's li.
+test floorplan-rule-shield {SN li closer to the shield than li.3 is refused} -body {
+    with_rule li.3 0.336 {::bugram::cells::gc2t::plan [dict replace $fixed mr_l 0.22]}
+} -returnCodes error -match glob -result {gc2t: SN li comes within * um of the shield, below li.3}
 
 test floorplan-rule-licon-14 {SN poly contact pushed within licon.14 of MW is refused} -body {
     with_rule li.3 0.6 {::bugram::cells::gc2t::plan $fixed}
@@ -171,17 +206,14 @@ test floorplan-rule-met1-2 {VDD rail closer to a WBL pad than met1.2 is refused}
     with_rule met1.4 0.2 {::bugram::cells::gc2t_tile::plan $fixed}
 } -returnCodes error -match glob -result {gc2t_tile: VDD rail comes within * um of a WBL pad, below met1.2}
 
-test floorplan-rule-ntap {n-tap closer to MW of the next tile than difftap.3 is refused} -body {
-    with_rule licon.5a 0.35 {::bugram::cells::gc2t_tile::plan $fixed}
-} -returnCodes error -match glob -result {gc2t_tile: n-tap comes within * um of MW, below difftap.3}
-
 test floorplan-rule-restored {the rules dict is whole again after the cases above} -body {
     ::bugram::cells::gc2t_tile::floorplan $fixed
-} -result {3.9 3.145}
+} -result {3.9 3.795}
 
 rename variant {}
 rename with_rule {}
 rename cell_width {}
 rename cell_height {}
 rename tap_row {}
+rename margin {}
 cleanupTests

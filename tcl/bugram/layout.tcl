@@ -1,5 +1,5 @@
 namespace eval ::bugram::layout {
-    variable cells {gc2t {gc2t gc2t_tile}}
+    variable cells {gc2t {gc2t gc2t_tile gc2t_array}}
 }
 
 proc ::bugram::layout::run {args} {
@@ -42,7 +42,7 @@ proc ::bugram::layout::write {cell design out} {
     select top cell
     save $cell
     gds write [file join $out gds $cell.gds]
-    lef write [file join $out lef $cell.lef]
+    lef write [file join $out lef $cell.lef] -toplayer
     puts "layout: $cell [join [::bugram::cells::${cell}::floorplan $design] { x }] um written to $out"
 }
 

@@ -1,4 +1,5 @@
-# Fixed case for the floorplan tests: the planning sizes, 0.42/0.15 um for MW and MR.
+# Fixed case for the floorplan tests: MW at the planning size 0.42/0.15 um, MR at
+# 0.42/0.25 um, the shortest MR the SN pad gap allows on the grid.
 design gc2t {
     topo        2T
     kit         sky130
@@ -7,7 +8,7 @@ design gc2t {
     mw_l        0.15
     mr          nfet_01v8_lvt
     mr_w        0.42
-    mr_l        0.15
+    mr_l        0.25
     vdd         0.9
     vneg        -0.8
     v1_min      0.85

@@ -1,10 +1,18 @@
-namespace eval ::bugram::cells::gc2t {}
+namespace eval ::bugram::cells::gc2t {
+    # The storage nodes of a mirrored pair face each other across the shared
+    # RBL edge. Their gates keep partner_gap from that edge and their SN pads
+    # pad_gap, which keeps the partner's coupling inside its step budget.
+    variable partner_gap 0.29
+    variable pad_gap 0.36
+}
 
 # The bitcell is drawn with its shared edge (the RBL contact, split with the
 # row below) on y = 0 and its other edge at y = height, MR on the left and MW on
 # the right. The tile mirrors it about both edges.
 
 proc ::bugram::cells::gc2t::plan {design} {
+    variable partner_gap
+    variable pad_gap
     set kit [dict get $design kit]
     set rule ::bugram::kit::${kit}::rule
     set mr_w [dict get $design mr_w]
@@ -41,7 +49,7 @@ proc ::bugram::cells::gc2t::plan {design} {
 
     # ROWS OF MR
     set half_cut [expr {$cut / 2.0}]
-    set g0 [expr {$half_cut + [$rule licon.11]}]
+    set g0 [expr {max($half_cut + [$rule licon.11], $partner_gap)}]
     set g1 [expr {$g0 + $mr_l}]
     set rwl0 [expr {$g1 + [$rule licon.11]}]
     set rwl1 [expr {$rwl0 + $cut}]
@@ -56,23 +64,34 @@ proc ::bugram::cells::gc2t::plan {design} {
     set wbl0 [expr {$w1 + [$rule licon.11]}]
     set wbl1 [expr {$wbl0 + $cut}]
     set mw_top [expr {$wbl1 + [$rule licon.5a]}]
-    set height [expr {$mw_top + $half_diff}]
-    if {$mw_bottom < $half_diff - 1e-9} {
-        error "gc2t: MW diffusion comes within [expr {2 * $mw_bottom}] um of its mirror, below difftap.3"
-    }
+    # The n-well encloses MW inside the cell, so that no layer leaves the pitch.
+    set height [expr {$mw_top + max($half_diff, [$rule difftap.8])}]
 
-    # SN POLY CONTACT beside MR, clear of both diffusions and of its mirror
+    # SN POLY CONTACT beside MR, clear of both diffusions, hung from the WWL
+    # spacing so that it lies as far from its mirror as the row allows
     set li_edge [expr {$xr + $cut / 2.0 + [$rule li.5] + [$rule li.3] + [$rule li.5]}]
     set pc_x0 [::bugram::geometry::snap_up $kit [expr {max($xr1 + [$rule licon.14], $li_edge)}]]
     set pc_x1 [expr {$pc_x0 + $cut}]
     if {$xw0 - $pc_x1 < [$rule licon.14] - 1e-9} {
         error "gc2t: SN poly contact comes within [expr {$xw0 - $pc_x1}] um of MW, below licon.14"
     }
-    set pc_y0 [expr {max([$rule poly.2] / 2.0 + [$rule licon.8], ($g0 + $g1) / 2.0 - $half_cut)}]
-    set pc_y1 [expr {$pc_y0 + $cut}]
-    set pad_y1 [expr {max($pc_y1 + [$rule licon.8], $g1)}]
-    if {$w0 - $pad_y1 < [$rule poly.2] - 1e-9} {
-        error "gc2t: SN poly pad comes within [expr {$w0 - $pad_y1}] um of WWL, below poly.2"
+    set pad_y1 [expr {$w0 - [$rule poly.2]}]
+    set pc_y1 [expr {$pad_y1 - [$rule licon.8]}]
+    set pc_y0 [expr {$pc_y1 - $cut}]
+    set pad_y0 [expr {min($pc_y0 - [$rule licon.8], $g1 - [$rule poly.1a])}]
+    if {$pad_y0 < $pad_gap - 1e-9} {
+        error "gc2t: SN pad comes within [expr {$pad_y0}] um of the shared RBL edge, inside the pad gap $pad_gap"
+    }
+
+    # N-TAP on the shared edge under MW. Its li runs towards MR between the SN
+    # pads of the pair and shields them from each other.
+    set tap_y1 [expr {$half_cut + [$rule licon.5a]}]
+    if {$mw_bottom - $tap_y1 < [$rule difftap.3] - 1e-9} {
+        error "gc2t: n-tap comes within [expr {$mw_bottom - $tap_y1}] um of MW, below difftap.3"
+    }
+    set shield_x0 [expr {$xr + $half_cut + [$rule li.5] + [$rule li.3]}]
+    if {$pc_y0 - $half_cut < [$rule li.3] - 1e-9} {
+        error "gc2t: SN li comes within [expr {$pc_y0 - $half_cut}] um of the shield, below li.3"
     }
 
     # WWL POLY CONTACT over MR, clear of the MR diffusion. Magic bridges NPC
@@ -90,7 +109,8 @@ proc ::bugram::cells::gc2t::plan {design} {
         g0 $g0 g1 $g1 rwl0 $rwl0 rwl1 $rwl1 mr_top $mr_top \
         w0 $w0 w1 $w1 sn0 $sn0 sn1 $sn1 mw_bottom $mw_bottom \
         wbl0 $wbl0 wbl1 $wbl1 mw_top $mw_top \
-        pc_x0 $pc_x0 pc_x1 $pc_x1 pc_y0 $pc_y0 pc_y1 $pc_y1 pad_y1 $pad_y1 \
+        pc_x0 $pc_x0 pc_x1 $pc_x1 pc_y0 $pc_y0 pc_y1 $pc_y1 pad_y0 $pad_y0 pad_y1 $pad_y1 \
+        tap_y1 $tap_y1 shield_x0 $shield_x0 \
         wc_y0 $wc_y0 wc_y1 $wc_y1]
 }
 
@@ -117,7 +137,7 @@ proc ::bugram::cells::gc2t::shapes {design {wwl_contact 0}} {
 
     # MR
     lappend shapes [list ndiff $xr0 [expr {-$h - [$rule licon.5a]}] $xr1 $mr_top]
-    lappend shapes [list poly [expr {$xr0 - [$rule poly.8]}] $g0 [expr {$pc_x1 + [$rule licon.8a]}] $g1]
+    lappend shapes [list poly [expr {$xr0 - [$rule poly.8]}] $g0 [expr {$xr1 + [$rule poly.8]}] $g1]
     lappend shapes [list $mr_type $xr0 $g0 $xr1 $g1]
     lappend shapes [list ndiffc [expr {$xr - $h}] [expr {-$h}] [expr {$xr + $h}] $h]
     lappend shapes [list ndiffc [expr {$xr - $h}] $rwl0 [expr {$xr + $h}] $rwl1]
@@ -131,11 +151,16 @@ proc ::bugram::cells::gc2t::shapes {design {wwl_contact 0}} {
     lappend shapes [list nwell [expr {$xw0 - [$rule difftap.8]}] 0 $width $height]
 
     # SN: poly pad and contact beside MR, tied in local interconnect to the MW drain
-    lappend shapes [list poly [expr {$pc_x0 - [$rule licon.8a]}] [expr {$pc_y0 - [$rule licon.8]}] \
+    lappend shapes [list poly [expr {$pc_x0 - [$rule licon.8a]}] $pad_y0 \
         [expr {$pc_x1 + [$rule licon.8a]}] $pad_y1]
     lappend shapes [list polycont $pc_x0 $pc_y0 $pc_x1 $pc_y1]
     lappend shapes [list locali [expr {$pc_x0 - [$rule li.5]}] $pc_y0 [expr {$pc_x1 + [$rule li.5]}] $sn1]
     lappend shapes [list locali $pc_x0 $sn0 [expr {$xw + $li_x}] $sn1]
+
+    # SHIELD: n-tap shared with the row below, li towards MR
+    lappend shapes [list nsubdiff $xw0 [expr {-$tap_y1}] $width $tap_y1]
+    lappend shapes [list nsubdiffcont [expr {$xw - $h}] [expr {-$h}] [expr {$xw + $h}] $h]
+    lappend shapes [list locali $shield_x0 [expr {-$h}] [expr {$xw + $li_x}] $h]
 
     # RBL: contact shared with the row below, up to metal 2
     lappend shapes [list locali [expr {$xr - $li_x}] [expr {-$h}] [expr {$xr + $li_x}] $h]

@@ -29,12 +29,12 @@ proc ::bugram::cells::gc2t_tile::plan {design} {
     set vss_cut0 [expr {$vss0 + [$rule met1.4]}]
     set vss1 [expr {$vss_cut0 + $cut + [$rule met1.4]}]
     set ptap1 [expr {$vss_cut0 + $cut + [$rule licon.5a]}]
-    set tap_row [::bugram::geometry::snap_up $kit [expr {$vss1 + [$rule met1.2] - $wbl_pad_top}]]
+    # The p-taps sit inside the pitch with their implant, half a diffusion
+    # space from the tile's sides and its top.
+    set ptap_x0 [expr {max([$rule difftap.3] / 2.0, [$rule psd.5a])}]
+    set tap_row [::bugram::geometry::snap_up $kit [expr {max($vss1 + [$rule met1.2] - $wbl_pad_top, $ptap1 + $ptap_x0)}]]
     if {$vdd0 + $wbl_pad_top < [$rule met1.2] - 1e-9} {
         error "gc2t_tile: VDD rail comes within [expr {$vdd0 + $wbl_pad_top}] um of a WBL pad, below met1.2"
-    }
-    if {$tap_row + $margin - $ntap1 < [$rule difftap.3] - 1e-9} {
-        error "gc2t_tile: n-tap comes within [expr {$tap_row + $margin - $ntap1}] um of MW, below difftap.3"
     }
 
     set xw0 [dict get $cell xw0]
@@ -46,7 +46,7 @@ proc ::bugram::cells::gc2t_tile::plan {design} {
     return [dict create kit $kit cell_width $width cell_height $height \
         width $tile_width height $tile_height tap_row $tap_row \
         tap0 $tap0 ntap1 $ntap1 ntap_cut0 $ntap_cut0 ptap1 $ptap1 vss_cut0 $vss_cut0 \
-        vdd0 $vdd0 vdd1 $vdd1 vss0 $vss0 vss1 $vss1 ptap_x1 $ptap_x1 xw0 $xw0 \
+        vdd0 $vdd0 vdd1 $vdd1 vss0 $vss0 vss1 $vss1 ptap_x0 $ptap_x0 ptap_x1 $ptap_x1 xw0 $xw0 \
         xr [dict get $cell xr] xw [dict get $cell xw]]
 }
 
@@ -84,12 +84,11 @@ proc ::bugram::cells::gc2t_tile::shapes {design} {
     set via [expr {[$rule via.1a] / 2.0 + [$rule met2.4]}]
 
     # WELLS AND TAPS
-    set well_bottom [expr {max(0.0, [$rule difftap.8] - ($cell_height - [dict get [::bugram::cells::gc2t::plan $design] mw_top]))}]
-    lappend shapes [list nwell [expr {$xw0 - [$rule difftap.8]}] [expr {-$well_bottom}] \
+    lappend shapes [list nwell [expr {$xw0 - [$rule difftap.8]}] 0 \
         [expr {$width - $xw0 + [$rule difftap.8]}] $top]
     lappend shapes [list nsubdiff $xw0 [expr {$y0 + $tap0}] [expr {$width - $xw0}] [expr {$y0 + $ntap1}]]
-    lappend shapes [list psubdiff 0 [expr {$y0 + $tap0}] $ptap_x1 [expr {$y0 + $ptap1}]]
-    lappend shapes [list psubdiff [expr {$width - $ptap_x1}] [expr {$y0 + $tap0}] $width [expr {$y0 + $ptap1}]]
+    lappend shapes [list psubdiff $ptap_x0 [expr {$y0 + $tap0}] $ptap_x1 [expr {$y0 + $ptap1}]]
+    lappend shapes [list psubdiff [expr {$width - $ptap_x1}] [expr {$y0 + $tap0}] [expr {$width - $ptap_x0}] [expr {$y0 + $ptap1}]]
     set xc [expr {$width / 2.0}]
     set nc [expr {$y0 + $ntap_cut0}]
     lappend shapes [list nsubdiffcont [expr {$xc - $h}] $nc [expr {$xc + $h}] [expr {$nc + 2 * $h}]]
