@@ -5,7 +5,7 @@ BUILD     := build
 NETLISTS  := $(BUILD)/netlist/gc2t_array.spice $(BUILD)/netlist/gc2t_tile.spice $(BUILD)/netlist/gc2t.spice
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all layout netlist unit signoff test pending clean
+.PHONY: all layout netlist unit signoff coupling test pending clean
 
 all: layout netlist
 
@@ -36,6 +36,12 @@ unit: layout
 signoff: layout netlist
 	signoff run signoff/gc2t.toml
 
+# COUPLING OF THE STORAGE NODE
+# The partner transient fails when a rewritten partner moves SN by more than 20 mV.
+coupling: layout netlist
+	signoff extract signoff/gc2t.toml gc2t_tile
+	$(MAKE) --no-print-directory -C sizing -f coupling.mk -j2 coupling partner
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending
@@ -45,6 +51,7 @@ test:
 	@$(STEP) netlist $(MAKE) --no-print-directory netlist
 	@$(STEP) unit $(TCLSH) tests/all.tcl
 	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
+	@$(STEP) coupling $(MAKE) --no-print-directory coupling
 	@$(MAKE) --no-print-directory pending
 
 clean:

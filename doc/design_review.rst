@@ -8,7 +8,9 @@ second table holds four cases from a second reading of the plan, with the
 shortest simulation run for each so far. Each row names the part that holds
 its covering test. When that part lands, the row names the test or row and the
 run that passed it. A case that fails stays in the table and in
-``signoff/pending``.
+``signoff/pending``. The third table holds what the first sizing found, and the
+last one the findings F1 to F3 of the review of the landed tile, with the
+redraw that answers them.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -252,3 +254,60 @@ run that passed it. A case that fails stays in the table and in
        itself.
      - Retention of a 0 at tt, ss and sf is partly set by the simulator.
      - *gc2t benches and rows*
+
+.. list-table:: Findings of the review of the landed tile
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - F1
+     - The two cells of a column couple through their storage nodes across
+       the shared RBL edge (68 aF extracted). The partner transient
+       (``make -C sizing partner``) on the tile of commit 736bda2 gave a step
+       of 57.9 mV to 64.2 mV on a stored 1 when the partner was rewritten
+       from 1 to 0, and 69.2 mV to 71.2 mV on a stored 0 for 0 to 1.
+     - high
+     - MR's gate keeps a partner gap of 0.29 um from the shared edge, the SN
+       pad hangs from the WWL spacing and keeps a pad gap of 0.36 um, and
+       MR's gate ends at poly.8 past its diffusion. An n-tap on the shared
+       edge under MW carries a VDD strip of li between the two pads. MR
+       shorter than 0.22 um is refused, because its pad would fall inside
+       the pad gap. The extracted coupling is 13.8 aF, and the partner step
+       is 10.9 mV to 12.3 mV on a 1 and 13.9 mV to 14.4 mV on a 0 at the
+       edge (9.1 mV to 14.4 mV after the pulse), against 13.5 mV to 14.6 mV
+       from the coupling table, in the run of commit 2464250.
+     - ``make -C sizing partner``, which fails above 20 mV at any corner and
+       runs in CI, and the pad gap cases of the floorplan tests. The read
+       column and retention benches (*gc2t benches and rows*, not built yet)
+       move the partner after the selected cell is set.
+   * - F2
+     - The sense time was chosen on a bit line with no sense buffer. With
+       3 fF of buffer input and precharge drain on the extracted column, the
+       worst of 40 samples at fs separated by 180 mV at 10 ns.
+     - high
+     - None in the tile. The read column bench carries the macro's bit-line
+       load, and the sense time and design values are chosen on it. Note
+       that the partner gap of F1 lengthens MR's drain, so the shared RBL
+       diffusion of a pair grows from 0.118 um2 to 0.244 um2.
+     - Read column bench, separation row at five corners and 40 samples
+       (*gc2t read column bench*, not built yet; ``gc2t:spec:separation`` in
+       ``signoff/pending``).
+   * - F3
+     - p-tap implant and n-well overhang made the tile's GDS box 4.15 x
+       3.685 um against a 3.9 x 3.545 um pitch, and the LEF said SIZE 3.900
+       BY 3.590 with ORIGIN 0 0.045.
+     - low
+     - The n-well encloses MW inside each cell (a margin of difftap.8 above
+       MW), the p-taps stand half a diffusion space inside the tile's sides,
+       and the tap row is tall enough to hold the p-tap implant. The LEF is
+       written with pins on their top metal, so that no li reached only
+       through the well becomes a pin. ``signoff run signoff/gc2t.toml`` on
+       commit b0e6b3e measured gc2t_tile.area_um2 = 15.581, which is the
+       pitch of 3.9 x 3.995 um.
+     - The tile tests tile-lef-size, tile-gds-box and tile-array-lef-size,
+       and gc2t_array (2 x 2 tiles at their pitch) in the library of
+       ``signoff/gc2t.toml``, whose drc and lvs judge abutment on every run.

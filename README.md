@@ -7,8 +7,9 @@ words run from a shell through `bin/bugram`.
 The first block is gc2t, a hybrid 2T gain cell with a pfet_01v8_hvt write
 device (MW) and an nfet_01v8_lvt read and storage device (MR). Its signed-off
 unit is the tile `gc2t_tile`: two rows of two cells and a tap row, 4 bits in
-3.9 x 3.545 um. doc/gc2t.md describes the cell, its layout and its first
-sizing. gc3t (a 3T cell) and gc16x16 (a 16 x 16 macro of gc2t cells) follow.
+3.9 x 3.995 um. The cell `gc2t_array` places 2 x 2 tiles at their pitch and is
+signed off with the tile, so that DRC and LVS judge the tiles' abutment.
+doc/gc2t.md describes the cell, its layout, its coupling and its first sizing. gc3t (a 3T cell) and gc16x16 (a 16 x 16 macro of gc2t cells) follow.
 
 ## Getting started
 
@@ -30,7 +31,8 @@ ends by printing `signoff/pending`, the list of items not built or not met yet.
 | tclsh 8.6 with tcllib | the package and its tests |
 | Magic | layout generators, GDS and LEF |
 | xschem | schematics and their netlists |
-| ngspice, Netgen, KLayout | through signoff |
+| ngspice | sizing decks, coupling table and partner transient in sizing/, and through signoff |
+| Netgen, KLayout | through signoff |
 | sky130A under `$PDK_ROOT` | models, Magic and xschem set-up |
 | `signoff` | DRC, LVS, extraction, LEF, specification rows, goals and faults |
 
@@ -44,7 +46,7 @@ stands in `signoff/pending`.
 
 | command | does |
 |---|---|
-| `bugram layout gc2t` | draws gc2t and gc2t_tile into build/mag, build/gds and build/lef, inside a running Magic or through `magic -dnull` |
+| `bugram layout gc2t` | draws gc2t, gc2t_tile and gc2t_array into build/mag, build/gds and build/lef, inside a running Magic or through `magic -dnull` |
 | `bugram check gc2t` | `signoff run signoff/gc2t.toml --only drc,lvs` |
 | `bugram pex gc2t` | `signoff extract signoff/gc2t.toml` |
 | `bugram size`, `bench`, `views` | not built yet, listed in signoff/pending |
