@@ -5,7 +5,7 @@ BUILD     := build
 NETLISTS  := $(BUILD)/netlist/gc2t_array.spice $(BUILD)/netlist/gc2t_tile.spice $(BUILD)/netlist/gc2t.spice
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all layout netlist unit signoff coupling test pending clean
+.PHONY: all layout netlist unit signoff coupling sizing grid test pending clean
 
 all: layout netlist
 
@@ -41,6 +41,16 @@ signoff: layout netlist
 coupling: layout netlist
 	signoff extract signoff/gc2t.toml gc2t_tile
 	$(MAKE) --no-print-directory -C sizing -f coupling.mk -j2 coupling partner
+
+# HAND-SIZING DECKS
+# Every figure of the sizing notes in doc/gc2t.md, one ngspice thread a run.
+sizing: layout netlist
+	signoff extract signoff/gc2t.toml gc2t_tile
+	$(MAKE) --no-print-directory -C sizing -j3 all
+
+# LAYOUT AT THE CORNERS OF THE SIZE GRID
+grid:
+	tests/grid_layout.sh
 
 pending:
 	@echo "signoff/pending:"
