@@ -280,8 +280,11 @@ redraw that answers them.
        is 10.9 mV to 12.3 mV on a 1 and 13.9 mV to 14.4 mV on a 0 at the
        edge (9.1 mV to 14.4 mV after the pulse), against 13.5 mV to 14.6 mV
        from the coupling table, in the run of commit 2464250.
-     - ``make -C sizing partner``, which fails above 20 mV at any corner and
-       runs in CI, and the pad gap cases of the floorplan tests. The read
+     - ``make coupling``, whose partner transient fails above 20 mV at any
+       corner and runs in CI, the fault shield_dropped of
+       ``signoff/gc2t.toml`` (the shield's li left out, 31.4 aF to the
+       partner), which it must catch, and the pad gap cases of the floorplan
+       tests. The read
        column and retention benches (*gc2t benches and rows*, not built yet)
        move the partner after the selected cell is set.
    * - F2
@@ -290,9 +293,12 @@ redraw that answers them.
        worst of 40 samples at fs separated by 180 mV at 10 ns.
      - high
      - None in the tile. The read column bench carries the macro's bit-line
-       load, and the sense time and design values are chosen on it. Note
-       that the partner gap of F1 lengthens MR's drain, so the shared RBL
-       diffusion of a pair grows from 0.118 um2 to 0.244 um2.
+       load, and the sense time and design values are chosen on it. The
+       sizing decks repeat the case on the redrawn tile (``make sizing``,
+       target alt, run fs_load3f_mc): the worst of 40 at fs separates by
+       191 mV at 10 ns and 257 mV at 15 ns. The partner gap of F1 lengthens
+       MR's drain, so the shared RBL diffusion of a pair grows from
+       0.118 um2 to 0.244 um2, and RBL carries 11.3 fF in precharge.
      - Read column bench, separation row at five corners and 40 samples
        (*gc2t read column bench*, not built yet; ``gc2t:spec:separation`` in
        ``signoff/pending``).

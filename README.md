@@ -24,6 +24,14 @@ Run the tests, every layout and netlist from source, and the sign-off:
 `make test` is what CI runs (`.ci/run`). It prints the time of every step and
 ends by printing `signoff/pending`, the list of items not built or not met yet.
 
+The sizing decks and the layout sweep run outside CI:
+
+| command | does |
+|---|---|
+| `make sizing` | extracts the tile and runs every hand-sizing deck of sizing/ at the five corners (about 3 minutes on 3 cores); doc/gc2t.md names the target of each figure |
+| `make coupling` | extracts the tile, prints the coupling table of SN and runs the partner transient, which fails above 20 mV at any corner; CI runs it |
+| `make grid` | sign-off drc, lvs and lef of the tile and the array at the sixteen corners of the size grid, in a copy of the committed tree under build/grid |
+
 ## Tools
 
 | tool | used for |

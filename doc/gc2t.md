@@ -4,21 +4,40 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-The cell was sized by hand from short ngspice decks, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. No metal capacitor is placed on SN at this stage.
+The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. No metal capacitor is placed on SN at this stage.
 
 | value | chosen | main reason |
 |---|---|---|
-| mw_w / mw_l | 0.42 / 0.25 um | MW leakage at fs reaches the junction floor at L = 0.25 um, and the narrow MW keeps the step on a written 1 (and so the RBL clamp) low |
-| mr_w / mr_l | 0.42 / 0.25 um | fastest read of a weak 1 at fs on the grid, smallest RWL step, mismatch 17 mV |
-| vneg | -0.8 V | t90 of 6.4 ns at ss, stress 1.70 V |
-| v1_min | 0.85 V | worst separation of 40 samples is 284 mV at fs, and a 1 does not fall below it within 9 ms at any corner |
-| v0_max | 0.35 V | a 0 stays off during a read, and the 0 has 0.23 V to 0.26 V of allowed loss |
-| t_sense_ns | 10 | a weak 1 at fs has reached its clamp level by then |
-| t_window_ns | 100 | a 0 at V0_max pulls RBL to the sense trip after about 1.6 us at sf |
+| mw_w / mw_l | 0.42 / 0.25 um | MW at fs leaks 4.6 fA nominal and at most 17 fA in five draws of 40 samples, against 245 fA nominal at L = 0.15 um. The narrow MW keeps a fresh 1 near 1.17 V |
+| mr_w / mr_l | 0.42 / 0.25 um | a wider MR couples more of the falling RWL into SN and reads a 1 more slowly at fs. Vt mismatch 16.8 mV |
+| vneg | -0.8 V | t90 of 7.8 ns at ss against the 20 ns row, stress 1.70 V |
+| v1_min | 0.85 V | worst separation of 40 samples is 230 mV at fs on the bare column. Half of the samples at fs settle below 0.85 V, and the first reaches it after 23 ms |
+| v0_max | 0.35 V | a 0 stays off during a read, and has 0.17 V to 0.19 V of allowed loss |
+| t_sense_ns | 10 | enough on the bare column (230 mV at fs), not with the sense buffer's load (191 mV, see Read) |
+| t_window_ns | 100 | RBL reading a 0 at V0_max stays above 0.877 V for 2 us at every corner |
 
 ### Decks
 
-All numbers come from scratch ngspice-45 batch runs at 27 C, on decks and small generator scripts that are not kept in the repository. The key lines of each deck are given below. Every deck has `.option gmin=1e-15`, and a `.spiceinit` in that folder holds `set ngbehavior=hsa`. To keep each run near 0.2 s, the decks include only the FET part of the combined models instead of `.lib sky130.lib.spice` (about 10 s of CPU per run). The include file for corner C is
+Unless a paragraph says otherwise, every figure in this section comes from `make -C sizing -j3 all`, which ran in 2 min 46 s on three cores. Each figure names its make target, and target TARGET keeps run RUN in build/sizing/TARGET/RUN and prints its figures as `TARGET.RUN.name = value`, also written to build/sizing/TARGET.txt. All runs are at 27 C and 0.9 V. In the kit's combined models sf has the fast NMOS and the slow PMOS, and fs the reverse.
+
+| target | deck | gives |
+|---|---|---|
+| libcheck | libcheck.sp | MW leakage and MR drive through the fast include and through `sky130.lib.spice` |
+| csn, cgd, mwcap | csn.sp, cgd.sp, mwcap.sp | C_SN against the SN level, Cgd(MW), the MW junction |
+| leak, leakmc, anom | leak.sp, leakmc.sp, anom.sp | MW current into SN against the SN level, nominal and 40 samples |
+| write, vneg, edge | write.sp | t90, levels after release, stress |
+| hold | hold.sp | transient from the level after release to the bound |
+| ion | ion.sp | MW with its gate at VNEG |
+| retention, t90, step | calc.tcl | hand integrals and the step equation from the tables above |
+| crbl | crbl.sp | load on RBL per cell |
+| read, readmc, separation | read.sp, readmc.sp, calc.tcl | 16-cell column, nominal and 40 columns, separation |
+| window | read.sp | a 0 at V0_max under RWL low for 2 us |
+| mrss, inv | mrss.sp, inv.sp | MR below threshold, trip of a plain sense inverter |
+| alt | the decks above | alternatives and the bit-line load |
+
+sizing/run.tcl writes each run's folder: a `.spiceinit` with `set ngbehavior=hsa` and `set num_threads=1`, and a run.spice with the corner's model include, build/sizing/wire.spice, the design values of designs/gc2t.tcl (read with bugram's own loader), the run's parameters and the MW and MR subcircuits. Every deck sets `.option gmin=1e-15`. The decks that measure femtoamperes also set `abstol=1e-18`, because with the default 1 pA the branch current of a source in a DC sweep stayed at zero where MW carries 3.18 fA. The write and read transients keep abstol at 1e-15.
+
+The model include of corner C holds the FET part of the combined library and loads in a fraction of a second, against about 10 s for `.lib sky130.lib.spice C`. The Makefile writes it to build/sizing/models.
 
     .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
     .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_C.spice
@@ -27,188 +46,188 @@ All numbers come from scratch ngspice-45 batch runs at 27 C, on decks and small 
     .include .../continuous/models_global.spice
     .include .../continuous/models_fet.spice
 
-It gives the same current as the full library (-1.56927e-15 A for a test MW at tt in both). Mismatch runs set MC_MM_SWITCH=1, so every instance draws its own Vt offset, and a deck with 40 instances is 40 samples. The draws of these runs were not seeded. In this ngspice only `.option seed=N` in the netlist repeats a draw, while `setseed` in the control section does not.
+Both give MW 1.56062 fA and MR 21.8043 uA at tt (libcheck, largest relative difference 0). Mismatch runs use the same include with MC_MM_SWITCH=1, so every instance draws its own Vt offset and a deck with 40 instances is 40 samples. The seeds are fixed with `.option seed=N`: 11 for leakmc (11 to 15 for the five draws of the L table), 21 for every 40-column read of a 1 and 22 for every read of a 0.
 
-Every device carries drain and source diffusions of 0.29 um length (`ad=as=0.29*W`, `pd=ps=2*(W+0.29)`), and SN carries `Cw sn 0 0.1f` of wiring. The cell in each deck is
+sizing/wire.tcl reads build/extracted/gc2t_tile.spice and writes wire.spice. c_wire is the sum of every extracted capacitor on x00_sn, and the decks place the parts to its own WWL, RWL and RBL between those nets and the rest to ground. It also takes the drawn diffusion of x00's devices. MW has 0.265 um on each side, MR 0.265 um on RWL and 0.29 um on its RBL drain, which it shares with the mirrored cell (ad = 0.1218, pd = 1 at W = 0.42 um). The lengths stay at other widths, and the area and perimeter follow W. The device lines carry the sizes as literals, as the extracted netlist does. L = 0.25 um lies on a bin edge of both devices, and a size passed through a subcircuit parameter rounded into the lower bin in a trial run.
 
-    Xmw sn wwl wbl vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-    Xmr rbl sn rwl 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+### Wiring on SN
+
+Finding F1 of the design review (Review of the landed gc2t tile) was read on the tile of commit 736bda2. wire.tcl on an extraction of that tile, made before the redraw, and on the redrawn tile gives
+
+| on x00_sn | tile of 736bda2 | redrawn tile |
+|---|---|---|
+| c_wire, all capacitors | 0.366 fF | 0.362 fF |
+| to its own WWL0 | 45.4 aF | 53.6 aF |
+| to its own RWL0 | 64.8 aF | 64.0 aF |
+| to RBL0 | 12.5 aF | 10.1 aF |
+| to the partner x10_sn | 68.2 aF | 13.8 aF |
+| RBL0 wiring per cell | 0.318 fF | 0.345 fF |
+
+This reproduces the review's 0.37 fF and its 37 aF to 45 aF to WWL (x10_sn had 37.5 aF on that tile). The redraw moved the partner away, but every cell of the new tile has 53.6 aF to its own WWL, which raises the step at release. On the extraction of 736bda2 write.sp put a 0 after release at 0.145 V to 0.169 V, which matches the review's 0.14 V to 0.16 V except at fs. The partner step is the coupling table's (`make -C sizing partner`), 9 mV to 14 mV on the redrawn tile. All other figures below are on the redrawn tile.
 
 ### Storage node capacitance
 
-    C_SN = Cgg(MR, hold) + C_MW(SN side) + C_wire
+    C_SN = Cgg(MR, hold) + C_MW(SN side) + c_wire
 
-We drove SN with a 1 V AC source at 1 MHz and took C = Im(I)/(2 pi f), separately for each device of the grid in its hold bias (deck `csn_C_V.sp`, run as `ngspice -b csn_tt_0.9.sp`).
+We drove SN with a 1 V AC source at 1 MHz and took C = Im(I)/(2 pi f), for MR with drain and source at VDD and for MW with WWL at VDD and WBL at VSS, at SN levels from 0 V to 1.3 V (target csn, also written as a table for the integrals).
 
-    Vr r 0 dc 0.9 ac 1
-    Xr vdd r vdd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ...   (MR: drain and source at VDD)
-    Vw w 0 dc 0.9 ac 1
-    Xw w vdd 0 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ...   (MW: WWL at VDD, WBL at 0)
-    ac lin 1 1e6 1e6
-    let cr=-imag(i(vr))/(2*pi*1e6)*1e15
-
-| SN level | Cgg(MR) | C_MW | C_wire | C_SN |
+| SN level | Cgg(MR) | C_MW | c_wire | C_SN |
 |---|---|---|---|---|
-| 0.10 V (a 0) | 0.356 fF | 0.252 fF | 0.1 fF | 0.708 fF |
-| 0.90 V | 0.324 fF | 0.322 fF | 0.1 fF | 0.746 fF |
-| 1.15 V (a fresh 1) | 0.353 fF | 0.375 fF | 0.1 fF | 0.828 fF |
+| 0.10 V (a 0) | 0.356 fF | 0.242 fF | 0.362 fF | 0.961 fF |
+| 0.90 V | 0.324 fF | 0.309 fF | 0.362 fF | 0.996 fF |
+| 1.15 V (a fresh 1) | 0.353 fF | 0.361 fF | 0.362 fF | 1.076 fF |
 
-The values are at tt. At 0.9 V the total spans 0.720 fF (fs) to 0.774 fF (sf). C_MW is mostly the junction (capbd 0.287 fF at 0 V across it, from `show` after `op` in `mwcap.sp`) plus the WWL overlap Cgd(MW) of 0.031 fF to 0.034 fF (deck `cgd.sp`, AC on WWL). The MR gate in hold matches the plan's 0.28 fF at 0.42/0.15 um (0.277 fF) and grows to 0.324 fF at L = 0.25 um.
+The values are at tt. At 0.9 V the total spans 0.971 fF (fs) to 1.022 fF (sf). C_MW is mostly the junction (capbd 0.275 fF at 0 V across it and 0.211 fF at 0.8 V, target mwcap at tt) plus the WWL overlap Cgd(MW) of 0.030 fF to 0.032 fF for a 0 (target cgd). The wiring is a third of C_SN and raises it by about 0.25 fF against the 0.1 fF of the first estimate.
 
 ### MW leakage
 
-Deck `leak_C_wblV.sp` holds every grid size of MW with WWL and the n-well at VDD and WBL at V, and sweeps SN (`dc vsn 0 1.3 0.01`, `wrdata`). Run as `ngspice -b leak_fs_wbl0.9.sp`.
-
-    Vwbl wbl 0 0.9
-    Vm sn d 0
-    Xw d vdd wbl vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ...
-
-Current into a 0 with WBL at VDD (fA, MW 0.42/0.25 um):
+Deck leak.sp holds MW with WWL and the n-well at VDD and WBL at VSS or VDD, and sweeps SN from 0 V to 1.3 V. Current into a 0 with WBL at VDD (fA, target leak, runs CORNER_wbl_vdd):
 
 | SN | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 V | 1.59 | 1.51 | 2.01 | 1.49 | 4.67 |
-| 0.1 V | 1.46 | 1.38 | 1.87 | 1.37 | 4.44 |
-| 0.3 V | 1.25 | 1.18 | 1.62 | 1.17 | 4.01 |
+| 0 V | 1.56 | 1.48 | 1.98 | 1.46 | 4.64 |
+| 0.1 V | 1.43 | 1.36 | 1.84 | 1.34 | 4.41 |
+| 0.3 V | 1.23 | 1.15 | 1.59 | 1.14 | 3.98 |
 
-About 1.5 fA of this is the floor of the SN junction, and 0.8 fA of that floor is gmin itself (4.44 fA becomes 3.64 fA at fs with gmin 1e-18). The channel part depends strongly on L. At fs and 0.9 V across MW, the nominal current is 245 fA at L = 0.15 um, 49.6 fA at 0.18 um and 4.67 fA at 0.25 um. We took five draws of 40 mismatch samples at fs (deck `leakmc_fs_0.42_L_wbl0.9.sp`, 40 instances), and the largest sample of each draw was
+About 1.4 fA of this is the floor of the SN junction (1.46 fA at SN = 0 V with WBL at VSS, where the channel has no voltage across it). Part of that floor is gmin itself, which puts 1e-15 S across the junction, 0.8 fA at 0.8 V. The channel part depends strongly on L. At fs and 0.9 V across MW the nominal current is 245 fA at L = 0.15 um, 49.6 fA at 0.18 um and 4.64 fA at 0.25 um. Five draws of 40 samples at fs (target leakmc, runs such as fs_l0.25_seed11) give
 
 | MW | nominal | worst of 40, five draws |
 |---|---|---|
-| 0.42/0.15 | 245 fA | 589 fA to 1974 fA |
-| 0.42/0.18 | 49.6 fA | 129 fA to 212 fA |
-| 0.42/0.25 | 4.67 fA | 8.3 fA to 15.5 fA |
+| 0.42/0.15 | 245 fA | 901 fA to 1812 fA |
+| 0.42/0.18 | 49.6 fA | 161 fA to 306 fA |
+| 0.42/0.25 | 4.64 fA | 10.3 fA to 16.9 fA |
 
-σVt of MW is 5.5 mV / sqrt(W L) from `sw_mm_vth0` in models_global.spice, which gives 21.9 mV at 0.42/0.15 um and 17.0 mV at 0.42/0.25 um.
+σVt of MW is 5.5 mV um / sqrt(W L) (`sw_mm_vth0` in the kit's models_global.spice), 17.0 mV at 0.42/0.25 um. For MR it is 5.456 mV um / sqrt(W L), 16.8 mV.
 
-A 1 above VDD with WBL at VSS turns MW weakly on. At fs the current out of SN is 291 pA at 1.2 V, 8.27 pA at 1.1 V, 178 fA at 1.0 V and 3.18 fA at 0.9 V. At 0.8 V the junction current into SN wins (net 0.58 fA in), so a 1 settles where the two balance. That level is 0.852 V at fs, 0.882 V at ff and 0.895 V to 0.900 V at the other corners. Over 40 samples at fs it ranges from 0.817 V to 0.864 V (median 0.851 V).
+A 1 above VDD with WBL at VSS turns MW weakly on. At fs the current out of SN is 290 pA at 1.2 V, 8.26 pA at 1.1 V, 177 fA at 1.0 V and 3.18 fA at 0.9 V (run fs_wbl_vss). Below that the junction current into SN wins, so a 1 settles where the two balance, at 0.851 V at fs, 0.881 V at ff and 0.895 V to 0.900 V at the other corners. Over 40 samples at fs the level ranges from 0.829 V to 0.865 V (leakmc fs_wbl_vss).
 
-Note that the 0.42/0.5 um MW is unusable at ss. Its model bin (phighvt_model.45) gives Vth 0.41 V at 0.9 V across the device against 0.91 V at 0.42/0.35 um, and it leaks 17 pA (deck `anom.sp`, full combined library).
+Note that the 0.42/0.5 um MW is unusable at ss. L = 0.5 um selects bin phighvt_model.45, which gives Vth 0.41 V at ss against 0.91 V at 0.42/0.35 um, and MW leaks 17.1 pA (target anom, run ss). ngspice's own model check rejects that bin at ss (Dsub and Pclm negative), so that run sets `ng_nomodcheck` as the kit's spinit does. At tt both sizes behave (Vth 0.94 V and 0.97 V, 1.5 fA).
 
 ### Retention
 
     tret = sum over V of C_SN(V) dV / I_MW(V)
 
-We integrate from the level after release (see the next part) to the bound, with C_SN(V) from the capacitance deck and I_MW(V) from the leakage deck at the same corner (`python3 retention.py 0.42 0.25 0.42 0.25 0.85 0.35 ...`). For a 0 at fs
+calc.tcl integrates from the level after release (next part) to the bound, with C_SN(V) from csn and I_MW(V) from leak at the same corner, and for the worst of 40 from each sample of leakmc (target retention). A level where I_MW stops pushing towards the bound gives no crossing. For a 0 at fs
 
-    tret = 0.71 fF x (0.35 V - 0.12 V) / 4.3 fA = 38 ms
+    tret = 0.95 fF x (0.35 V - 0.184 V) / 4.2 fA = 38 ms
 
 | corner | 0, nominal | 0, worst of 40 | 1, nominal | 1, worst of 40 |
 |---|---|---|---|---|
-| tt | 135 ms | 120 ms | does not reach 0.85 V | does not reach 0.85 V |
-| ss | 149 ms | 145 ms | does not reach 0.85 V | does not reach 0.85 V |
-| ff | 99 ms | 65 ms | does not reach 0.85 V | does not reach 0.85 V |
-| sf | 147 ms | 145 ms | does not reach 0.85 V | does not reach 0.85 V |
-| fs | 38 ms | 17 ms | does not reach 0.85 V | 9.1 ms |
+| tt | 140 ms | 123 ms | does not reach 0.85 V | does not reach 0.85 V |
+| ss | 153 ms | 149 ms | does not reach 0.85 V | does not reach 0.85 V |
+| ff | 102 ms | 66 ms | does not reach 0.85 V | does not reach 0.85 V |
+| sf | 145 ms | 144 ms | does not reach 0.85 V | does not reach 0.85 V |
+| fs | 38.5 ms | 16.5 ms | does not reach 0.85 V | 23 ms (20 of 40 samples reach it) |
 
-A transient confirms the integral at one point. In `hold_fs.sp` a 0 written at fs and held with WBL at VDD (`.tran 1n 2m`) rose from 0.1194 V at 230 ns to 0.1258 V at 1 ms. That is 6.3 mV/ms, or 4.5 fA on 0.71 fF, and a 0.35 V crossing after about 37 ms. At fs a fresh 1 falls to 1.0 V after 108 us and to 0.9 V after 5.4 ms, so a refresh at 100 us reads a 1 near 1.0 V. The bench will report these times as lower bounds at the length of its simulated span.
+A transient confirms the integral (target hold). A 0 started at its level after release and held with WBL at VDD crosses 0.35 V after 140, 153, 102, 145 and 38.5 ms at tt, ss, ff, sf and fs, within 1 % of the integral. At fs it rises by 4.5 mV in the first millisecond, which is 4.3 fA on 0.95 fF. A fresh 1 at fs falls to 1.0 V after 145 us and to 0.9 V after 7.3 ms, and stays above 0.85 V for the 20 ms span, so a refresh at 100 us reads a 1 near 1.0 V.
+
+The wiring changes two conclusions of the first sizing. A 0 after release sits higher, so its allowed loss is 0.17 V to 0.19 V instead of 0.23 V to 0.26 V, and the larger C_SN makes up for it. A 1 at fs now settles only 1 mV above V1_min, and half of the samples settle below it. The worst sample needs 23 ms to get there, far beyond the 100 us row, but V1_min has no margin left against the settling level at fs.
 
 ### Write and the step at release
 
-Deck `wr_C_...sp` (made by `python3 write.py C 0.42 0.25 0.42 0.25 -0.8 D`) first writes the opposite value with a 200 ns pulse, releases it, and then writes D. WWL edges take 0.2 ns and WBL is an ideal source.
+Deck write.sp first writes the opposite value with a 200 ns pulse, releases it, and then writes the data. WWL edges take 0.2 ns and WBL is an ideal source. MR sits in hold, and the extracted wiring is split as described under Decks.
 
-    Vwwl wwl 0 pwl(0 0.9 1n 0.9 1.2n -0.8 201n -0.8 201.2n 0.9 231n 0.9 231.2n -0.8 431n -0.8 431.2n 0.9)
-    Xmr vdd sn vdd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ...
+    Vwwl wwl 0 pwl(0 {vdd} 1n {vdd} {1n+edge} {vneg} 201n {vneg} {201n+edge} {vdd}
+    + 231n {vdd} {231n+edge} {vneg} 431n {vneg} {431n+edge} {vdd})
+    Xcell sn wwl wbl vdd vdd vdd gc2t
     meas tran vfinal find v(sn) at=431n
-    meas tran t90 when v(sn)=v90 fall=1 from=231n
     meas tran vrel find v(sn) at=451n
 
 | corner | t90, 0 over 1 | t90, 1 over 0 | 0 at end of pulse | 0 after release | 1 after release |
 |---|---|---|---|---|---|
-| tt | 2.65 ns | 0.11 ns | 0.000 V | 0.095 V | 1.161 V |
-| ss | 6.44 ns | 0.13 ns | 0.001 V | 0.087 V | 1.167 V |
-| ff | 1.14 ns | 0.11 ns | 0.000 V | 0.107 V | 1.158 V |
-| sf | 11.2 ns | 0.13 ns | 0.012 V | 0.097 V | 1.153 V |
-| fs | 0.50 ns | 0.10 ns | 0.000 V | 0.120 V | 1.167 V |
+| tt | 3.28 ns | 0.13 ns | 0.000 V | 0.165 V | 1.171 V |
+| ss | 7.84 ns | 0.14 ns | 0.002 V | 0.160 V | 1.178 V |
+| ff | 1.40 ns | 0.12 ns | 0.000 V | 0.174 V | 1.168 V |
+| sf | 12.5 ns | 0.14 ns | 0.019 V | 0.175 V | 1.165 V |
+| fs | 0.61 ns | 0.12 ns | 0.000 V | 0.184 V | 1.174 V |
 
-The slowest write is the 0 at sf, as the plan expects. The row holds t90 at ss. As a hand check of
+The slowest write is the 0 at sf, as the plan expects, and the row holds t90 at ss. On the extraction of 736bda2 the same deck gave 8.01 ns at ss and 12.8 ns at sf, against 8.3 ns and 13.0 ns in the review. As a hand check of
 
     t90 = integral of C_SN dV / I_MW(V), from the 1 to 10 % of the swing above the final 0
 
-we swept MW with its gate at -0.8 V (deck `ion_ss.sp`). It conducts 30 uA at SN = 1.0 V, 3.7 uA at 0.5 V, 38 nA at 0.2 V and 7 nA at 0.12 V, and the integral gives 5.1 ns at ss and 9.2 ns at sf. This is about 20 % below the transient, which also contains the WWL edge.
+MW with its gate at -0.8 V conducts 30.3 uA at SN = 1.0 V, 3.66 uA at 0.5 V, 37.9 nA at 0.2 V and 7.26 nA at 0.12 V at ss (target ion). The integral gives 2.65, 6.57, 1.07, 10.7 and 0.43 ns at tt, ss, ff, sf and fs (target t90), 14 % to 29 % below the transient, which also contains the WWL edge.
 
-VNEG sets t90 and the stress. With the same cell (ss and sf)
+VNEG sets t90 and the stress (target vneg, a 0 written over a 1)
 
-| VNEG | t90 ss | t90 sf | 0 after release, ss | stress |
-|---|---|---|---|---|
-| -0.70 V | 14.7 ns | 16.3 ns | 0.125 V | 1.60 V |
-| -0.75 V | 11.5 ns | 14.6 ns | 0.095 V | 1.65 V |
-| -0.80 V | 6.44 ns | 11.2 ns | 0.087 V | 1.70 V |
-| -0.85 V | 2.94 ns | 6.08 ns | 0.094 V | 1.75 V |
-| -0.90 V | 1.37 ns | 2.77 ns | 0.104 V | 1.80 V |
+| VNEG | t90 ss | t90 sf | 0 at end of pulse, sf | 0 after release, ss | stress |
+|---|---|---|---|---|---|
+| -0.70 V | 15.6 ns | 17.0 ns | 0.094 V | 0.204 V | 1.60 V |
+| -0.75 V | 12.9 ns | 15.3 ns | 0.053 V | 0.172 V | 1.65 V |
+| -0.80 V | 7.84 ns | 12.5 ns | 0.019 V | 0.160 V | 1.70 V |
+| -0.85 V | 3.63 ns | 7.41 ns | 0.002 V | 0.167 V | 1.75 V |
+| -0.90 V | 1.67 ns | 3.40 ns | 0.000 V | 0.176 V | 1.80 V |
 
-We chose -0.8 V. It leaves a factor of 3 on the t90 row at ss and 0.25 V between the stress and 1.95 V. The stress is VDD - VNEG between WWL and the n-well of MW, and between WWL and WBL while a 1 is written. It stayed 1.70 V with 20 ps WWL edges and a 1 written over a fresh 1, because SN follows the falling WWL down before MW turns on.
+We keep -0.8 V. It leaves a factor of 2.5 on the t90 row at ss and 0.25 V between the stress and 1.95 V, and it gives the lowest 0 after release, because a weaker VNEG leaves the 0 unfinished and a stronger one adds to the step. The stress is VDD - VNEG between WWL and the n-well of MW, and between WWL and WBL while a 1 is written. With 20 ps WWL edges and a 1 written over a fresh 1 it reaches at most 1.702 V (target edge, runs CORNER_d1_over_1_20p), because SN follows the falling WWL down before MW turns on.
 
-The plan's step equation Cgd(MW) (VDD - VNEG) / C_SN gives 0.031 fF x 1.7 V / 0.708 fF = 0.074 V for a 0, against 0.087 V to 0.120 V measured. For a 1 it gives 0.070 V, against 0.25 V to 0.27 V measured. A 1 is written with MW far above threshold, and part of its channel charge is left on SN when WWL rises. This part depends on the WWL rise time. At tt a 1 ends at 1.278 V with a 50 ps edge, 1.161 V with 0.2 ns, 1.098 V with 0.5 ns and 1.064 V with 1 ns, while the 0 stays at 0.095 V. The equation therefore holds for the 0 only, and the level of a fresh 1 has to come from a transient with the row driver's edge.
+With the extracted wiring the step equation of the plan becomes (Cgd(MW) + c_wwl) (VDD - VNEG) / C_SN. It gives 0.147 V to 0.153 V for a 0 against 0.156 V to 0.184 V in the transient (target step), so it holds for the 0 to within 20 %. Without the 54 aF of c_wwl it would give 0.055 V. For a 1 it gives 0.14 V to 0.19 V against 0.265 V to 0.278 V. A 1 is written with MW far above threshold, and part of its channel charge is left on SN when WWL rises. At tt a 1 ends at 1.278 V with a 50 ps edge, 1.171 V with 0.2 ns, 1.116 V with 0.5 ns and 1.085 V with 1 ns, while the 0 stays at 0.165 V (target edge). The level of a fresh 1 therefore has to come from a transient with the row driver's edge.
+
+Against the first sizing the 0 after release rose from 0.09 V to 0.12 V to 0.16 V to 0.18 V, and t90 grew by 12 % (sf) to 24 % (tt). VNEG stays.
 
 ### Read
 
-Deck `rd_C_...sp` (made by `python3 read.py C 0.42 0.25 0.42 0.25 VSEL VOTHER 10 40`) is a column of 16 cells with 2 fF of wire on RBL and an ideal precharge switch. The selected cell starts at VSEL, the other 15 start at the fresh 1 of that corner and keep RWL at VDD. The precharge opens at 2 ns, when RWL of the selected row starts a 0.2 ns fall, and the sense time is counted from the 50 % point of that edge.
+Deck read.sp is a column of 16 cells with the extracted RBL wiring (16 times 0.345 fF) and an ideal precharge switch. The selected cell starts at V1_min or V0_max, the other 15 start at the fresh 1 of that corner from write and keep RWL at VDD. The precharge opens at 2 ns, when RWL of the selected row starts a 0.2 ns fall, and times are counted from the 50 % point of that edge. readmc.sp holds 40 such columns.
 
-    Spre vdd rbl pre 0 swpre
-    .model swpre sw vt=0.5 vh=0 ron=10 roff=1e15
-    Crbl rbl 0 2f
-    Vrwl rwlsel 0 pwl(0 0.9 2n 0.9 2.2n 0)
-    .ic v(rbl)=0.9 v(sn0)=0.85 v(sn1)=1.161 ...
-    meas tran vs find v(rbl) at=12.1n
+    Xcolumn rbl rwl pre set lsel lone vdd column
+    .model swideal sw vt=0.5 vh=0 ron=10 roff=1e15
+    Crbl rbl 0 {16*c_rbl_line + c_load}
+    Vrwl rwl 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 
-Each cell adds 0.27 fF to 0.36 fF to RBL (deck `crbl.sp`), so RBL carries about 6.5 fF.
+Each cell adds 0.26 fF (a 0) to 0.37 fF (a fresh 1) of device capacitance to RBL at 0.9 V, so RBL carries 11.3 fF in precharge and 13.4 fF at 0.5 V (target crbl, tt). The first sizing assumed 6.5 fF. Both the wiring (5.5 fF extracted against 2 fF assumed) and the longer shared drain of the redrawn tile add to it.
 
-The falling RWL pulls SN down through MR. With MR off (a 0 at 0.35 V) SN drops by 0.133 V, which is an effective 0.105 fF of overlap on 0.71 fF. A 1 at 0.85 V drops by 0.26 V at tt (to 0.587 V), because MR turns on during the last 0.3 V of the RWL swing and its channel then couples as well. The plan's Cgs(MR) VDD / C_SN with the full inversion Cgs would overstate this, so `size` should take the on-state Cgs only over the part of the swing where MR conducts.
+The falling RWL pulls SN down through MR and the 64 aF of wiring to RWL. With MR off (a 0 at 0.35 V) SN drops by 0.150 V to 0.164 V. A 1 at 0.85 V drops by 0.243 V to 0.272 V, to 0.578 V to 0.607 V, because MR turns on during the last part of the RWL swing and its channel then couples as well. `size` should take the on-state Cgs only over the part of the swing where MR conducts. The nominal column gives (targets read and separation)
 
-| corner | SN of a 1 at 10 ns | RBL reading a 1 (clamp) | RBL reading a 0 | separation | clamp current |
-|---|---|---|---|---|---|
-| tt | 0.587 V | 0.523 V | 0.899 V | 376 mV | 0.89 uA |
-| ss | 0.605 V | 0.512 V | 0.899 V | 387 mV | 0.47 uA |
-| ff | 0.569 V | 0.539 V | 0.898 V | 359 mV | 1.61 uA |
-| sf | 0.574 V | 0.542 V | 0.898 V | 356 mV | 2.49 uA |
-| fs | 0.601 V | 0.517 V | 0.898 V | 382 mV | 0.24 uA |
+| corner | SN of a 1 at 10 ns | RBL reading a 1 at 10 ns | clamp (45 ns) | RBL reading a 0 | separation | clamp current |
+|---|---|---|---|---|---|---|
+| tt | 0.593 V | 0.546 V | 0.546 V | 0.899 V | 353 mV | 0.99 uA |
+| ss | 0.607 V | 0.537 V | 0.537 V | 0.899 V | 362 mV | 0.49 uA |
+| ff | 0.578 V | 0.560 V | 0.560 V | 0.898 V | 339 mV | 1.90 uA |
+| sf | 0.582 V | 0.566 V | 0.566 V | 0.898 V | 333 mV | 2.81 uA |
+| fs | 0.606 V | 0.562 V | 0.531 V | 0.898 V | 336 mV | 0.26 uA |
 
-For mismatch we ran the column 40 times at each corner with MC_MM_SWITCH=1, for a 1 at V1_min and for a 0 at V0_max. The worst separation, taken as the highest RBL of a 1 against the lowest RBL of a 0 of different samples, is
+The worst separation of 40 columns, the highest RBL of a 1 against the lowest RBL of a 0 of different samples, is (target separation, runs CORNER_mc)
 
 | t_sense | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 5 ns | 346 mV | 319 mV | 324 mV | 334 mV | 175 mV |
-| 10 ns | 348 mV | 367 mV | 324 mV | 332 mV | 284 mV |
+| 5 ns | 318 mV | 214 mV | 312 mV | 308 mV | 132 mV |
+| 10 ns | 326 mV | 322 mV | 312 mV | 308 mV | 230 mV |
 
-The read of a weak 1 at fs is the slow case, so we set the sense time to 10 ns. With V1_min at 0.80 V the fs worst falls to 159 mV at 10 ns and needs 20 ns to reach 258 mV, so V1_min stays at 0.85 V. That bound lies near the level where a 1 settles at fs (0.852 V nominal), but a 1 needs milliseconds to get there, and the worst sample crossed it after 9.1 ms.
+The read of a weak 1 at fs is the slow case. On the larger C_RBL it has not reached its clamp by 10 ns (0.562 V against 0.531 V). With V1_min at 0.80 V the fs worst falls to 110 mV at 10 ns and 194 mV at 20 ns (alt fs_v1_0.80_mc), so V1_min stays at 0.85 V.
 
-A 0 at V0_max leaves MR below threshold, and RBL still droops slowly. At sf the selected cell draws 0.74 nA, so with the sense trip midway between the clamp and the 0 level (0.72 V)
+Finding F2 of the review adds 3 fF of sense inverter and precharge drain to RBL. With that load at fs the nominal separation at 10 ns is 297 mV, and the worst of 40 is 191 mV at 10 ns, 257 mV at 15 ns and 305 mV at 20 ns (alt fs_load3f and fs_load3f_mc). This is close to the review's 300 mV and 180 mV. The 10 ns sense time therefore does not meet the 200 mV row once the column carries the macro's bit-line load. It needs about 15 ns, or a lower clamp.
 
-    t = C_RBL (0.898 V - 0.72 V) / I_MR = 6.5 fF x 0.18 V / 0.74 nA = 1.6 us
-
-MR's subthreshold slope is 83 mV/decade at sf (deck `mrss.sp`), so an MR whose Vt sits 2.25 σ (38 mV) low leaks 2.9 times more and reaches the trip after about 0.55 us. We set the longest read window to 100 ns, well inside that time.
+A 0 at V0_max leaves MR below threshold after the RWL step (SN near 0.19 V), and RBL droops slowly. Held with RWL low for 2 us, RBL stays above 0.894 V at 100 ns and above 0.877 V at 2 us at every corner (target window), so it never reaches the trip of a sense inverter. The selected cell draws 0.39 nA at sf after 2 us, and the worst of 40 draws 0.81 nA in the first 10 ns (readmc sf_d0). The first sizing expected the trip after 1.6 us from C_RBL dV / I_MR. The 15 cells holding a 1 start to source current into RBL as it falls and hold it up. MR's subthreshold slope is 80 mV to 83 mV per decade between 0.15 V and 0.25 V on its gate (target mrss). We keep the longest read window at 100 ns.
 
 ### Area
 
-The cell pitch at these sizes is 1.95 x 1.38 um, and the tile adds a tap row
-of 0.785 um for every two rows. The layout section gives the arithmetic and
-the measured area.
+The plan of the redrawn generator (`::bugram::cells::gc2t_tile::plan`) puts the cell pitch at these sizes at 1.95 x 1.575 um, and the tile adds a tap row of 0.845 um for every two rows, 3.9 x 3.995 um or 3.90 um2 per bit. The layout section gives the arithmetic and the measured area.
 
 ### Alternatives we rejected
 
-- MW 0.42/0.15 um leaks 245 fA at fs and up to 8 times that over 40 samples. MW 0.42/0.18 um leaks 49.6 fA, and a 1 then settles at 0.789 V at fs, which pushes V1_min below the level that reads in 10 ns.
-- MW 0.84/0.25 um raises C_SN to about 0.97 fF and reads faster at fs, but a fresh 1 reaches 1.22 V. The clamp rises to 0.61 V at sf, and the worst separation drops to 254 mV at sf (V1_min 0.80 V). It also costs 0.75 um2 per bit.
-- A wider or longer MR adds gate capacitance, but its larger Cgs pulls a 1 further down during the read (MR 0.84/0.25 um reads a 1 at 0.9 V only to 0.70 V at fs after 5 ns).
+- MW 0.42/0.15 um leaks 245 fA at fs and 0.9 pA to 1.8 pA as the worst of 40 samples. MW 0.42/0.18 um leaks 49.6 fA, and a 1 then settles at 0.788 V at fs (leak fs_wbl_vss_l0.18), below V1_min.
+- MW 0.84/0.25 um raises C_SN to 1.26 fF at 0.9 V (alt csn_tt_mw0.84), but a fresh 1 reaches 1.215 V at tt and 1.210 V at sf. The clamp rises to 0.621 V at sf, and with V1_min at 0.80 V the separation at sf is 278 mV nominal and 253 mV as the worst of 40 (alt sf_mw0.84). The tile's plan grows to 4.74 x 3.995 um, 0.84 um2 more per bit.
+- A wider MR adds gate capacitance, but its larger Cgs pulls a 1 further down during the read. With a 1 at 0.9 V at fs, MR 0.84/0.25 um pulls RBL only to 0.708 V after 5 ns, against 0.537 V with MR 0.42/0.25 um, and SN drops by 0.316 V against 0.260 V (alt read_fs_d1_0.9_mr0.84 and read_fs_d1_0.9).
 
 ### Predicted figures
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| retention.tret_us, nominal | 1.35e5 | 1.49e5 | 9.9e4 | 1.47e5 | 3.8e4 | >= 100 |
-| retention.tret_us, worst of 40 | 1.2e5 | 1.45e5 | 6.5e4 | 1.45e5 | 9.1e3 | >= 100 |
-| write.t90_ns | 2.65 | 6.44 | 1.14 | 11.2 | 0.50 | <= 20 at ss |
-| read.sep_mv, nominal | 376 | 387 | 359 | 356 | 382 | >= 200 |
-| read.sep_mv, worst of 40 | 348 | 367 | 324 | 332 | 284 | >= 200 |
+| retention.tret_us, nominal | 1.40e5 | 1.53e5 | 1.02e5 | 1.45e5 | 3.85e4 | >= 100 |
+| retention.tret_us, worst of 40 | 1.23e5 | 1.49e5 | 6.6e4 | 1.44e5 | 1.65e4 | >= 100 |
+| write.t90_ns | 3.28 | 7.84 | 1.40 | 12.5 | 0.61 | <= 20 at ss |
+| read.sep_mv, nominal | 353 | 362 | 339 | 333 | 336 | >= 200 |
+| read.sep_mv, worst of 40 | 326 | 322 | 312 | 308 | 230 | >= 200 |
 | write.vstress_v | 1.70 | 1.70 | 1.70 | 1.70 | 1.70 | <= 1.95 |
-| read.vclamp_mv | 523 | 512 | 539 | 542 | 517 | |
-| read.iclamp_ua | 0.89 | 0.47 | 1.61 | 2.49 | 0.24 | |
+| read.vclamp_mv | 546 | 537 | 560 | 566 | 531 | |
+| read.iclamp_ua | 0.99 | 0.49 | 1.90 | 2.81 | 0.26 | |
+
+Retention is the worse of 0 and 1, and that is the 0 at every corner. At fs the worst 1 of 40 follows at 23 ms. The separation rows are on the bare column. With the bit-line load of F2 the worst of 40 at fs is 191 mV.
 
 ### Caveats
 
-- The MW junction is a third of C_SN, and we assumed 0.29 um of drain diffusion on SN. The generator draws 0.265 um (licon.11 + licon.1 + licon.5a), about 8 % less junction, and it shares the RBL contact between mirrored cells, which lowers C_RBL. C_SN, the steps and the leakage floor have to be checked again on the extracted cell.
+- The clamp of 0.531 V to 0.566 V lies above the trip of a plain inverter at sf. A pfet_01v8_lvt 1.26/0.35 um over an nfet_01v8 0.42/0.15 um trips at 0.512 V at sf, 0.64 V to 0.66 V at tt, ss and ff and 0.787 V at fs (target inv), so at sf it reads a 1 as a 0. A metal capacitor on SN lowers the clamp. With V1_min at 0.80 V at sf the clamp is 0.473 V with 1 fF and 0.431 V with 2 fF (alt read_sf_d1_metal1f and metal2f), and a fresh 1 then reaches only 1.070 V and 1.026 V. It is the next sizing variable, together with the sense time.
 - The fresh 1 depends on the WWL rise time, and a faster edge raises the clamp of the other 15 cells. The benches have to use the edge of the macro's row driver.
-- The clamp of 0.51 V to 0.54 V lies close to the trip of a plain inverter at sf. A pfet_01v8_lvt 1.26/0.35 um over an nfet_01v8 trips at 0.51 V to 0.55 V at sf in a scratch deck (`inv_sf.sp`), so the sense buffer needs a lower clamp or a skewed trip. A metal capacitor on SN lowers the clamp (about 0.45 V at sf with 1 fF and 0.41 V with 2 fF, V1_min 0.80 V), and it is the next sizing variable.
+- Every cell of the column carries the wiring of x00. Wiring to nets other than WWL, RWL and RBL goes to ground, and so does the coupling of RBL to the RWL of the selected row. The decks do not move the partner, whose step the coupling table reports.
+- Only 27 C and 0.9 V were run.
 
 ## Layout
 
@@ -222,48 +241,77 @@ on the right. The RBL contact of MR lies on the bottom edge and is shared with
 the mirrored cell below. Above MR's gate is its source contact, which carries
 RWL. MW's gate is a piece of the WWL poly line, placed just clear of MR's
 diffusion (poly.4), so that WWL crosses the whole row without gating MR. The
-storage node is MW's lower contact, tied in local interconnect to a poly
-contact on MR's gate beside MR.
+storage node is MW's lower contact, tied in local interconnect to a poly pad
+on MR's gate beside MR.
 
 | layer | carries | direction |
 |---|---|---|
-| poly | WWL (MW gates), SN (MR gate) | horizontal |
-| li1 | SN, contact landings | local |
+| poly | WWL (MW gates), SN (MR gate and its pad) | horizontal |
+| li1 | SN, contact landings, the VDD shield on the shared edge | local |
 | met1 | RWL, VDD and VSS rails, WWL contact pads | horizontal |
 | met2 | WBL, RBL | vertical |
 
-The spacing between MR's and MW's gates is set by lvtn.9 (0.74 um gate to gate,
-the LVT and HVT implants each grown by 0.18 um and kept 0.38 um apart), which
-is wider than the n-well edge needs (difftap.9 plus difftap.8, 0.52 um). The
-cell pitch is therefore
+### The mirrored partner
+
+The two cells of a column face each other across the shared RBL edge, so
+their storage nodes couple there. In the layout of commit 736bda2 the SN pads
+sat 0.26 um apart and the extracted coupling was 68 aF. The partner transient
+of sizing/partner.spice on that extraction moved a stored 1 by 58 mV to 64 mV
+when the partner was rewritten (F1 in the design review). Three changes keep
+the partner apart.
+
+- MR's gate keeps a partner gap of 0.29 um from the shared edge, 0.15 um more
+  than the contact rules need. The poly of MR ends at poly.8 past its
+  diffusion.
+- The SN pad hangs from the WWL spacing (poly.2 below WWL), as far from its
+  mirror as the row allows, and must keep a pad gap of 0.36 um from the shared
+  edge. A shorter MR lowers the pad, so MR below 0.22 um is refused by the
+  generator.
+- An n-tap on the shared edge under MW, shared by the pair, carries a strip of
+  li at VDD towards MR, between the two pads and their li.
+
+The extracted coupling to the partner is now 13.8 aF (`signoff extract
+signoff/gc2t.toml` on commit b0e6b3e). Most of it is the poly of the two gates,
+which no shield in li can reach. The coupling of SN to VDD, which holds still,
+grew from 30 aF to 69.5 aF between the two extractions. The pad now sits
+0.21 um below WWL, so the coupling of SN to its own WWL grew from 45 aF to
+54 aF, which raises the step at release (see Sizing).
+
+The cell pitch is
 
 - width = 1.11 + mr_w + mw_w um,
-- height = 0.88 + mr_l + mw_l um,
+- height = 1.075 + mr_l + mw_l um,
 
-which is 1.95 x 1.38 um at the sizes in designs/gc2t.tcl.
+which is 1.95 x 1.575 um at the sizes in designs/gc2t.tcl. The width is set by
+lvtn.9 between MR's and MW's gates (0.74 um gate to gate), which is wider than
+the n-well edge needs. The height holds the partner gap (0.29 um), MR and its
+RWL contact, MW and its WBL contact, and a margin of difftap.8 (0.18 um) that
+keeps the n-well around MW inside the cell.
 
 ### Tile and well sharing
 
-A lone cell fails Magic's full DRC, because its n-well has no tap, so the
-signed-off unit is the tile gc2t_tile (tcl/bugram/cells/gc2t_tile.tcl). It
-holds two rows and two columns of cells and a tap row:
+A lone cell has no p-tap and no supply rails, so the signed-off unit is the tile gc2t_tile (tcl/bugram/cells/gc2t_tile.tcl).
+It holds two rows and two columns of cells and a tap row:
 
 - The two columns are mirror images, so both MW devices sit in one n-well
   strip 1.47 um wide in the middle of the tile.
 - The MR columns lie on the tile's left and right edges, so in an array MR
   devices of neighbouring tiles share the substrate and the p-tap between them.
 - The two rows are mirror images about their common edge and share each RBL
-  contact (Gain-Cell eDRAMs, section 2.3.3.2 describes the two wells of a
-  hybrid cell).
+  contact and the shield's n-tap (Gain-Cell eDRAMs, section 2.3.3.2 describes
+  the two wells of a hybrid cell).
 - The tap row on top holds the n-tap of the well and the p-taps of both MR
-  columns, under a VDD and a VSS rail in met1. It is 0.785 um tall, set by the
-  met1 spacing between the rails and the WBL landing pads above and below.
+  columns, under a VDD and a VSS rail in met1. It is 0.845 um tall, set by the
+  p-tap's implant, which must stay inside the pitch.
 
-The tile is 3.9 x 3.545 um at the sizes in designs/gc2t.tcl, 3.46 um2 per
-bit on the drawn pitch. Its edges cut no contact. WWL poly, RWL and the rails run through
-its sides, and the bit lines through its top and bottom, so an array is
-tiles and nothing else. WWL reaches met1 once per row in each tile, over MR
-of the left column, where the port WWL0 or WWL1 is labelled.
+Every layer of the tile lies inside its pitch of 3.9 x 3.995 um, so its GDS
+box, its LEF size and its area figure are the pitch, and tiles abut by their
+LEF. Its edges cut no contact. WWL poly, RWL and the rails run through its
+sides, and the bit lines through its top and bottom, so an array is tiles and
+nothing else. WWL reaches met1 once per row in each tile, over MR of the left
+column, where the port WWL0 or WWL1 is labelled. The LEF is written with each
+pin on its top metal only, because the shield's li reaches VDD through the
+well alone and must not become part of the VDD pin.
 
 | port | layer | | port | layer |
 |---|---|---|---|---|
@@ -279,16 +327,107 @@ Two placements needed more room than the rules alone suggest:
 - The p-tap stops 0.63 um short of MW's diffusion, so that the p+ implants of
   the tap and of MW do not merge into slivers narrower than 0.38 um.
 
-### Measured area
+### Array of tiles
 
-`signoff run signoff/gc2t.toml` on the tree of commit ac11d9e measured
-gc2t_tile.area_um2 = 15.293 and bitcell_area_um2 = 3.8232 against the goal
-of 6 um2. Signoff takes the bounding box of the GDS, which includes the p+
-implant of the p-taps and the n-well beyond the tile's pitch. In an array
-those overhangs are shared with the neighbouring tiles. The same run passed
-drc, lvs, pex, lef, lock and both layout faults.
+gc2t_array (tcl/bugram/cells/gc2t_array.tcl, xschem/gc2t_array.sch) places
+2 x 2 tiles by translation at the tile's pitch, 16 bits in 7.8 x 7.99 um. It
+is in the library of signoff/gc2t.toml, so drc and lvs judge the tiles'
+abutment on every run. Word lines and rails are labelled on met1 at its left
+edge and bit lines on met2 at its bottom edge. WWL is labelled at the left end
+of its pad, 0.26 um in from the edge. The VDD rails of the two rows of tiles
+meet only through the n-well and the VSS rails only through the substrate,
+so the macro must strap them.
 
-Magic's full DRC also ran on the tile at the sixteen corners of the size grid
-(each W at 0.42 and 1.26 um and each L at 0.15 and 0.5 um, for MR and MW) and
-found nothing. KLayout's deck ran only at the committed sizes and at
-0.42/0.15 um for both devices.
+### Area
+
+The partner gap, the n-well margin and the p-tap implant made the tile
+0.45 um taller than the first layout (3.545 um): 0.30 um for the partner gap
+of two rows, 0.09 um for the n-well margin of two rows and 0.06 um for the tap
+row. `signoff run signoff/gc2t.toml` on the tree of commit b0e6b3e measured
+gc2t_tile.area_um2 = 15.581, the pitch, and bitcell_area_um2 = 3.8951 against
+the goal of 6 um2, and gc2t_array.area_um2 = 62.322. The first layout gave
+3.8232 um2 a bit from a GDS box with overhang, and 3.456 um2 a bit on its
+pitch. The same run passed drc, lvs, pex, lef, lock and both layout faults on
+the tile and the array.
+
+Sign-off drc, lvs and lef also ran on the tile and the array at the sixteen
+corners of the size grid that the generator draws, each W at 0.42 and 1.26 um
+and each L at its shortest and 0.5 um (0.25 um for MR, 0.15 um for MW), for
+MR and MW (`make grid`, tests/grid_layout.sh, on commit 395c31e). All three
+checks passed at every corner.
+
+### Coupling of the storage node
+
+We take C_SN and the coupling steps of x00 from the extracted tile. `make
+coupling` extracts the tile (`signoff extract signoff/gc2t.toml gc2t_tile`)
+and runs two targets of sizing/coupling.mk. `coupling` prints the coupling
+table (sizing/coupling.tcl) and `partner` the partner transient
+(sizing/partner.tcl), one ngspice run per corner in build/sizing/coupling and
+build/sizing/partner. CI runs both. The figures below are from the run on
+commit 2464250, at 27 C and 0.9 V with the FET part of the combined models.
+
+C_SN is the sum of the extracted capacitors on x00_sn and the device
+capacitance of an operating point of the tile in hold (deck
+sizing/coupling_csn.spice): the whole gate of MR and the junction and gate
+overlap of MW on SN. An AC source on SN in the same deck gives the same total
+within 0.4 %.
+
+| C_SN, fF | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| a 1 at 0.9 V | 0.994 | 1.002 | 0.986 | 1.021 | 0.967 |
+| a 0 at 0.1 V | 0.961 | 0.970 | 0.951 | 0.974 | 0.947 |
+
+Each step is C_c x swing / C_SN, where C_c holds the extracted capacitor and
+the device coupling to that net in hold. A storage node swings from the fresh
+1 to the fresh 0 of the partner transient (0.99 V to 1.02 V). The steps of the
+own WWL and RWL are linear estimates in hold bias, and for a 1 they understate
+the real step, because MW leaves channel charge at release and MR turns on
+during a read (see Sizing).
+
+| aggressor | edge | wiring | device | swing | step on a 1 | step on a 0 |
+|---|---|---|---|---|---|---|
+| WWL0, own | write, VDD to VNEG | 53.6 aF | 30 aF to 34 aF | 1.7 V | 144 mV to 152 mV | 147 mV to 153 mV |
+| RWL0, own | read, VDD to 0 | 64.0 aF | 81 aF to 95 aF | 0.9 V | 128 mV to 144 mV | 141 mV to 151 mV |
+| RBL0 | read, precharge to clamp | 10.1 aF | 88 aF to 122 aF | 0.4 V | 45 mV to 54 mV | 41 mV to 44 mV |
+| WBL0 | data of a write to any row | 24.9 aF | none | 0.9 V | 22 mV to 23 mV | 23 mV to 24 mV |
+| x10_sn, partner | partner rewritten | 13.8 aF | none | 1.0 V | 13.5 mV to 14.2 mV | 14.2 mV to 14.6 mV |
+| x01_sn, neighbour column | written with the same WWL | 15.8 aF | none | 1.0 V | 15 mV to 16 mV | 16 mV to 17 mV |
+| RWL1 | read of the partner | 2.3 aF | none | 0.9 V | 2.1 mV to 2.2 mV | 2.2 mV |
+| VDD, VSS | none | 69.5 aF, 108 aF | | 0 | 0 | 0 |
+
+The steps of WBL and RBL last only as long as the line stays away from its
+hold level, and the neighbour column is written together with x00, so its
+step arrives while MW of x00 is on. The partner's step lasts until x00 is
+written again. In gc2t_array (`signoff extract signoff/gc2t.toml gc2t_array`)
+a storage node also couples by 24.7 aF to the cell across the side of the
+next tile, in the same row, and by 6.8 aF to the cell of the same column
+across the tap row, which adds a lasting step of about 7 mV when that row is
+rewritten.
+
+The partner transient (deck sizing/partner.spice) writes the partner, then
+x00, then rewrites the partner with a 200 ns WWL1 pulse and 0.2 ns edges, and
+compares this with a tile whose partner is rewritten to the value it already
+holds. The step is taken 20 ns after the rewrite edge, and again 30 ns after
+the pulse. partner.tcl fails when a step exceeds 20 mV at any corner, or when
+the step at the edge and the table's partner row differ by more than 20 %.
+The fault shield_dropped of signoff/gc2t.toml leaves the shield's li out
+(31.4 aF to the partner) and must make `make coupling` fail.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| partner.edge_mv, a 1, partner 1 to 0 | 12.3 | 12.0 | 12.2 | 10.9 | 12.1 |
+| partner.step_mv, the same after the pulse | 12.4 | 12.7 | 11.4 | 11.8 | 9.1 |
+| table, a 1 | 14.1 | 14.1 | 14.0 | 13.5 | 14.2 |
+| transient / table, a 1 | 0.87 | 0.85 | 0.88 | 0.81 | 0.85 |
+| partner.edge0_mv, a 0, partner 0 to 1 | 14.3 | 14.4 | 14.2 | 13.9 | 14.1 |
+| partner.step0_mv, the same after the pulse | 14.3 | 14.4 | 14.2 | 13.9 | 14.1 |
+| table, a 0 | 14.5 | 14.6 | 14.5 | 14.2 | 14.5 |
+| transient / table, a 0 | 0.98 | 0.98 | 0.98 | 0.98 | 0.98 |
+
+On a 1 the transient lies 12 % to 19 % below the table. The transient's 1 is
+a fresh 1 at 1.15 V, where C_SN is about 8 % larger than at the 0.9 V that the
+table takes, and at sf the partner is still settling 20 ns after its edge. By
+the end of the pulse the fresh 1 at fs has leaked back through MW by different
+amounts in the run and its reference, which is why its step after the pulse
+reads 9.1 mV. The transient needs 0.02 ns steps, because 0.1 ns steps left the
+fresh 1 14 mV low at fs.
