@@ -198,7 +198,7 @@ check: wire.tcl
 	    'X0 RBL0 x00_sn RWL0 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1 as=0.1113 ps=1.37 w=0.42 l=0.25' \
 	    'X2 RWL1 x10_sn RBL0 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1113 pd=1.37 as=0.1218 ps=1 w=0.42 l=0.25' \
 	    'Cw0 RBL0 VSS 1e-17' '.ends' > $(B)/check/nocap.spice
-	@sed '1,/^Cw/s/^\(Cw[0-9]* [A-Za-z0-9_]* [A-Za-z0-9_]*\) .*/\1 1.2x/' \
+	@sed '1,/^Cw/s/^\(Cw[0-9]* [A-Za-z0-9_]* [A-Za-z0-9_]*\) .*/\1 1.2.3/' \
 	    $(if $(wildcard $(EXTRACTED)),$(EXTRACTED),$(B)/check/nocap.spice) > $(B)/check/garbled.spice
 	@for case in missing nonode nocap garbled; do \
 	    if $(TCLSH) wire.tcl $(B)/check/$$case.spice $(B)/check/$$case.out 2> $(B)/check/$$case.err; then \

@@ -101,7 +101,10 @@ proc ::coupling::parse {file} {
                 set parameters {}
                 foreach word [lrange $words 1 end] {
                     if {[regexp {^([^=]+)=([^=]+)$} $word -> key value]} {
-                        lappend parameters $key $value
+                        if {[catch {number $value} value]} {
+                            error "$file line $number: cannot parse: $line"
+                        }
+                        dict set parameters [string tolower $key] $value
                     } elseif {[llength $parameters]} {
                         error "$file line $number: cannot parse: $line"
                     } else {
@@ -114,7 +117,7 @@ proc ::coupling::parse {file} {
                 lassign $nodes drain gate source bulk model
                 dict lappend netlist devices [dict create name [lindex $words 0] model $model \
                     drain [net $drain] gate [net $gate] source [net $source] bulk [net $bulk] \
-                    element $first]
+                    element $first parameters $parameters line $number]
             }
             default {
                 error "$file line $number: cannot parse: $line"

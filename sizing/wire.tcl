@@ -5,17 +5,6 @@ proc fail {message} {
     exit 1
 }
 
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?f?$} $text -> mantissa suffix]} {
-        return ""
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
-}
-
 if {[llength $argv] != 2} {
     fail "usage: tclsh wire.tcl EXTRACTED_NETLIST OUTPUT"
 }
@@ -23,78 +12,20 @@ lassign $argv source output
 if {![file readable $source]} {
     fail "$source: no such file; run make layout netlist and signoff extract signoff/gc2t.toml in the project root"
 }
-set channel [open $source]
-set text [read $channel]
-close $channel
-
-# LOGICAL LINES
-set lines {}
-set number 0
-foreach raw [split $text \n] {
-    incr number
-    set line [string trim $raw]
-    if {$line eq "" || [string index $line 0] eq "*"} {
-        continue
-    }
-    if {[string index $line 0] eq "+"} {
-        if {![llength $lines]} {
-            fail "$source:$number: continuation with nothing to continue"
-        }
-        lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        continue
-    }
-    lappend lines [list $number $line]
-}
 
 # DEVICES AND CAPACITORS
-set devices {}
-set capacitors {}
-foreach entry $lines {
-    lassign $entry number line
-    set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    switch -glob -- $first {
-        .subckt - .ends - .end {}
-        x* {
-            set nets {}
-            set values {}
-            foreach word [lrange $words 1 end] {
-                if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
-                    set number_value [spice_number $value]
-                    if {$number_value eq ""} {
-                        fail "$source:$number: cannot parse $key in: $line"
-                    }
-                    dict set values [string tolower $key] $number_value
-                    continue
-                }
-                lappend nets $word
-            }
-            if {[llength $nets] < 2} {
-                fail "$source:$number: cannot parse: $line"
-            }
-            set model [lindex $nets end]
-            lappend devices [list [lrange $nets 0 end-1] $model $values $number]
-        }
-        c* {
-            if {[llength $words] < 4} {
-                fail "$source:$number: cannot parse: $line"
-            }
-            set value [spice_number [lindex $words 3]]
-            if {$value eq ""} {
-                fail "$source:$number: cannot parse the value of: $line"
-            }
-            lappend capacitors [list [lindex $words 1] [lindex $words 2] $value]
-        }
-        r* {
-            if {[llength $words] < 4 || [spice_number [lindex $words 3]] eq ""} {
-                fail "$source:$number: cannot parse: $line"
-            }
-        }
-        default {
-            fail "$source:$number: cannot parse: $line"
-        }
-    }
+# The coupling table's reader parses the netlist, and each device becomes
+# {{drain gate source bulk} model parameters line}.
+source [file join [file dirname [file normalize [info script]]] coupling.tcl]
+if {[catch {::coupling::parse $source} netlist]} {
+    fail $netlist
 }
+set devices {}
+foreach device [dict get $netlist devices] {
+    set nets [lmap terminal {drain gate source bulk} {dict get $device $terminal}]
+    lappend devices [list $nets [dict get $device model] [dict get $device parameters] [dict get $device line]]
+}
+set capacitors [lmap capacitor [dict get $netlist capacitors] {lrange $capacitor 1 3}]
 
 # NETS AROUND THE CELL
 # RBL and RWL are told apart by their port names, because Magic may write

@@ -188,6 +188,21 @@ test coupling-missing-netlist {a missing netlist fails with one line} -body {
     run_script table -netlist [file join $cases coupling_absent.spice]
 } -result [list 1 "coupling.tcl: [file join $cases coupling_absent.spice]: no such netlist"]
 
+test coupling-device-parameters {device parameters are read as numbers under lower-case keys} -body {
+    set device [lindex [lsearch -all -inline -index 1 [dict get $netlist devices] X1] 0]
+    list [dict get $device parameters] [dict get $device line]
+} -result {{ad 0.0588 pd 0.7 as 0.1113 ps 1.37 w 0.42 l 0.25} 3}
+
+test coupling-device-garbled {a device parameter that is no number fails with its line number} -body {
+    set file [file join $scratch device_garbled.spice]
+    set channel [open $file w]
+    puts $channel ".subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS"
+    puts $channel "X1 RBL0 x00_sn RWL0 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.05.88 w=0.42 l=0.25"
+    puts $channel ".ends"
+    close $channel
+    ::coupling::parse $file
+} -returnCodes error -match glob -result {*device_garbled.spice line 2: cannot parse: X1 *}
+
 test coupling-garbled {a capacitor line cut short fails with its line number} -body {
     run_script table -netlist [file join $cases coupling_garbled.spice]
 } -result [list 1 "coupling.tcl: [file join $cases coupling_garbled.spice] line 10: cannot parse: C3 WWL0 x00_sn"]

@@ -9,7 +9,7 @@ The cell was sized by hand from the ngspice decks in sizing/, because `bugram si
 | value | chosen | main reason |
 |---|---|---|
 | mw_w / mw_l | 0.42 / 0.25 um | MW at fs leaks 4.6 fA nominal and at most 17 fA in five draws of 40 samples, against 245 fA nominal at L = 0.15 um. The narrow MW keeps a fresh 1 near 1.17 V |
-| mr_w / mr_l | 0.42 / 0.25 um | a wider MR couples more of the falling RWL into SN and reads a 1 more slowly at fs. Vt mismatch 16.8 mV |
+| mr_w / mr_l | 0.42 / 0.25 um | a wider MR couples more of the falling RWL into SN and reads a 1 more slowly at fs. Vt mismatch 16.8 mV. The generator refuses MR shorter than 0.22 um, whose SN pad would come too close to the partner (see Layout) |
 | vneg | -0.8 V | t90 of 7.8 ns at ss against the 20 ns row, stress 1.70 V |
 | v1_min | 0.85 V | worst separation of 40 samples is 230 mV at fs on the bare column. Half of the samples at fs settle below 0.85 V, and the first reaches it after 23 ms |
 | v0_max | 0.35 V | a 0 stays off during a read, and has 0.17 V to 0.19 V of allowed loss |
@@ -338,7 +338,7 @@ of its pad, 0.26 um in from the edge. The VDD rails of the two rows of tiles
 meet only through the n-well and the VSS rails only through the substrate,
 so the macro must strap them.
 
-### Area
+### Measured area
 
 The partner gap, the n-well margin and the p-tap implant made the tile
 0.45 um taller than the first layout (3.545 um): 0.30 um for the partner gap
