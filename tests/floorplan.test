@@ -193,10 +193,20 @@ test floorplan-rule-poly-2 {an SN pad pushed into the pad gap by poly.2 to WWL i
     with_rule poly.2 0.4 {::bugram::cells::gc2t::plan $fixed}
 } -returnCodes error -match glob -result {gc2t: SN pad comes within * um of the shared RBL edge, inside the pad gap 0.36}
 
-# At MR 0.22 um the SN contact sits lowest, 0.335 um from the shield's li.
+# At MR 0.22 um the SN contact sits lowest, 0.335 um from the shield's li. A
+# wider li.3 also pushes the pad off the end of MR's gate, so li.5 and
+# licon.8a move with it to keep the pad on the gate.
 test floorplan-rule-shield {SN li closer to the shield than li.3 is refused} -body {
-    with_rule li.3 0.336 {::bugram::cells::gc2t::plan [dict replace $fixed mr_l 0.22]}
+    with_rule li.3 0.336 {
+        with_rule li.5 0 {
+            with_rule licon.8a 0.09 {::bugram::cells::gc2t::plan [dict replace $fixed mr_l 0.22]}
+        }
+    }
 } -returnCodes error -match glob -result {gc2t: SN li comes within * um of the shield, below li.3}
+
+test floorplan-rule-pad-joint {an SN pad pushed off the end of MR's gate by li.5 is refused} -body {
+    with_rule li.5 0.1 {::bugram::cells::gc2t::plan $fixed}
+} -returnCodes error -match glob -result {gc2t: SN pad starts * um past the end of MR's gate}
 
 test floorplan-rule-licon-14 {SN poly contact pushed within licon.14 of MW is refused} -body {
     with_rule li.3 0.6 {::bugram::cells::gc2t::plan $fixed}

@@ -75,6 +75,11 @@ proc ::bugram::cells::gc2t::plan {design} {
     if {$xw0 - $pc_x1 < [$rule licon.14] - 1e-9} {
         error "gc2t: SN poly contact comes within [expr {$xw0 - $pc_x1}] um of MW, below licon.14"
     }
+    # MR's gate ends at poly.8 past its diffusion, and the pad must still reach it.
+    set gap_to_gate [expr {$pc_x0 - [$rule licon.8a] - ($xr1 + [$rule poly.8])}]
+    if {$gap_to_gate > 1e-9} {
+        error "gc2t: SN pad starts [expr {$gap_to_gate}] um past the end of MR's gate"
+    }
     set pad_y1 [expr {$w0 - [$rule poly.2]}]
     set pc_y1 [expr {$pad_y1 - [$rule licon.8]}]
     set pc_y0 [expr {$pc_y1 - $cut}]
