@@ -51,6 +51,22 @@ foreach {name description pattern} {
     } -match glob -result $pattern
 }
 
+# WRITE PULSE
+foreach {name description expected} {
+    zero  {t_write_ns 0}     {design file *: t_write_ns is 0; allowed: above 0 up to 200}
+    half  {t_write_ns 0.5}   loaded
+    max   {t_write_ns 200}   loaded
+    over  {t_write_ns 200.5} {design file *: t_write_ns is 200.5; allowed: above 0 up to 200}
+} {
+    test design-write-$name "write pulse bound: $description" -body {
+        load_case design_write_$name
+    } -match glob -result $expected
+}
+
+test design-param-write {param gives the write pulse that the loader reads} -body {
+    expr {[::bugram::param gc2t t_write_ns] == [dict get [::bugram::design::load gc2t] t_write_ns]}
+} -result 1
+
 # SAFE INTERPRETER
 test design-unsafe {file delete in a design file fails and deletes nothing} -setup {
     set here [pwd]

@@ -96,11 +96,12 @@ test package-xschem {xschem netlists gc2t.sch with the sizes of designs/gc2t.tcl
     devices [netlist committed {}]
 } -result [expected_devices [::bugram::design::load gc2t]]
 
-# MW and MR have equal sizes in the committed design, so distinct sizes are
-# put in through the parameter cache to show that each reaches its device.
-test package-xschem-param {netlist sizes come from bugram::param} -body {
-    devices [netlist distinct {namespace eval ::bugram {variable params; set params(gc2t) {mw_w 0.7 mw_l 0.2 mr_w 1.26 mr_l 0.18}}}]
-} -result {{XMW sky130_fd_pr__pfet_01v8_hvt 0.2 0.7} {XMR sky130_fd_pr__nfet_01v8_lvt 0.18 1.26}}
+# MW and MR have equal sizes in the committed design, so distinct sizes and
+# other models are put in through the parameter cache to show that each
+# reaches its device.
+test package-xschem-param {netlist models and sizes come from bugram::param} -body {
+    devices [netlist distinct {namespace eval ::bugram {variable params; set params(gc2t) {mw pfet_01v8 mw_w 0.7 mw_l 0.2 mr nfet_01v8 mr_w 1.26 mr_l 0.18}}}]
+} -result {{XMW sky130_fd_pr__pfet_01v8 0.2 0.7} {XMR sky130_fd_pr__nfet_01v8 0.18 1.26}}
 
 rename tool {}
 rename write_script {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hybrid 2T gain cell: sizes from designs/gc2t.tcl} -160 -200 0 0 0.3 0.3 {}
+T {hybrid 2T gain cell: device models and sizes from designs/gc2t.tcl} -160 -200 0 0 0.3 0.3 {}
 N -40 0 -20 0 {lab=WWL}
 N 20 -60 20 -30 {lab=WBL}
 N 20 30 20 60 {lab=SN}
@@ -25,7 +25,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model="tcleval([::bugram::param gc2t mw])"
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MR
@@ -39,7 +39,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model="tcleval([::bugram::param gc2t mr])"
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -40 0 0 0 {name=l1 lab=WWL}

@@ -1,8 +1,8 @@
 namespace eval ::bugram::design {
     variable keys {
-        2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg v1_min v0_max t_sense_ns t_window_ns}
+        2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg t_write_ns v1_min v0_max t_sense_ns t_window_ns}
     }
-    variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg v1_min v0_max t_sense_ns t_window_ns}
+    variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns v1_min v0_max t_sense_ns t_window_ns}
 }
 
 proc ::bugram::design::path {block} {
@@ -56,6 +56,14 @@ proc ::bugram::design::load {block {file ""}} {
         }
         if {$key in $numeric && ![::bugram::design::is_number $value]} {
             error "design file $file: $key is '$value', not a decimal number"
+        }
+    }
+
+    # The benches hold WWL at VNEG for 200 ns, so no longer pulse can be promised.
+    if {[dict exists $design t_write_ns]} {
+        set t_write [dict get $design t_write_ns]
+        if {$t_write <= 0 || $t_write > 200} {
+            error "design file $file: t_write_ns is $t_write; allowed: above 0 up to 200"
         }
     }
 

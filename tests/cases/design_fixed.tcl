@@ -11,6 +11,7 @@ design gc2t {
     mr_l        0.25
     vdd         0.9
     vneg        -0.8
+    t_write_ns  30
     v1_min      0.85
     v0_max      0.35
     t_sense_ns  10

@@ -9,6 +9,7 @@ design gc2t {
     mr_l        0.15
     vdd         0.9
     vneg        -0.7
+    t_write_ns  30
     v1_min      0.60
     v0_max      0.35
     t_sense_ns  5
