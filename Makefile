@@ -3,11 +3,18 @@ TCLSH     ?= tclsh
 XSCHEM    ?= xschem
 BUILD     := build
 NETLISTS  := $(BUILD)/netlist/gc2t_array.spice $(BUILD)/netlist/gc2t_tile.spice $(BUILD)/netlist/gc2t.spice
+BENCHES   := $(patsubst benches/%.sch,$(BUILD)/benches/%.spice,$(wildcard benches/*.sch))
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all layout netlist unit signoff coupling sizing grid test pending clean
+# xschem writes a '?' where a tcleval fails and still exits 0, so the design
+# file is loaded first and the netlist is searched for the mark.
+LOAD_DESIGN = echo 'lappend auto_path tcl; package require bugram; \
+	if {[catch {::bugram::design::load gc2t} message]} {puts stderr "design: $$message"; exit 1}' | $(TCLSH)
+NO_MARK = ! grep -n '__?\|=?\|^\.param.*?' $@
 
-all: layout netlist
+.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid test pending clean
+
+all: layout netlist benches
 
 # LAYOUT
 layout:
@@ -18,12 +25,27 @@ layout:
 netlist: $(NETLISTS)
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/gc2t.sch designs/gc2t.tcl tcl/bugram/design.tcl
+	$(LOAD_DESIGN)
 	mkdir -p $(BUILD)/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
 	    --tcl 'set lvs_netlist 1; set undo_type memory' -o $(BUILD)/netlist $< </dev/null
 	test -s $@ && grep -q '^\.subckt $*' $@
+	$(NO_MARK)
 
 $(BUILD)/netlist/gc2t_array.spice: xschem/gc2t_tile.sch xschem/gc2t_tile.sym
+
+# BENCHES
+# Each bench netlist is a signoff deck. Design values come in through tcleval,
+# so every bench depends on the design file.
+benches: $(BENCHES)
+
+$(BUILD)/benches/%.spice: benches/%.sch xschem/gc2t_tile.sym xschem/gc2t_array.sym xschem/gc2t.sch designs/gc2t.tcl tcl/bugram/design.tcl
+	$(LOAD_DESIGN)
+	mkdir -p $(BUILD)/benches $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set undo_type memory' -o $(BUILD)/benches $< </dev/null
+	test -s $@ && grep -q '^\.end' $@
+	$(NO_MARK)
 
 # TESTS
 STEP = sh -c 'start=$$(date +%s); echo "== $$0"; "$$@"; status=$$?; \
@@ -33,7 +55,7 @@ STEP = sh -c 'start=$$(date +%s); echo "== $$0"; "$$@"; status=$$?; \
 unit: layout
 	$(TCLSH) tests/all.tcl
 
-signoff: layout netlist
+signoff: layout netlist benches
 	signoff run signoff/gc2t.toml
 
 # COUPLING OF THE STORAGE NODE
@@ -48,6 +70,23 @@ sizing: layout netlist
 	signoff extract signoff/gc2t.toml gc2t_tile
 	$(MAKE) --no-print-directory -C sizing -j3 all
 
+# BENCH FIGURES AGAINST HAND FIGURES
+# Nominal retention at fs and write at ss of a sign-off run, each against an operating
+# point of the same extracted tile. Both comparisons run when the first fails.
+CROSSCHECK_RETENTION ?= $(BUILD)/signoff/gc2t/spec/retention/fs
+CROSSCHECK_WRITE     ?= $(BUILD)/signoff/gc2t/spec/write/ss
+
+crosscheck:
+	@status=0; \
+	$(TCLSH) sizing/crosscheck.tcl retention $(CROSSCHECK_RETENTION) || status=1; \
+	$(TCLSH) sizing/crosscheck.tcl write $(CROSSCHECK_WRITE) || status=1; \
+	exit $$status
+
+# BENCH REPORT
+# reports/gc2t/bench.md from the last sign-off run in build/signoff/gc2t.
+report:
+	$(TCLSH) benches/report.tcl
+
 # LAYOUT AT THE CORNERS OF THE SIZE GRID
 grid:
 	tests/grid_layout.sh
@@ -58,9 +97,10 @@ pending:
 
 test:
 	@$(STEP) layout bin/bugram layout gc2t
-	@$(STEP) netlist $(MAKE) --no-print-directory netlist
+	@$(STEP) netlist $(MAKE) --no-print-directory netlist benches
 	@$(STEP) unit $(TCLSH) tests/all.tcl
 	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
+	@$(STEP) crosscheck $(MAKE) --no-print-directory crosscheck
 	@$(STEP) coupling $(MAKE) --no-print-directory coupling
 	@$(MAKE) --no-print-directory pending
 

@@ -1,0 +1,267 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gc2t hold bench: row 0 holds 0 1 0 1, each written with the shortest pulse over the opposite value, while rows 1, 2 and 3 are each written with 0 1 0 1 and then 1 0 1 0 and read after every write. Every WBL sits at both levels, every RBL is pulled down by reads of a 1, and the partners of row 0 end at the values that disturb it.} -300 -620 0 0 0.3 0.3 {}
+C {gc2t_array.sym} 0 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} -80 -170 0 0 {name=l1 lab=WWL0}
+C {devices/lab_pin.sym} -80 -150 0 0 {name=l2 lab=WWL1}
+C {devices/lab_pin.sym} -80 -130 0 0 {name=l3 lab=WWL2}
+C {devices/lab_pin.sym} -80 -110 0 0 {name=l4 lab=WWL3}
+C {devices/lab_pin.sym} -80 -90 0 0 {name=l5 lab=RWL0}
+C {devices/lab_pin.sym} -80 -70 0 0 {name=l6 lab=RWL1}
+C {devices/lab_pin.sym} -80 -50 0 0 {name=l7 lab=RWL2}
+C {devices/lab_pin.sym} -80 -30 0 0 {name=l8 lab=RWL3}
+C {devices/lab_pin.sym} -80 -10 0 0 {name=l9 lab=WBL0}
+C {devices/lab_pin.sym} -80 10 0 0 {name=l10 lab=WBL1}
+C {devices/lab_pin.sym} -80 30 0 0 {name=l11 lab=WBL2}
+C {devices/lab_pin.sym} -80 50 0 0 {name=l12 lab=WBL3}
+C {devices/lab_pin.sym} -80 70 0 0 {name=l13 lab=RBL0}
+C {devices/lab_pin.sym} -80 90 0 0 {name=l14 lab=RBL1}
+C {devices/lab_pin.sym} -80 110 0 0 {name=l15 lab=RBL2}
+C {devices/lab_pin.sym} -80 130 0 0 {name=l16 lab=RBL3}
+C {devices/lab_pin.sym} -80 150 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} -80 170 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Mpre0
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l40 lab=PRE_N}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l43 lab=RBL0}
+C {sky130_fd_pr/pfet_01v8.sym} 340 300 0 0 {name=Mpre1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l44 lab=PRE_N}
+C {devices/lab_pin.sym} 360 270 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 360 300 0 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 360 330 0 0 {name=l47 lab=RBL1}
+C {sky130_fd_pr/pfet_01v8.sym} 480 300 0 0 {name=Mpre2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l48 lab=PRE_N}
+C {devices/lab_pin.sym} 500 270 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 500 330 0 0 {name=l51 lab=RBL2}
+C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=Mpre3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 300 0 0 {name=l52 lab=PRE_N}
+C {devices/lab_pin.sym} 640 270 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 640 300 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 640 330 0 0 {name=l55 lab=RBL3}
+C {devices/vsource.sym} 200 -400 0 0 {name=Vdd value="\{vdd\}"}
+C {devices/lab_pin.sym} 200 -430 0 0 {name=l60 lab=VDD}
+C {devices/gnd.sym} 200 -370 0 0 {name=l61 lab=GND}
+C {devices/vsource.sym} 340 -400 0 0 {name=Vss value=0}
+C {devices/lab_pin.sym} 340 -430 0 0 {name=l62 lab=VSS}
+C {devices/gnd.sym} 340 -370 0 0 {name=l63 lab=GND}
+C {devices/vsource.sym} 480 -400 0 0 {name=Vpre value="pulse(0 \{vdd\} \{t_s0+t_pre\} \{edge\} \{edge\} \{t_on-t_pre-edge\} \{t_slot\} 6)"}
+C {devices/lab_pin.sym} 480 -430 0 0 {name=l64 lab=PRE_N}
+C {devices/gnd.sym} 480 -370 0 0 {name=l65 lab=GND}
+C {devices/vsource.sym} 200 -250 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+edge\} \{vdd\} \{t_b\} \{vdd\} \{t_b+edge\} \{vneg\} \{t_b+edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
+C {devices/lab_pin.sym} 200 -280 0 0 {name=l66 lab=WWL0}
+C {devices/gnd.sym} 200 -220 0 0 {name=l67 lab=GND}
+C {devices/vsource.sym} 340 -250 0 0 {name=Vwwl1 value="pulse(\{vdd\} \{vneg\} \{t_s0\} \{edge\} \{edge\} \{t_write\} \{t_slot\} 2)"}
+C {devices/lab_pin.sym} 340 -280 0 0 {name=l68 lab=WWL1}
+C {devices/gnd.sym} 340 -220 0 0 {name=l69 lab=GND}
+C {devices/vsource.sym} 480 -250 0 0 {name=Vwwl2 value="pulse(\{vdd\} \{vneg\} \{t_s2\} \{edge\} \{edge\} \{t_write\} \{t_slot\} 2)"}
+C {devices/lab_pin.sym} 480 -280 0 0 {name=l70 lab=WWL2}
+C {devices/gnd.sym} 480 -220 0 0 {name=l71 lab=GND}
+C {devices/vsource.sym} 620 -250 0 0 {name=Vwwl3 value="pulse(\{vdd\} \{vneg\} \{t_s4\} \{edge\} \{edge\} \{t_write\} \{t_slot\} 2)"}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l72 lab=WWL3}
+C {devices/gnd.sym} 620 -220 0 0 {name=l73 lab=GND}
+C {devices/vsource.sym} 200 -100 0 0 {name=Vrwl0 value="\{vdd\}"}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l74 lab=RWL0}
+C {devices/gnd.sym} 200 -70 0 0 {name=l75 lab=GND}
+C {devices/vsource.sym} 340 -100 0 0 {name=Vrwl1 value="pulse(\{vdd\} 0 \{t_s0+t_read\} \{edge\} \{edge\} \{t_window\} \{t_slot\} 2)"}
+C {devices/lab_pin.sym} 340 -130 0 0 {name=l76 lab=RWL1}
+C {devices/gnd.sym} 340 -70 0 0 {name=l77 lab=GND}
+C {devices/vsource.sym} 480 -100 0 0 {name=Vrwl2 value="pulse(\{vdd\} 0 \{t_s2+t_read\} \{edge\} \{edge\} \{t_window\} \{t_slot\} 2)"}
+C {devices/lab_pin.sym} 480 -130 0 0 {name=l78 lab=RWL2}
+C {devices/gnd.sym} 480 -70 0 0 {name=l79 lab=GND}
+C {devices/vsource.sym} 620 -100 0 0 {name=Vrwl3 value="pulse(\{vdd\} 0 \{t_s4+t_read\} \{edge\} \{edge\} \{t_window\} \{t_slot\} 2)"}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l80 lab=RWL3}
+C {devices/gnd.sym} 620 -70 0 0 {name=l81 lab=GND}
+C {devices/vsource.sym} 200 50 0 0 {name=Vwbl0 value="pwl(0 0 \{t_a-gap\} 0 \{t_a-gap+edge\} \{vdd\} \{t_b-gap\} \{vdd\} \{t_b-gap+edge\} 0 \{t_s1-gap\} 0 \{t_s1-gap+edge\} \{vdd\} \{t_s1+t_wend+gap\} \{vdd\} \{t_s1+t_wend+gap+edge\} 0 \{t_s3-gap\} 0 \{t_s3-gap+edge\} \{vdd\} \{t_s3+t_wend+gap\} \{vdd\} \{t_s3+t_wend+gap+edge\} 0 \{t_s5-gap\} 0 \{t_s5-gap+edge\} \{vdd\} \{t_s5+t_wend+gap\} \{vdd\} \{t_s5+t_wend+gap+edge\} 0)"}
+C {devices/lab_pin.sym} 200 20 0 0 {name=l82 lab=WBL0}
+C {devices/gnd.sym} 200 80 0 0 {name=l83 lab=GND}
+C {devices/vsource.sym} 340 50 0 0 {name=Vwbl1 value="pwl(0 0 \{t_b-gap\} 0 \{t_b-gap+edge\} \{vdd\} \{t_end+gap\} \{vdd\} \{t_end+gap+edge\} 0 \{t_s0-gap\} 0 \{t_s0-gap+edge\} \{vdd\} \{t_s0+t_wend+gap\} \{vdd\} \{t_s0+t_wend+gap+edge\} 0 \{t_s2-gap\} 0 \{t_s2-gap+edge\} \{vdd\} \{t_s2+t_wend+gap\} \{vdd\} \{t_s2+t_wend+gap+edge\} 0 \{t_s4-gap\} 0 \{t_s4-gap+edge\} \{vdd\} \{t_s4+t_wend+gap\} \{vdd\} \{t_s4+t_wend+gap+edge\} 0)"}
+C {devices/lab_pin.sym} 340 20 0 0 {name=l84 lab=WBL1}
+C {devices/gnd.sym} 340 80 0 0 {name=l85 lab=GND}
+C {devices/vsource.sym} 480 50 0 0 {name=Vwbl2 value="pwl(0 0 \{t_a-gap\} 0 \{t_a-gap+edge\} \{vdd\} \{t_b-gap\} \{vdd\} \{t_b-gap+edge\} 0 \{t_s1-gap\} 0 \{t_s1-gap+edge\} \{vdd\} \{t_s1+t_wend+gap\} \{vdd\} \{t_s1+t_wend+gap+edge\} 0 \{t_s3-gap\} 0 \{t_s3-gap+edge\} \{vdd\} \{t_s3+t_wend+gap\} \{vdd\} \{t_s3+t_wend+gap+edge\} 0 \{t_s5-gap\} 0 \{t_s5-gap+edge\} \{vdd\} \{t_s5+t_wend+gap\} \{vdd\} \{t_s5+t_wend+gap+edge\} 0)"}
+C {devices/lab_pin.sym} 480 20 0 0 {name=l86 lab=WBL2}
+C {devices/gnd.sym} 480 80 0 0 {name=l87 lab=GND}
+C {devices/vsource.sym} 620 50 0 0 {name=Vwbl3 value="pwl(0 0 \{t_b-gap\} 0 \{t_b-gap+edge\} \{vdd\} \{t_end+gap\} \{vdd\} \{t_end+gap+edge\} 0 \{t_s0-gap\} 0 \{t_s0-gap+edge\} \{vdd\} \{t_s0+t_wend+gap\} \{vdd\} \{t_s0+t_wend+gap+edge\} 0 \{t_s2-gap\} 0 \{t_s2-gap+edge\} \{vdd\} \{t_s2+t_wend+gap\} \{vdd\} \{t_s2+t_wend+gap+edge\} 0 \{t_s4-gap\} 0 \{t_s4-gap+edge\} \{vdd\} \{t_s4+t_wend+gap\} \{vdd\} \{t_s4+t_wend+gap+edge\} 0)"}
+C {devices/lab_pin.sym} 620 20 0 0 {name=l88 lab=WBL3}
+C {devices/gnd.sym} 620 80 0 0 {name=l89 lab=GND}
+C {devices/code_shown.sym} -300 500 0 0 {name=design only_toplevel=false value="tcleval(* design values of designs/gc2t.tcl
+.param vneg=[::bugram::param gc2t vneg] v1_min=[::bugram::param gc2t v1_min] v0_max=[::bugram::param gc2t v0_max]
+.param t_write=[::bugram::param gc2t t_write_ns]n t_window=[::bugram::param gc2t t_window_ns]n)"}
+C {devices/code_shown.sym} 300 500 0 0 {name=bench only_toplevel=false value="* SN holds about 1 fC, so the charge tolerance comes down from its default
+* of 10 fC. With the default a fresh 1 came out 30 mV low.
+.option abstol=1e-15 chgtol=1e-18
+
+* TIMING
+* Row 0 takes the opposite data with a 200 ns pulse, then its data with the
+* shortest pulse, ending at t_end. Six slots follow, two for each of rows 1
+* to 3. A slot writes its row, returns WBL to VSS, turns the precharge off,
+* holds RWL at VSS for the read window and precharges again. Even slots
+* write 0 1 0 1 and odd slots 1 0 1 0.
+.param edge=0.2n width=200n gap=10n
+.param t_a=20n t_b=\{t_a+width+2*gap\} t_end=\{t_b+2*edge+t_write\}
+.param t_wend=\{2*edge+t_write\} t_pre=\{t_wend+2*gap+edge\} t_read=\{t_pre+gap+edge\}
+.param t_on=\{t_read+2*edge+t_window+gap\} t_slot=\{t_on+edge+2*gap\}
+.param t_s0=\{t_end+3*gap\} t_s1=\{t_s0+t_slot\} t_s2=\{t_s0+2*t_slot\}
+.param t_s3=\{t_s0+3*t_slot\} t_s4=\{t_s0+4*t_slot\} t_s5=\{t_s0+5*t_slot\}
+.param t_stop=\{t_s0+6*t_slot\}
+* In .control, vdd names the node, so the supply value goes in as supply.
+.csparam supply=\{vdd\}
+.csparam v1_min=\{v1_min\}
+.csparam v0_max=\{v0_max\}
+.csparam edge=\{edge\}
+.csparam t_window=\{t_window\}
+.csparam t_end=\{t_end\}
+.csparam t_read=\{t_read\}
+.csparam t_slot=\{t_slot\}
+.csparam t_s0=\{t_s0\}
+.csparam t_stop=\{t_stop\}
+
+.control
+set numdgt=6
+tran 1n $&t_stop 0 1n
+
+* ROW 0 FROM THE END OF ITS WRITE
+let t_last = t_stop - 10p
+meas tran v0_release_v find v(xdut.x00.x00.sn) at=$&t_end
+meas tran v1_release_v find v(xdut.x00.x01.sn) at=$&t_end
+meas tran v0_col0_v max v(xdut.x00.x00.sn) from=$&t_end to=$&t_last
+meas tran v0_col2_v max v(xdut.x01.x00.sn) from=$&t_end to=$&t_last
+meas tran v1_col1_v min v(xdut.x00.x01.sn) from=$&t_end to=$&t_last
+meas tran v1_col3_v min v(xdut.x01.x01.sn) from=$&t_end to=$&t_last
+let v0_max_v = v0_col0_v
+if v0_col2_v > v0_max_v
+  let v0_max_v = v0_col2_v
+end
+let v1_min_v = v1_col1_v
+if v1_col3_v < v1_min_v
+  let v1_min_v = v1_col3_v
+end
+
+* READS OF ROWS 1 TO 3
+* Each slot reads two 1s and two 0s, the 1s on RBL1 and RBL3 in even slots.
+* A read counts when RBL shows the written value within the window, a 1
+* below VDD/2 and a 0 above it.
+let trip = supply/2
+let reads_seen = 0
+let rbl_read1_v = -10
+let rbl_read0_v = 10
+let slot = 0
+while slot < 6
+  let t_from = t_s0 + slot*t_slot + t_read + edge
+  let t_to = t_from + t_window
+  let outside = 10*((time lt t_from) + (time gt t_to))
+  let one_a = vecmin(v(RBL1) + outside)
+  let one_b = vecmin(v(RBL3) + outside)
+  let zero_a = vecmin(v(RBL0) + outside)
+  let zero_b = vecmin(v(RBL2) + outside)
+  if slot = 1 or slot = 3 or slot = 5
+    let one_a = vecmin(v(RBL0) + outside)
+    let one_b = vecmin(v(RBL2) + outside)
+    let zero_a = vecmin(v(RBL1) + outside)
+    let zero_b = vecmin(v(RBL3) + outside)
+  end
+  echo slot $&slot: 1s at $&one_a $&one_b V and 0s at $&zero_a $&zero_b V
+  if one_a < trip
+    let reads_seen = reads_seen + 1
+  end
+  if one_b < trip
+    let reads_seen = reads_seen + 1
+  end
+  if zero_a > trip
+    let reads_seen = reads_seen + 1
+  end
+  if zero_b > trip
+    let reads_seen = reads_seen + 1
+  end
+  if one_a > rbl_read1_v
+    let rbl_read1_v = one_a
+  end
+  if one_b > rbl_read1_v
+    let rbl_read1_v = one_b
+  end
+  if zero_a < rbl_read0_v
+    let rbl_read0_v = zero_a
+  end
+  if zero_b < rbl_read0_v
+    let rbl_read0_v = zero_b
+  end
+  let slot = slot + 1
+end
+echo rbl_read1_v = $&rbl_read1_v
+echo rbl_read0_v = $&rbl_read0_v
+echo reads_seen = $&reads_seen
+
+* FIGURES
+* The margins stand only when all 24 reads gave the written value. A broken
+* read or write leaves the hold rows without a value.
+echo v1_min_v = $&v1_min_v
+echo v0_max_v = $&v0_max_v
+if reads_seen > 23.5
+  let margin1_mv = (v1_min_v - v1_min)*1000
+  let margin0_mv = (v0_max - v0_max_v)*1000
+  echo margin1_mv = $&margin1_mv
+  echo margin0_mv = $&margin0_mv
+else
+  echo note: only $&reads_seen of 24 reads gave the written value and no margin is printed
+end
+let steps = length(time)
+echo steps = $&steps
+.endc
+"}

@@ -1,0 +1,561 @@
+package require Tcl 8.6
+package require json
+
+# File reading and the number test are shared with the crosscheck of the sizing decks.
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing crosscheck.tcl]
+
+namespace eval ::report {
+    variable root $::crosscheck::root
+    variable run [file join $root build signoff gc2t]
+    variable out [file join $root reports gc2t bench.md]
+    variable order {tt ss ff sf fs}
+    variable hot 85                 ;# temperature of the retention_85c runs
+    variable retention {tret_us tret0_us tret1_us lower_bound v0_release_v v0_after_partner_v}
+    variable write {t90_ns t90_0_ns t90_1_ns v0_short_v v1_short_v vstress_v}
+    variable hold {v0_release_v v1_release_v v0_col0_v v0_col2_v v1_col1_v v1_col3_v v0_max_v v1_min_v
+        rbl_read1_v rbl_read0_v reads_seen margin1_mv margin0_mv steps}
+    variable counts {reads_seen steps}
+}
+
+proc ::report::relative {file} {
+    return [::crosscheck::relative $file]
+}
+
+# NUMBERS
+
+# Four significant digits. Values from 1e4 to 1e7 are written out in full
+# rather than as 1.614e+04, since retention in us lands there.
+proc ::report::show {value} {
+    set text [format %#.4g $value]
+    if {[string match *e* $text] && abs($value) >= 1e-3 && abs($value) < 1e7} {
+        return [format %.0f [format %.4g $value]]
+    }
+    return [string trimright $text .]
+}
+
+proc ::report::show_figure {name value} {
+    variable counts
+    if {$name in $counts} {
+        return [format %.0f $value]
+    }
+    return [show $value]
+}
+
+# RUN.LOG
+
+# Every line "name = value" of a log as name -> {value line}. A meas line
+# may follow its value with "at= TIME" or the like, which is dropped.
+proc ::report::log_figures {file} {
+    set text [::crosscheck::read_text $file]
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([A-Za-z][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name rest]} {
+            continue
+        }
+        if {![regexp -nocase {^(\S+)(\s+[a-z]+=.*)?$} $rest -> value] || ![::crosscheck::is_number $value]} {
+            error "[relative $file]:$number: $name is '$rest', not a number"
+        }
+        if {[dict exists $figures $name] && [lindex [dict get $figures $name] 0] != $value} {
+            error "[relative $file]:$number: $name is printed again, as $value after [lindex [dict get $figures $name] 0]"
+        }
+        dict set figures $name [list $value $number]
+    }
+    return $figures
+}
+
+# ngspice's "Doing analysis at TEMP = 27.000000" lines, which must agree.
+proc ::report::log_temperature {file} {
+    set found [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} [::crosscheck::read_text $file]]
+    set values [lsort -unique -real [lmap {- value} $found {set value}]]
+    if {![llength $values]} {
+        error "[relative $file]: no line 'Doing analysis at TEMP'"
+    }
+    if {[llength $values] > 1} {
+        error "[relative $file]: analyses at TEMP [join $values { and }]"
+    }
+    return [format %g [lindex $values 0]]
+}
+
+# The named figures of one run folder, with the folder's temperature under "temp".
+proc ::report::run_figures {folder names} {
+    if {![file isdirectory $folder]} {
+        error "[relative $folder]: no such run folder"
+    }
+    set log [file join $folder run.log]
+    set figures [log_figures $log]
+    set result [dict create temp [log_temperature $log]]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "[relative $log]: no figure $name"
+        }
+        dict set result $name [lindex [dict get $figures $name] 0]
+    }
+    if {[dict exists $result lower_bound] && [dict get $result lower_bound] ni {0 1}} {
+        error "[relative $log]:[lindex [dict get $figures lower_bound] 1]: lower_bound is [dict get $result lower_bound], neither 0 nor 1"
+    }
+    return $result
+}
+
+# RUN FOLDERS
+
+# The runs of one bench as corner -> {nominal FOLDER samples {N FOLDER ...}
+# hot FOLDER}. Folders of any other name fail, so that no run goes unreported.
+proc ::report::runs {spec bench corners kinds} {
+    variable hot
+    set folder [file join $spec $bench]
+    set runs [dict create]
+    foreach path [lsort [glob -nocomplain -types d -directory $folder *]] {
+        set name [file tail $path]
+        set found 0
+        foreach corner $corners {
+            if {$name eq $corner && "nominal" in $kinds} {
+                dict set runs $corner nominal $path
+            } elseif {[regexp "^${corner}_sample_(\[0-9\]+)\$" $name -> sample] && "samples" in $kinds} {
+                dict set runs $corner samples [scan $sample %d] $path
+            } elseif {$name eq "${corner}_temp_$hot" && "hot" in $kinds} {
+                dict set runs $corner hot $path
+            } else {
+                continue
+            }
+            set found 1
+            break
+        }
+        if {!$found} {
+            error "[relative $path]: not a run this report shows"
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $runs $corner]} {
+            error "[relative $folder]: no run at $corner"
+        }
+        foreach kind $kinds {
+            if {![dict exists $runs $corner $kind]} {
+                set missing [dict get [list nominal {} samples _sample_1 hot _temp_$hot] $kind]
+                error "[relative [file join $folder $corner$missing]]: no such run folder"
+            }
+        }
+    }
+    return $runs
+}
+
+# REPORT.JSON
+
+proc ::report::field {file data args} {
+    foreach key $args {
+        if {[catch {dict exists $data $key} found] || !$found} {
+            error "[relative $file]: no [join $args .]"
+        }
+        set data [dict get $data $key]
+    }
+    return $data
+}
+
+proc ::report::read_json {file} {
+    set text [::crosscheck::read_text $file]
+
+    # json::json2dict ignores text after the first value, and json::validate
+    # checks only the tokens, so both run and exactly one value must come out.
+    if {![json::validate $text] || [catch {json::many-json2dict $text} values] || [llength $values] != 1} {
+        error "[relative $file]: not valid JSON"
+    }
+    set data [lindex $values 0]
+    if {[catch {dict size $data}]} {
+        error "[relative $file]: not a JSON object"
+    }
+    return $data
+}
+
+# The corners of the run in the order tt, ss, ff, sf, fs, from the spec
+# check's corners item.
+proc ::report::corners {file items} {
+    variable order
+    foreach item $items {
+        if {[field $file $item name] ne "corners"} {
+            continue
+        }
+        set text [field $file $item text]
+        if {[field $file $item status] ne "pass"} {
+            error "[relative $file]: the corners item failed, '$text'"
+        }
+        set corners [split $text ,]
+        set corners [lmap corner $corners {string trim $corner}]
+        foreach corner $corners {
+            if {![regexp {^\w+$} $corner]} {
+                error "[relative $file]: the corners item reads '$text', not a list of corners"
+            }
+        }
+        set known [lmap corner $order {expr {$corner in $corners ? $corner : [continue]}}]
+        return [concat $known [lmap corner $corners {expr {$corner in $order ? [continue] : $corner}}]]
+    }
+    error "[relative $file]: no corners item in checks.spec"
+}
+
+# SPEC TABLE
+
+# Rows of spec/table.md, each a list of its eight cells.
+proc ::report::table_rows {file} {
+    set lines [split [string trim [::crosscheck::read_text $file]] \n]
+    set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+    if {[lindex $lines 0] ne $header} {
+        error "[relative $file]:1: header is not '$header'"
+    }
+    if {![regexp {^(\|---)+\|$} [lindex $lines 1]]} {
+        error "[relative $file]:2: no line of --- under the header"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells [split [string map {\\| \x01} $line] |]
+        if {[llength $cells] != 10 || [lindex $cells 0] ne "" || [lindex $cells end] ne ""} {
+            error "[relative $file]:$number: not a row of eight cells"
+        }
+        lappend rows [lmap cell [lrange $cells 1 end-1] {string map {\x01 |} [string trim $cell]}]
+    }
+    return $rows
+}
+
+# The rows as judged: {name limit worst where status reason}. table.md gives
+# no row names, so they come from report.json, binding rows from the spec
+# items and stretch rows from the notes, both in the order of the table.
+# Each worst of the table must match the figure of its row in report.json.
+proc ::report::spec {folder data} {
+    set file [file join $folder report.json]
+    set spec [field $file $data checks spec]
+    set binding {}
+    foreach item [field $file $spec items] {
+        set name [field $file $item name]
+        if {$name ne "corners" && [string first / $name] < 0} {
+            lappend binding $name [field $file $item text]
+        }
+    }
+    set stretch {}
+    foreach note [field $file $spec notes] {
+        if {[regexp {^stretch row (\S+), [^:]*: (.*)$} $note -> name text]} {
+            lappend stretch $name $text
+        }
+    }
+    set figures [field $file $data figures]
+
+    set table [file join $folder spec table.md]
+    set rows {}
+    foreach cells [table_rows $table] {
+        lassign $cells - limit worst unit where - - status
+        if {[string match {* (stretch)} $status]} {
+            set stretch [lassign $stretch name text]
+        } else {
+            set binding [lassign $binding name text]
+        }
+        if {$name eq ""} {
+            error "[relative $table]: more rows than report.json names"
+        }
+        set value ""
+        foreach key [list spec.$name spec.$name.schematic] {
+            if {[dict exists $figures $key]} {
+                set value [dict get $figures $key]
+            }
+        }
+        if {$worst eq "" && $value eq "" && [string match {not measured*} $status]} {
+            lappend rows [list $name [string trim "$limit $unit"] none none $status $text]
+            continue
+        }
+        if {![::crosscheck::is_number $value] || [format %.5g $value] ne $worst} {
+            error "[relative $table]: row $name has worst '$worst' but report.json gives '$value'"
+        }
+        lappend rows [list $name [string trim "$limit $unit"] [string trim "[show $value] $unit"] $where $status ""]
+    }
+    if {[llength $binding] || [llength $stretch]} {
+        error "[relative $table]: no row for [lindex [concat $binding $stretch] 0] of report.json"
+    }
+    return $rows
+}
+
+# GIT
+
+# The report itself is left out of the status, because writing it again
+# would otherwise mark the tree as changed.
+proc ::report::commit {out} {
+    variable root
+    set exclude {}
+    set path [relative $out]
+    if {[file pathtype $path] eq "relative"} {
+        set exclude [list ":(exclude)$path"]
+    }
+    if {[catch {
+        set head [exec -ignorestderr git -C $root rev-parse --short HEAD]
+        set changes [exec -ignorestderr git -C $root status --porcelain --untracked-files=no -- . {*}$exclude]
+    } message]} {
+        error "git: [lindex [split $message \n] 0]"
+    }
+    if {[string trim $changes] ne ""} {
+        return "$head with uncommitted changes"
+    }
+    return $head
+}
+
+# MARKDOWN
+
+proc ::report::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        foreach cell $row {
+            if {$cell eq ""} {
+                error "an empty cell in the row '[join $row { | }]'"
+            }
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# {value corner} of the least (or greatest) figure over the corners, the
+# first corner winning a tie.
+proc ::report::extreme {which figures corners name} {
+    set best {}
+    foreach corner $corners {
+        set value [dict get $figures $corner $name]
+        if {![llength $best]
+            || ($which eq "least" && $value < [lindex $best 0])
+            || ($which eq "greatest" && $value > [lindex $best 0])} {
+            set best [list $value $corner]
+        }
+    }
+    return $best
+}
+
+proc ::report::bound {text flag} {
+    return [expr {$flag ? "$text (lower bound)" : $text}]
+}
+
+# RETENTION
+
+# The nominal run, the sample with the least tret_us (the lowest sample
+# number on a tie) and the 85 C run of every corner.
+proc ::report::retention {spec corners} {
+    variable retention
+    variable hot
+    set runs [runs $spec retention $corners {nominal samples hot}]
+    set result [dict create]
+    set temperature ""
+    foreach corner $corners {
+        set folder [dict get $runs $corner nominal]
+        set nominal [run_figures $folder $retention]
+        set deck [file join $folder run.sp]
+        set span [::crosscheck::param [dict create folder $folder \
+            params [::crosscheck::params $deck [::crosscheck::read_text $deck]]] span]
+        dict set nominal span_us [expr {$span * 1e6}]
+        set temps [list [dict get $nominal temp] [relative [file join $folder run.log]]]
+
+        set least {}
+        set low ""
+        set high ""
+        set samples [dict get $runs $corner samples]
+        foreach sample [lsort -integer [dict keys $samples]] {
+            set figures [run_figures [dict get $samples $sample] {tret_us lower_bound v0_after_partner_v}]
+            lappend temps [dict get $figures temp] [relative [file join [dict get $samples $sample] run.log]]
+            set start [dict get $figures v0_after_partner_v]
+            if {$low eq "" || $start < $low} {
+                set low $start
+            }
+            if {$high eq "" || $start > $high} {
+                set high $start
+            }
+            if {![llength $least] || [dict get $figures tret_us] < [lindex $least 0]} {
+                set least [list [dict get $figures tret_us] $sample [dict get $figures lower_bound]]
+            }
+        }
+
+        foreach {temp log} $temps {
+            if {$temperature eq ""} {
+                set temperature $temp
+            } elseif {$temp != $temperature} {
+                error "$log: analysis at TEMP $temp, the other runs at $temperature"
+            }
+        }
+        set folder [dict get $runs $corner hot]
+        set heated [run_figures $folder {tret_us lower_bound}]
+        if {[dict get $heated temp] != $hot} {
+            error "[relative [file join $folder run.log]]: analysis at TEMP [dict get $heated temp], not $hot"
+        }
+        dict set result $corner [dict create nominal $nominal least $least count [dict size $samples] \
+            low $low high $high hot $heated]
+    }
+    return [list $temperature $result]
+}
+
+proc ::report::retention_section {spec corners} {
+    variable hot
+    lassign [retention $spec $corners] temperature result
+    set rows {}
+    set bounded 0
+    set counts {}
+    foreach corner $corners {
+        set nominal [dict get $result $corner nominal]
+        set span [dict get $nominal span_us]
+        set row [list $corner [bound [show [dict get $nominal tret_us]] [dict get $nominal lower_bound]]]
+        foreach name {tret0_us tret1_us} {
+            set value [dict get $nominal $name]
+            set flag [expr {abs($value - $span) <= 1e-6 * $span}]
+            lappend row [bound [show $value] $flag]
+        }
+        lappend row [show [dict get $nominal v0_release_v]] [show [dict get $nominal v0_after_partner_v]]
+        lassign [dict get $result $corner least] value sample flag
+        lappend row [expr {$flag ? "[show $value] (sample $sample, lower bound)" : "[show $value] (sample $sample)"}]
+        lappend row "[show [dict get $result $corner low]] to [show [dict get $result $corner high]]"
+        set heated [dict get $result $corner hot]
+        lappend row [bound [show [dict get $heated tret_us]] [dict get $heated lower_bound]]
+        if {[string match {*(lower bound)*} $row]} {
+            set bounded 1
+        }
+        lappend counts [dict get $result $corner count]
+        lappend rows $row
+    }
+    set counts [lsort -integer -unique $counts]
+
+    set lines [list "## Retention" "" [table [list Corner "tret_us at $temperature C" tret0_us tret1_us \
+        v0_release_v v0_after_partner_v "least tret_us of the samples" "v0_after_partner_v of the samples" \
+        "tret_us at $hot C"] $rows] ""]
+    set sentence "The nominal runs and the mismatch samples are at $temperature C."
+    if {[llength $counts] == 1} {
+        append sentence " Each corner has $counts samples."
+    } else {
+        append sentence " The corners have [lindex $counts 0] to [lindex $counts end] samples."
+    }
+    lappend lines $sentence
+    if {$bounded} {
+        lappend lines "" "A time marked (lower bound) is the span that the bench simulated, because the level did not leave its bound within it."
+    }
+
+    set least_nominal [extreme least [dict map {corner info} $result {dict get $info nominal}] $corners tret_us]
+    set least_hot [extreme least [dict map {corner info} $result {dict get $info hot}] $corners tret_us]
+    set least_sample {}
+    foreach corner $corners {
+        lassign [dict get $result $corner least] value sample
+        if {![llength $least_sample] || $value < [lindex $least_sample 0]} {
+            set least_sample [list $value "$corner sample $sample"]
+        }
+    }
+    lappend lines "" "The least nominal tret_us is [show [lindex $least_nominal 0]] us at [lindex $least_nominal 1],\
+the least of the samples is [show [lindex $least_sample 0]] us at [lindex $least_sample 1],\
+and the least at $hot C is [show [lindex $least_hot 0]] us at [lindex $least_hot 1]."
+    return [join $lines \n]
+}
+
+# WRITE AND HOLD
+
+proc ::report::nominal_figures {spec bench corners names} {
+    set runs [runs $spec $bench $corners nominal]
+    set result [dict create]
+    foreach corner $corners {
+        set folder [dict get $runs $corner nominal]
+        dict set result $corner [run_figures $folder $names]
+        if {$bench eq "hold"} {
+            set log [file join $folder run.log]
+            dict for {name found} [log_figures $log] {
+                if {$name ni $names} {
+                    error "[relative $log]:[lindex $found 1]: figure $name has no column in the hold table"
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc ::report::write_section {spec corners} {
+    variable write
+    set figures [nominal_figures $spec write $corners $write]
+    set rows [lmap corner $corners {
+        list $corner {*}[lmap name $write {show [dict get $figures $corner $name]}]
+    }]
+    lassign [extreme greatest $figures $corners t90_ns] t90 t90_corner
+    lassign [extreme greatest $figures $corners vstress_v] stress stress_corner
+    return [join [list "## Write" "" [table [list Corner {*}$write] $rows] "" \
+        "The greatest t90_ns is [show $t90] ns at $t90_corner, and the greatest vstress_v is [show $stress] V at $stress_corner."] \n]
+}
+
+proc ::report::hold_section {spec corners} {
+    variable hold
+    set figures [nominal_figures $spec hold $corners $hold]
+    set rows [lmap corner $corners {
+        list $corner {*}[lmap name $hold {show_figure $name [dict get $figures $corner $name]}]
+    }]
+    lassign [extreme least $figures $corners margin1_mv] one one_corner
+    lassign [extreme least $figures $corners margin0_mv] zero zero_corner
+    return [join [list "## Hold" "" [table [list Corner {*}$hold] $rows] "" \
+        "The least margin1_mv is [show $one] mV at $one_corner, and the least margin0_mv is [show $zero] mV at $zero_corner."] \n]
+}
+
+# REPORT
+
+proc ::report::report {folder out} {
+    set folder [file normalize $folder]
+    if {![file isdirectory $folder]} {
+        error "[relative $folder]: no such run folder"
+    }
+    set file [file join $folder report.json]
+    set data [read_json $file]
+    if {[field $file $data name] ne "gc2t"} {
+        error "[relative $file]: a run of [field $file $data name], not gc2t"
+    }
+    set version [field $file $data version]
+    set verdict [field $file $data verdict]
+    set corners [corners $file [field $file $data checks spec items]]
+    set spec [file join $folder spec]
+
+    set rows [spec $folder $data]
+    set specification [list "## Specification" "" [table {Row Limit Worst Where Status} \
+        [lmap row $rows {lrange $row 0 4}]]]
+    foreach row $rows {
+        lassign $row name - - - status reason
+        if {$reason ne ""} {
+            lappend specification "" "$name was $status: $reason."
+        }
+    }
+    set retention [retention_section $spec $corners]
+    set write [write_section $spec $corners]
+    set hold [hold_section $spec $corners]
+
+    set text [join [list \
+        "Generated by `tclsh benches/report.tcl` (`make report`) from the signoff run of gc2t. Do not edit it by hand." \
+        "" "# gc2t bench figures" "" \
+        "The figures come from `signoff run signoff/gc2t.toml` with signoff $version, whose verdict was $verdict.\
+The working tree was at commit [commit $out] when this report was written." \
+        "" [join $specification \n] "" $retention "" $write "" $hold] \n]\n
+
+    file mkdir [file dirname $out]
+    ::crosscheck::write_text $out.new $text
+    file rename -force $out.new $out
+}
+
+proc ::report::main {arguments} {
+    variable run
+    variable out
+    set usage "usage: report.tcl ?RUN_FOLDER? ?-out FILE?"
+    set folder $run
+    set file $out
+    set given 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {$word eq "-out"} {
+            if {![llength $arguments]} {
+                error $usage
+            }
+            set arguments [lassign $arguments file]
+        } elseif {!$given && [string index $word 0] ne "-"} {
+            set folder $word
+            set given 1
+        } else {
+            error $usage
+        }
+    }
+    report $folder [file normalize $file]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::report::main $::argv} message]} {
+        puts stderr "report: [lindex [split $message \n] 0]"
+        exit 1
+    }
+}
