@@ -1,0 +1,480 @@
+package require Tcl 8.6
+
+namespace eval ::crosscheck {
+    variable sizing [file dirname [file normalize [info script]]]
+    variable root [file dirname $sizing]
+    variable runs [file join $root build crosscheck]
+    variable limit 1.5          ;# bench over hand, and hand over bench
+    variable frequency 1e6      ;# AC analysis for C_SN
+    variable intervals 40       ;# steps of the write integral
+    variable ports {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
+}
+
+# FILES AND NUMBERS
+
+proc ::crosscheck::relative {file} {
+    set prefix $::crosscheck::root/
+    set file [file normalize $file]
+    if {[string first $prefix $file] == 0} {
+        return [string range $file [string length $prefix] end]
+    }
+    return $file
+}
+
+proc ::crosscheck::read_text {file} {
+    if {![file isfile $file]} {
+        error "[relative $file]: no such file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::crosscheck::write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Plain decimals as ngspice's echo prints them. NaN, Inf and hexadecimal are no figures.
+proc ::crosscheck::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# A SPICE value with its scale letter (30n, 0.9, -800m), or "" for an expression.
+proc ::crosscheck::spice_number {text} {
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
+    if {![regexp -nocase $pattern $text -> mantissa scale]} {
+        return ""
+    }
+    set factors {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18 {} 1}
+    return [expr {$mantissa * [dict get $factors [string tolower $scale]]}]
+}
+
+# Lines of a deck with continuation lines joined to their first line.
+proc ::crosscheck::joined_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# FIGURES OF A LOG
+
+# Every line "name = value". The lines of a .meas with more words after the
+# value are kept as they are and fail only if one of them is asked for.
+proc ::crosscheck::figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc ::crosscheck::figure {figures file name} {
+    if {![dict exists $figures $name]} {
+        error "[relative $file]: no figure $name"
+    }
+    set values [lsort -unique [dict get $figures $name]]
+    if {[llength $values] > 1} {
+        error "[relative $file]: $name is printed more than once, as [join $values { and }]"
+    }
+    set value [lindex $values 0]
+    if {![is_number $value]} {
+        error "[relative $file]: $name is '$value', not a number"
+    }
+    return $value
+}
+
+# BENCH RUN FOLDER
+
+# Numeric .param values of run.sp by lower-case name. An expression is kept
+# as its text and fails only if it is asked for.
+proc ::crosscheck::params {file text} {
+    set params [dict create]
+    foreach line [joined_lines $text] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+            continue
+        }
+        regsub -all {\s*=\s*} $body = body
+        foreach word [regexp -all -inline {\S+} $body] {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $word -> key value]} {
+                continue
+            }
+            set key [string tolower $key]
+            if {[dict exists $params $key]} {
+                set before [dict get $params $key]
+                set same [expr {$before eq $value}]
+                if {!$same && [spice_number $before] ne "" && [spice_number $value] ne ""} {
+                    set same [expr {[spice_number $before] == [spice_number $value]}]
+                }
+                if {!$same} {
+                    error "[relative $file]: .param $key is set twice, to $before and $value"
+                }
+            }
+            dict set params $key $value
+        }
+    }
+    return $params
+}
+
+proc ::crosscheck::param {bench key} {
+    set file [file join [dict get $bench folder] run.sp]
+    set params [dict get $bench params]
+    if {![dict exists $params $key]} {
+        error "[relative $file]: no .param $key"
+    }
+    set value [spice_number [dict get $params $key]]
+    if {$value eq ""} {
+        error "[relative $file]: .param $key is '[dict get $params $key]', not a number"
+    }
+    return $value
+}
+
+# The lines of run.sp before .include cells.spice hold the models, options,
+# temperature and supply of the bench. An include with a relative path is
+# anchored in the bench's folder, because the copy is read from another one.
+proc ::crosscheck::header {file text} {
+    set folder [file dirname [file normalize $file]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.inc(lude)?\s+"?(\./)?cells\.spice"?\s*$} $line]} {
+            return [join $lines \n]
+        }
+        if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+)("?)([^"\s]+)("?)(.*)$} $line -> directive open path close rest]
+            && [file pathtype $path] eq "relative" && [string index $path 0] ni {$ ~}} {
+            set line "$directive$open[file join $folder $path]$close$rest"
+        }
+        lappend lines $line
+    }
+    error "[relative $file]: no .include cells.spice"
+}
+
+# The tile instance with its ports in the order of the extracted subcircuit.
+proc ::crosscheck::tile {file text nets} {
+    set ports {}
+    foreach line [joined_lines $text] {
+        if {[regexp -nocase {^\s*\.subckt\s+gc2t_tile\s+(.*)$} $line -> rest]} {
+            foreach word [regexp -all -inline {\S+} $rest] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+        }
+    }
+    if {![llength $ports]} {
+        error "[relative $file]: no .subckt gc2t_tile"
+    }
+    set expected [lsort [string toupper $::crosscheck::ports]]
+    if {[lsort [string toupper $ports]] ne $expected} {
+        error "[relative $file]: gc2t_tile has ports '$ports', expected [join $::crosscheck::ports]"
+    }
+    foreach net $nets {
+        if {![regexp -nocase "(^|\\s)${net}(\\s|\$)" $text]} {
+            error "[relative $file]: no net $net"
+        }
+    }
+    return "Xdut [join $ports] gc2t_tile"
+}
+
+# run.sp, cells.spice and run.log of one bench run, read and checked before
+# any simulation.
+proc ::crosscheck::bench {folder} {
+    set folder [file normalize $folder]
+    if {![file isdirectory $folder]} {
+        error "[relative $folder]: no such run folder"
+    }
+    set bench [dict create folder $folder]
+    foreach name {run.sp cells.spice run.log} {
+        dict set bench $name [read_text [file join $folder $name]]
+    }
+    set deck [file join $folder run.sp]
+    dict set bench params [params $deck [dict get $bench run.sp]]
+    dict set bench header [header $deck [dict get $bench run.sp]]
+    dict set bench figures [figures [dict get $bench run.log]]
+    return $bench
+}
+
+proc ::crosscheck::bench_figure {bench name} {
+    return [figure [dict get $bench figures] [file join [dict get $bench folder] run.log] $name]
+}
+
+# SIMULATION
+
+# One run folder: the bench's header, its cells, the deck with its
+# placeholders filled and a .spiceinit, then ngspice in batch.
+proc ::crosscheck::simulate {template folder bench placeholders} {
+    set deck [string map $placeholders [read_text $template]]
+    foreach {key -} $placeholders {
+        if {[string first $key $deck] >= 0} {
+            error "[relative $template]: $key is left in the deck"
+        }
+    }
+
+    # Only an earlier crosscheck run is replaced.
+    set folder [file normalize $folder]
+    if {[llength [glob -nocomplain -directory $folder *]] && ![file exists [file join $folder bench.spice]]} {
+        error "[relative $folder] holds no crosscheck run and is left alone"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set source [relative [dict get $bench folder]]
+    write_text [file join $folder bench.spice] \
+        "* lines of $source/run.sp before its cells, copied by sizing/crosscheck.tcl\n[dict get $bench header]\n"
+    write_text [file join $folder cells.spice] [dict get $bench cells.spice]
+    set name [file tail $template]
+    write_text [file join $folder $name] $deck
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
+
+    set log [file join $folder [file rootname $name].log]
+    set here [pwd]
+    set ::env(OMP_NUM_THREADS) 1
+    cd $folder
+    try {
+        set failed [catch {exec ngspice -b $name >& $log}]
+    } finally {
+        cd $here
+    }
+    if {$failed} {
+        error "ngspice failed on [relative $folder]/$name, see [file tail $log]"
+    }
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|timestep too small|no such vector} $line]} {
+            error "ngspice on [relative $folder]/$name: [string trim $line]"
+        }
+    }
+    return [list $log [figures $text]]
+}
+
+# The operating point must hold SN where the deck put it, or a failed
+# analysis has left an older vector in place.
+proc ::crosscheck::held {figures log name level} {
+    set value [figure $figures $log $name]
+    if {abs($value - $level) > 1e-4} {
+        error "[relative $log]: $name is $value, the deck held SN at $level"
+    }
+    return $value
+}
+
+# JUDGEMENT
+
+proc ::crosscheck::show {value} {
+    return [format %.5g $value]
+}
+
+# Returns {pass line}, with the line "crosscheck NAME: bench X, hand Y, ratio R".
+proc ::crosscheck::judge {name bench hand} {
+    variable limit
+    if {$bench <= 0 || $hand <= 0} {
+        return [list 0 "crosscheck $name: bench [show $bench], hand [show $hand], ratio none"]
+    }
+    set ratio [expr {double($bench) / $hand}]
+    set pass [expr {$ratio >= 1.0 / $limit && $ratio <= $limit}]
+    return [list $pass "crosscheck $name: bench [show $bench], hand [show $hand], ratio [format %.4g $ratio]"]
+}
+
+# RETENTION
+
+# The figures of a retention run that the hand figure needs. The hand figure
+# is that of a 0, so it has nothing to compare unless the 0 crossed V0_max
+# within the span and set tret_us.
+proc ::crosscheck::retention_inputs {bench} {
+    set tret [bench_figure $bench tret_us]
+    set tret0 [bench_figure $bench tret0_us]
+    set bound [bench_figure $bench lower_bound]
+    set start [bench_figure $bench v0_after_partner_v]
+    set v0_max [param $bench v0_max]
+    set log [relative [file join [dict get $bench folder] run.log]]
+    if {$bound == 1} {
+        error "$log: lower_bound is 1, no level left its bound in the span, so tret_us has no hand figure"
+    }
+    if {$bound != 0} {
+        error "$log: lower_bound is $bound, neither 0 nor 1"
+    }
+    if {abs($tret - $tret0) > 1e-6 * max(abs($tret), abs($tret0))} {
+        error "$log: tret_us is $tret but tret0_us is $tret0, so a 1 set tret_us and the hand figure of a 0 does not apply"
+    }
+    if {$start >= $v0_max} {
+        error "$log: v0_after_partner_v is $start, not below V0_max $v0_max"
+    }
+    return [dict create tret $tret start $start v0_max $v0_max vdd [param $bench vdd]]
+}
+
+# Retention in us of C_SN in F charged by a leak in A from start to V0_max.
+proc ::crosscheck::retention_hand {csn leak start v0_max} {
+    if {$csn <= 0} {
+        error "C_SN is $csn F, not positive"
+    }
+    if {$leak <= 0} {
+        error "the leak into SN is $leak A, so a 0 does not rise"
+    }
+    return [expr {$csn * ($v0_max - $start) / $leak * 1e6}]
+}
+
+proc ::crosscheck::retention {folder out} {
+    variable frequency
+    set bench [bench $folder]
+    set inputs [retention_inputs $bench]
+    set tile [tile [file join [dict get $bench folder] cells.spice] [dict get $bench cells.spice] x00_sn]
+    set level [format %.6f [expr {([dict get $inputs start] + [dict get $inputs v0_max]) / 2.0}]]
+
+    lassign [simulate [file join $::crosscheck::sizing crosscheck_retention.sp] $out $bench \
+        [list VDD_LEVEL [dict get $inputs vdd] SN_LEVEL $level TILE_INSTANCE $tile FREQUENCY $frequency]] log figures
+    held $figures $log level_v $level
+    set leak [figure $figures $log leak_a]
+    set csn [figure $figures $log csn_f]
+    set conductance [figure $figures $log conductance_s]
+    set susceptance [expr {2 * acos(-1) * $frequency * $csn}]
+    if {abs($conductance) > 0.01 * $susceptance} {
+        error "[relative $log]: the leak conductance $conductance S is not small against omega C_SN $susceptance S"
+    }
+    set hand [retention_hand $csn $leak [dict get $inputs start] [dict get $inputs v0_max]]
+
+    write_text [file join $out hand.txt] [join [list \
+        "Generated by sizing/crosscheck.tcl from [relative [dict get $bench folder]]." \
+        "x00_sn held at $level V, halfway from v0_after_partner_v to V0_max" \
+        "leak into SN $leak A" \
+        "C_SN $csn F at $frequency Hz, conductance $conductance S" \
+        "swing [show [expr {[dict get $inputs v0_max] - [dict get $inputs start]}]] V" \
+        "tret_hand [show $hand] us, bench tret_us [dict get $inputs tret]"] \n]\n
+    return [judge tret_us [dict get $inputs tret] $hand]
+}
+
+# WRITE
+
+# The figures of a write run that the hand figure needs. The hand figure is
+# that of the 0 written over a 1, so t90_0_ns must have set t90_ns.
+proc ::crosscheck::write_inputs {bench} {
+    set t90 [bench_figure $bench t90_ns]
+    set t90_0 [bench_figure $bench t90_0_ns]
+    set from [bench_figure $bench v0_from_v]
+    set final [bench_figure $bench v0_final_v]
+    set log [relative [file join [dict get $bench folder] run.log]]
+    if {abs($t90 - $t90_0) > 1e-6 * max(abs($t90), abs($t90_0))} {
+        error "$log: t90_ns is $t90 but t90_0_ns is $t90_0, so the 1 set t90_ns and the hand figure of a 0 does not apply"
+    }
+    if {$from <= $final} {
+        error "$log: v0_from_v $from is not above v0_final_v $final"
+    }
+    return [dict create t90 $t90 from $from final $final vdd [param $bench vdd] vneg [param $bench vneg]]
+}
+
+# Midpoints of equal steps from the level before the write to 90 % of the
+# swing. At ss the current changes by less than a factor of 2 within the last
+# of 40 steps, where the midpoint gives the step's time to about 1 %.
+proc ::crosscheck::write_levels {from final intervals} {
+    set target [expr {$from - 0.9 * ($from - $final)}]
+    set step [expr {($from - $target) / $intervals}]
+    set levels {}
+    for {set index 0} {$index < $intervals} {incr index} {
+        lappend levels [format %.6f [expr {$from - ($index + 0.5) * $step}]]
+    }
+    return [list $step $levels]
+}
+
+# t90 in ns from {level C_SN current} points, each for one step of width step.
+proc ::crosscheck::write_hand {step points} {
+    set total 0.0
+    foreach point $points {
+        lassign $point level csn current
+        if {$csn <= 0} {
+            error "C_SN is $csn F at $level V, not positive"
+        }
+        if {$current <= 0} {
+            error "the current out of SN is $current A at $level V, so the 0 is not written"
+        }
+        set total [expr {$total + $csn * $step / $current}]
+    }
+    return [expr {$total * 1e9}]
+}
+
+proc ::crosscheck::write_points {levels} {
+    variable frequency
+    set lines {}
+    set index 0
+    foreach level $levels {
+        incr index
+        lappend lines "alter vsn dc = $level" op \
+            "let level = v(xdut.x01_sn)" \
+            "let current = -i(vsn)" \
+            "echo \"point$index.level_v = \$&level\"" \
+            "echo \"point$index.current_a = \$&current\"" \
+            "ac lin 1 $frequency $frequency" \
+            "let csn = -imag(i(vsn)) / (2 * pi * $frequency)" \
+            "echo \"point$index.csn_f = \$&csn\"" \
+            "destroy all" ""
+    }
+    return [join $lines \n]
+}
+
+proc ::crosscheck::write {folder out} {
+    variable intervals
+    set bench [bench $folder]
+    set inputs [write_inputs $bench]
+    set tile [tile [file join [dict get $bench folder] cells.spice] [dict get $bench cells.spice] x01_sn]
+    lassign [write_levels [dict get $inputs from] [dict get $inputs final] $intervals] step levels
+
+    lassign [simulate [file join $::crosscheck::sizing crosscheck_write.sp] $out $bench \
+        [list VDD_LEVEL [dict get $inputs vdd] VNEG_LEVEL [dict get $inputs vneg] \
+            SN_LEVEL [lindex $levels 0] TILE_INSTANCE $tile LEVEL_POINTS [write_points $levels]]] log figures
+    set points {}
+    set index 0
+    foreach level $levels {
+        incr index
+        held $figures $log point$index.level_v $level
+        lappend points [list $level [figure $figures $log point$index.csn_f] [figure $figures $log point$index.current_a]]
+    }
+    set hand [write_hand $step $points]
+
+    set lines [list "Generated by sizing/crosscheck.tcl from [relative [dict get $bench folder]]." \
+        "x01_sn from [dict get $inputs from] V to 90 % of the swing to [dict get $inputs final] V, $intervals steps of [show $step] V" \
+        "level_v csn_f current_a"]
+    foreach point $points {
+        lappend lines [join $point]
+    }
+    lappend lines "t90_hand [show $hand] ns, bench t90_ns [dict get $inputs t90]"
+    write_text [file join $out hand.txt] [join $lines \n]\n
+    return [judge t90_ns [dict get $inputs t90] $hand]
+}
+
+# COMMAND
+
+proc ::crosscheck::main {arguments} {
+    variable limit
+    set usage "usage: crosscheck.tcl retention|write RUN_FOLDER ?-out FOLDER?"
+    if {[llength $arguments] ni {2 4}} {
+        error $usage
+    }
+    lassign $arguments kind folder option out
+    if {$kind ni {retention write}} {
+        error $usage
+    }
+    if {$option eq ""} {
+        set out [file join $::crosscheck::runs ${kind}_[file tail [file normalize $folder]]]
+    } elseif {$option ne "-out" || $out eq ""} {
+        error $usage
+    }
+    lassign [$kind $folder [file normalize $out]] pass line
+    puts $line
+    if {!$pass} {
+        set name [lindex [split [lindex $line 1] :] 0]
+        error "$name: bench over hand is outside 1/$limit to $limit"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::crosscheck::main $::argv} message]} {
+        puts stderr "crosscheck: $message"
+        exit 1
+    }
+}
