@@ -17,7 +17,7 @@ for pulse in $pulses; do
     sed "s/^    t_write_ns .*/    t_write_ns  $pulse/" design.orig > designs/gc2t.tcl
     grep -q "^    t_write_ns  $pulse\$" designs/gc2t.tcl || { echo "pulse: no t_write_ns in the design file" >&2; exit 1; }
     make benches >>build.txt 2>&1 || { echo "pulse: benches failed for $pulse ns" >&2; exit 1; }
-    signoff sim signoff/gc2t.toml retention --corner sf >sim_$pulse.txt 2>&1 || true
+    signoff sim signoff/gc2t.toml retention --corner sf -j 2 >sim_$pulse.txt 2>&1 || true
     row=$(grep '^row retention,' sim_$pulse.txt || true)
     [ -n "$row" ] || { echo "pulse: no retention row for $pulse ns, see $copy/sim_$pulse.txt" >&2; exit 1; }
     levels=$(grep '^retention sf mismatch:' sim_$pulse.txt | grep -oE '(v0_release_v|v0_after_partner_v)=[^,]*' | tr '\n' ' ')
