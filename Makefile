@@ -52,7 +52,7 @@ STEP = sh -c 'start=$$(date +%s); echo "== $$0"; "$$@"; status=$$?; \
 	echo "== $$0 took $$(( $$(date +%s) - start )) s"; exit $$status'
 
 # The tile tests read the built GDS and LEF, so the layout comes first.
-unit: layout
+unit: layout benches
 	$(TCLSH) tests/all.tcl
 
 signoff: layout netlist benches

@@ -117,7 +117,7 @@ if tret1 < tret0
   let bound = bound1
 end
 if bound > 0.5
-  echo note: no level left its bound within the simulated span, tret_us is a lower bound
+  echo note: no level left its bound within the simulated span so tret_us is a lower bound
 end
 echo tret_us = $&tret
 echo tret0_us = $&tret0
