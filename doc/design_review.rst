@@ -8,9 +8,9 @@ second table holds four cases from a second reading of the plan, with the
 shortest simulation run for each so far. Each row names the part that holds
 its covering test. When that part lands, the row names the test or row and the
 run that passed it. A case that fails stays in the table and in
-``signoff/pending``. The third table holds what the first sizing found, and the
-last one the findings F1 to F3 of the review of the landed tile, with the
-redraw that answers them.
+``signoff/pending``. The third table holds what the first sizing found, the
+fourth the findings F1 to F3 of the review of the landed tile, with the
+redraw that answers them, and the last one what the first benches found.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -34,9 +34,15 @@ redraw that answers them.
        using MW's real biases. It takes C_SN with MR's gate in hold (about
        0.28 fF, not 0.46 fF). A level still inside its bound at the end of the
        span prints the span as a lower bound.
-     - Retention bench at every corner (*gc2t benches and rows*). tret by
-       hand at one table point in the size tests (*device tables and size
-       -topo 2T*). ``compare`` (*bench through CACE and ngspice, and
+     - Retention bench (benches/retention.sch): row retention at five
+       corners with 40 samples each and row retention_nominal, both judged
+       from the level after release with V1_min and V0_max, in
+       ``signoff run signoff/gc2t.toml`` (the run named in the gc2t notes,
+       section Benches). The worst is 16.1 ms at fs, sample 13. tret at fs
+       against C_SN x loss / I from an operating point of the same extracted
+       tile (``make crosscheck``, ratio 1.066). Still to come: tret by hand
+       at one table point in the size tests (*device tables and size -topo
+       2T*) and ``compare`` (*bench through CACE and ngspice, and
        compare*).
    * - R2
      - The falling RWL (MR's source) pulls SN down while MR conducts. A 1 at
@@ -121,8 +127,12 @@ redraw that answers them.
        ideal edges. A real driver overshoots.
      - medium
      - The VNEG search stops at -0.95 V.
-     - Search bound (*device tables and size -topo 2T*). Stress row of gc2t
-       (*gc2t benches and rows*). Stress row of gc16x16 (*gc16x16 macro*).
+     - Stress row of gc2t on the write bench (benches/write.sch), which
+       covers every terminal pair of the eight devices of the tile and
+       writes a 1 over a 1: 1.700 V at every corner at VNEG = -0.8 V, in the
+       run named in the gc2t notes. Still to come: the search bound
+       (*device tables and size -topo 2T*) and the stress row of gc16x16
+       (*gc16x16 macro*).
    * - R9
      - Liberty's slow view is not the slowest read. The slowest read is at fs,
        30 % to 110 % slower than at ss.
@@ -146,8 +156,8 @@ redraw that answers them.
      - none (a check)
      - None needed. The mismatch row of retention, not the nominal one, sets
        the cell.
-     - Retention row with 40 samples at every corner (*gc2t benches and
-       rows*).
+     - Retention row with 40 samples at every corner (benches/retention.sch,
+       in the run named in the gc2t notes).
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -200,11 +210,15 @@ redraw that answers them.
        datasheet and Liberty. Retention, hold and pattern start from the
        levels that this pulse leaves at each corner, written over the
        opposite value.
-     - not built yet: *gc2t benches and rows*, *views*
-     - Held for the plan. In a scratch deck a pulse of t90 left a 0 at
-       0.219 V after release at ss and 0.223 V at sf, against 0.087 V and
-       0.097 V after 200 ns, which halves the allowed loss to V0_max
-       (0.35 V). Listed as ``bugram:gc2t:write_pulse``.
+     - built for gc2t; not built yet: *views*, *gc16x16 macro*
+     - t_write_ns = 30 in designs/gc2t.tcl. The retention and hold benches
+       write the opposite value with 200 ns and then the data with this
+       pulse. sizing/pulse.sh ran the retention bench at sf with 40 samples
+       for pulses of 20 ns to 50 ns: at 20 ns two samples sat above V0_max
+       after the partner's step, at 30 ns the worst sat 18 mV below it with
+       21.7 ms of retention. The promise in the datasheet and Liberty and
+       the macro's pattern bench stay listed as
+       ``bugram:gc2t:write_pulse``.
 
 .. list-table:: Findings of the first sizing
    :header-rows: 1
@@ -284,9 +298,11 @@ redraw that answers them.
        corner and runs in CI, the fault shield_dropped of
        ``signoff/gc2t.toml`` (the shield's li left out, 31.4 aF to the
        partner), which it must catch, and the pad gap cases of the floorplan
-       tests. The read
-       column and retention benches (*gc2t benches and rows*, not built yet)
-       move the partner after the selected cell is set.
+       tests. The retention bench (benches/retention.sch) rewrites the
+       partner 0 to 1 after a stored 0 and 1 to 0 after a stored 1, and
+       the hold bench writes the partner row with both data. The read
+       column bench (*gc2t read column bench*, not built yet) does the same
+       before a read.
    * - F2
      - The sense time was chosen on a bit line with no sense buffer. With
        3 fF of buffer input and precharge drain on the extracted column, the
@@ -317,3 +333,37 @@ redraw that answers them.
      - The tile tests tile-lef-size, tile-gds-box and tile-array-lef-size,
        and gc2t_array (2 x 2 tiles at their pitch) in the library of
        ``signoff/gc2t.toml``, whose drc and lvs judge abutment on every run.
+
+.. list-table:: Findings of the first benches
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - ID
+     - Finding (benches in benches/, runs named in the gc2t notes, section
+       Benches)
+     - Consequence
+     - Part that acts on it
+   * - B1
+     - ngspice's default charge tolerance (chgtol, 10 fC) is ten times the
+       charge on SN. With it the hold bench left a fresh 1 30 mV low at
+       0.1 ns and at 1 ns steps, against 0.02 ns steps. The partner deck of
+       the coupling section needed 0.02 ns steps for the same reason.
+     - Every bench sets ``chgtol=1e-18``. Then 1 ns steps agree with
+       0.02 ns steps within 0.3 mV and run about 17 times faster.
+     - All benches. The partner deck still runs with 0.02 ns steps.
+   * - B2
+     - In gc2t_array RBL1 and RBL2 couple by 0.48 fF across the side of the
+       tile, against 10 aF between the two RBLs inside a tile. In the hold
+       bench a column reading a 0 beside a falling 1 across that side
+       drooped to 0.80 V to 0.83 V, while the others stayed near 0.93 V.
+       Over 16 rows that is about 1.9 fF beside the 11.3 fF of RBL.
+     - A read of a 0 beside a read of a 1 may lose separation in the macro.
+       The read column bench holds one column and cannot show it.
+     - Listed as ``bugram:gc2t:rbl_neighbour``: *gc2t read column bench*
+       (the column's load) and *gc16x16 macro* (the access bench).
+   * - B3
+     - A precharge device that never turns off is not caught by the hold
+       bench. RBL of a 1 still falls to 0.35 V, so every read counts.
+     - The hold rows only judge SN. A stuck precharge is a fault of the
+       periphery.
+     - *macro periphery* and the access bench of *gc16x16 macro*.

@@ -9,7 +9,7 @@ device (MW) and an nfet_01v8_lvt read and storage device (MR). Its signed-off
 unit is the tile `gc2t_tile`: two rows of two cells and a tap row, 4 bits in
 3.9 x 3.995 um. The cell `gc2t_array` places 2 x 2 tiles at their pitch and is
 signed off with the tile, so that DRC and LVS judge the tiles' abutment.
-doc/gc2t.md describes the cell, its layout, its coupling and its first sizing. gc3t (a 3T cell) and gc16x16 (a 16 x 16 macro of gc2t cells) follow.
+doc/gc2t.md describes the cell, its layout, its coupling, its first sizing and its benches. gc3t (a 3T cell) and gc16x16 (a 16 x 16 macro of gc2t cells) follow.
 
 ## Getting started
 
@@ -24,6 +24,18 @@ Run the tests, every layout and netlist from source, and the sign-off:
 `make test` is what CI runs (`.ci/run`). It prints the time of every step and
 ends by printing `signoff/pending`, the list of items not built or not met yet.
 
+The benches of gc2t are xschem schematics in benches/ (write, retention and
+hold). `make benches` netlists them into build/benches with the design values
+of designs/gc2t.tcl, and `signoff run signoff/gc2t.toml` runs them on the
+extracted tile and array at every corner of the specification, retention
+with 40 mismatch samples at each. The gc2t run takes about 4 minutes on two
+cores. After a sign-off run:
+
+| command | does |
+|---|---|
+| `make crosscheck` | compares nominal retention at fs and t90 at ss of the run with a hand calculation on an operating point of the same extracted tile, and fails outside a ratio of 1.5; CI runs it |
+| `make report` | writes reports/gc2t/bench.md, every bench figure at every corner and the worst sample, naming the run |
+
 The sizing decks and the layout sweep run outside CI:
 
 | command | does |
@@ -31,6 +43,7 @@ The sizing decks and the layout sweep run outside CI:
 | `make sizing` | extracts the tile and runs every hand-sizing deck of sizing/ at the five corners (about 3 minutes on 3 cores); doc/gc2t.md names the target of each figure |
 | `make coupling` | extracts the tile, prints the coupling table of SN and runs the partner transient, which fails above 20 mV at any corner; CI runs it |
 | `make grid` | sign-off drc, lvs and lef of the tile and the array at the sixteen corners of the size grid, in a copy of the committed tree under build/grid |
+| `sizing/pulse.sh` | the retention bench at sf with 40 samples for shortest write pulses of 20 ns to 50 ns, in a copy of the committed tree under build/pulse |
 
 ## Tools
 
@@ -39,7 +52,7 @@ The sizing decks and the layout sweep run outside CI:
 | tclsh 8.6 with tcllib | the package and its tests |
 | Magic | layout generators, GDS and LEF |
 | xschem | schematics and their netlists |
-| ngspice | sizing decks, coupling table and partner transient in sizing/, and through signoff |
+| ngspice | sizing decks, coupling table, partner transient and cross-checks in sizing/, and the benches through signoff |
 | Netgen, KLayout | through signoff |
 | sky130A under `$PDK_ROOT` | models, Magic and xschem set-up |
 | `signoff` | DRC, LVS, extraction, LEF, specification rows, goals and faults |
@@ -75,8 +88,10 @@ whose device sizes come from designs/gc2t.tcl.
 | tcl/bugram/cells/ | Magic generators, one cell per file |
 | designs/ | sizes and design values of each block |
 | xschem/ | schematics and symbols |
+| benches/ | xschem benches, which are the signoff decks, and the report script |
 | signoff/ | configurations, locked limits, pending list |
 | doc/ | cell notes and the design review table |
+| reports/ | bench reports, each naming the run that made it |
 | tests/ | tcltest suites, cases, fixtures and fault patches |
 
 Layouts, netlists and sign-off reports go under build/ and are not committed.

@@ -4,13 +4,14 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. No metal capacitor is placed on SN at this stage.
+The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later, on the retention bench. No metal capacitor is placed on SN at this stage.
 
 | value | chosen | main reason |
 |---|---|---|
 | mw_w / mw_l | 0.42 / 0.25 um | MW at fs leaks 4.6 fA nominal and at most 17 fA in five draws of 40 samples, against 245 fA nominal at L = 0.15 um. The narrow MW keeps a fresh 1 near 1.17 V |
 | mr_w / mr_l | 0.42 / 0.25 um | a wider MR couples more of the falling RWL into SN and reads a 1 more slowly at fs. Vt mismatch 16.8 mV. The generator refuses MR shorter than 0.22 um, whose SN pad would come too close to the partner (see Layout) |
 | vneg | -0.8 V | t90 of 7.8 ns at ss against the 20 ns row, stress 1.70 V |
+| t_write_ns | 30 | the shortest write pulse. The worst of 40 samples at sf leaves a 0 18 mV below V0_max after the partner's step (see Benches) |
 | v1_min | 0.85 V | worst separation of 40 samples is 230 mV at fs on the bare column. Half of the samples at fs settle below 0.85 V, and the first reaches it after 23 ms |
 | v0_max | 0.35 V | a 0 stays off during a read, and has 0.17 V to 0.19 V of allowed loss |
 | t_sense_ns | 10 | enough on the bare column (230 mV at fs), not with the sense buffer's load (191 mV, see Read) |
@@ -431,3 +432,79 @@ the end of the pulse the fresh 1 at fs has leaked back through MW by different
 amounts in the run and its reference, which is why its step after the pulse
 reads 9.1 mV. The transient needs 0.02 ns steps, because 0.1 ns steps left the
 fresh 1 14 mV low at fs.
+
+## Benches
+
+Three benches check the cell against the specification on the extracted layout. Each is an xschem schematic in benches/, and its netlist is the deck that signoff runs. `make benches` writes the netlists to build/benches, with the design values of designs/gc2t.tcl filled in through `tcleval`. `signoff run signoff/gc2t.toml` extracts the tile and the array and runs every row at the five corners, at 27 C and 0.9 V.
+
+| bench | circuit | what it does | figures | rows |
+|---|---|---|---|---|
+| write | gc2t_tile | writes a 1 over a 0 (x00) and a 0 over a 1 (x01) with a 200 ns pulse, then a 1 over a 1 and a 0 over a 0 in row 1, then the opposite values in row 0 with the shortest pulse | write.t90_ns (the worse of the two), t90_0_ns, t90_1_ns, v0_short_v, v1_short_v, write.vstress_v | write (ss), stress (every corner) |
+| retention | gc2t_tile | writes a 0 into x00 and a 1 into x01 with the shortest pulse over the opposite value, rewrites the partners 0 to 1 and 1 to 0, then parks WBL0 at VDD and WBL1 at VSS for 200 ms | retention.tret_us (the worse of the two), tret0_us, tret1_us, lower_bound, the levels after release and after the partner's step | retention (40 samples at every corner), retention_nominal, retention_tt_1ms and retention_85c (stretch) |
+| hold | gc2t_array | row 0 holds 0 1 0 1 from the shortest pulse while rows 1 to 3 are each written with both data patterns and read for the whole read window, RBL precharged by a pfet_01v8 of 1/0.15 um per column | margin1_mv (lowest 1 above V1_min), margin0_mv (highest 0 below V0_max), reads_seen | hold_1, hold_0 (project rows, every corner) |
+
+WWL edges take 0.2 ns in every bench, because the macro's row driver is not drawn yet. The sizing decks showed that a faster edge raises a fresh 1 (1.28 V with 50 ps against 1.17 V with 0.2 ns at tt) and leaves the stress at 1.70 V even for a 1 written over a 1 with 20 ps edges (target edge). WBL is an ideal source. Retention and hold start from the levels that the shortest write pulse leaves, and the partner is rewritten after the selected cell is set, as F1 of the design review asks. A 1 is lost below V1_min and a 0 above V0_max. A level that has not crossed its bound by the end of the 200 ms span prints the span with lower_bound = 1, and the deck says so.
+
+Every bench sets `chgtol=1e-18`. ngspice's default charge tolerance of 10 fC is ten times the charge on SN, and with it a fresh 1 in the hold bench came out 30 mV low at 0.1 ns steps and 1 ns steps alike. With the tolerance lowered, 1 ns steps agree with 0.02 ns steps within 0.3 mV and run about 17 times faster. The hold bench counts the 24 reads of rows 1 to 3 whose RBL shows the written value, and prints its margins only when all 24 did, so a broken read leaves both rows without a figure.
+
+### Shortest write pulse
+
+The shortest write pulse, t_write_ns, is a design value. It is the time that WWL spends at VNEG, edges excluded, and retention and hold start from the levels it leaves. A PMOS pulls a 0 down ever more slowly, so a short pulse leaves the 0 higher, and sf with its slow PMOS is the worst corner. sizing/pulse.sh runs the retention bench at sf with 40 samples for several pulses, each in a copy of the committed tree with t_write_ns changed:
+
+| t_write_ns | v0_after_partner_v over 40 samples at sf | worst retention of 40 at sf |
+|---|---|---|
+| 20 | 0.290 V to 0.353 V | 0.22 us (sample 18), 2 samples below 100 us |
+| 25 | 0.279 V to 0.341 V | 13.4 ms (sample 18) |
+| 30 | 0.270 V to 0.332 V | 21.7 ms (sample 18) |
+| 40 | 0.255 V to 0.318 V | 34.6 ms (sample 18) |
+| 50 | 0.246 V to 0.307 V | 44.2 ms (sample 18) |
+
+The sweep ran on commit 4d476a6.
+
+At 20 ns two samples at sf already sit above V0_max after the partner's step, so their retention ends at that step, 0.22 us after the write. We chose 30 ns, which leaves the worst of 40 samples 18 mV below V0_max, with 21.7 ms of retention. Over the 40 samples of the sign-off run below, the level at sf has a mean of 0.295 V and a standard deviation of 13.2 mV, so V0_max lies 4.2 sigma above the mean. Longer pulses gain about 12 mV for each further 10 ns, at the cost of a longer write cycle. A pulse of 30 ns is 2.3 times the nominal t90 at sf (13.1 ns).
+
+### Results
+
+The figures below come from `signoff run signoff/gc2t.toml` on commit RUN_COMMIT, and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The run took 255 s on two cores (taskset), of which 90 s were the specification rows and 164 s the four faults.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| retention | at least 100 us | 16.1 ms | fs, sample 13 |
+| retention_nominal | at least 100 us | 31.0 ms | fs |
+| write | at most 20 ns | 8.26 ns | ss |
+| stress | at most 1.95 V | 1.700 V | every corner |
+| hold_1 | at least 0 mV | 84.6 mV | ff |
+| hold_0 | at least 0 mV | 57.3 mV | sf |
+| retention_tt_1ms (stretch) | at least 1 ms | 105 ms | tt |
+| retention_85c (stretch) | at least 20 us | 138 us | fs, 85 C |
+
+Retention is set by the 0 at every corner, nominal and sampled. No stored 1 reached V1_min within 200 ms in the nominal runs or in the samples at tt, ss, ff and sf. At fs, where half of the samples settle below V1_min (see Sizing), 20 of the 40 sampled 1s crossed it, the first after 25.6 ms. The bench figures lie within 20 % of the transient in the Sizing section, which started from the levels of a 200 ns pulse without the partner's step: nominal retention at fs is 31.0 ms against 38.5 ms there. t90 at ss is 8.26 ns against 7.84 ns in the sizing deck, which simulated one cell with its wiring split to fixed nets (see Decks).
+
+The stress of 1.700 V at every corner is VDD - VNEG, between WWL at VNEG and a WBL or SN at VDD during a write. The step of a 1 at release (to 1.17 V to 1.18 V) stays below it.
+
+At 85 C retention falls to 138 us at fs and 280 us to 490 us elsewhere, so the stretch row of 20 us holds with a factor of 6.9.
+
+In the hold bench the deepest disturbance of a stored 1 is a read of a 1 in another row of its column. Its RBL falls to 0.21 V to 0.27 V, MR of the held cell turns on, and its channel pulls SN down by about 0.2 V until RBL is precharged again. The highest 0 comes from WBL rising to VDD (23.7 mV at tt against 24.9 aF x 0.9 V / 0.961 fF = 23.3 mV from the extracted coupling) and from the partner's 0 to 1 step (13.4 mV against 13.5 mV by the same estimate). Both were compared on one scratch run at tt.
+
+### Checks of the bench figures
+
+`make crosscheck` compares two figures of a sign-off run with a hand calculation on an operating point of the same extracted tile, using the run's own models and cells (sizing/crosscheck.tcl). CI runs it after the sign-off, and it fails when a ratio lies outside 1/1.5 to 1.5.
+
+| figure | run | bench | hand | ratio |
+|---|---|---|---|---|
+| retention.tret_us | retention, fs nominal | 30970 us | 29048 us | 1.066 |
+| write.t90_ns | write, ss | 8.26 ns | 8.13 ns | 1.017 |
+
+For retention the hand figure is C_SN x (V0_max - v0_after_partner_v) / I, with the current into x00_sn held at the middle of that swing and C_SN from an AC source on SN at 1 MHz. For t90 it is the sum of C_SN(V) dV / I(V) over 40 steps of the swing, with WWL0 at VNEG and WBL1 at VSS. Both start from the levels that the bench printed, so a wrong starting level in a bench would not show here.
+
+### Fault mw_regular_vt
+
+The fault tests/faults/mw_regular_vt.patch turns MW into a pfet_01v8 in designs/gc2t.tcl, and its build remakes the layout, the netlists and the benches. DRC and LVS still pass, and the extracted MW becomes a pfet_01v8. At fs a 0 at 0.25 V then takes 1.19 pA through MW instead of 4.09 fA. In the run above the fault failed the retention row at 35.7 us (fs, sample 15), with 28 of the 200 samples below 100 us.
+
+### What the benches leave out
+
+- Only 27 C and 0.9 V are run, apart from retention at 85 C. The crossings of ss at 27 C and ff and fs at 85 C and 0.7 V are run with the read bench.
+- The WWL edge is assumed, and WBL and the hold bench's RWL are ideal sources.
+- The hold bench runs nominal devices only, on a column of four rows. With so few rows RBL falls to 0.2 V during a read of a 1, lower than the clamp of a 16-row column.
+- A precharge device that never turns off is not caught by the hold bench: RBL of a 1 still falls to 0.35 V, so every read counts.
+- In gc2t_array the bit lines RBL1 and RBL2 couple by 0.48 fF across the side of the tile, against 10 aF between RBL0 and RBL1 inside a tile. In the hold bench a column reading a 0 next to a falling 1 across that side droops to 0.80 V to 0.83 V, while the others stay near 0.93 V. Over 16 rows this is about 1.9 fF beside an RBL of 11.3 fF. The read column bench does not hold a neighbour column, so this stands as an open item in signoff/pending.
