@@ -28,7 +28,7 @@ The benches of gc2t are xschem schematics in benches/ (write, retention and
 hold). `make benches` netlists them into build/benches with the design values
 of designs/gc2t.tcl, and `signoff run signoff/gc2t.toml` runs them on the
 extracted tile and array at every corner of the specification, retention
-with 40 mismatch samples at each. The gc2t run takes about 4 minutes on two
+with 40 mismatch samples at each. The gc2t run takes about 5 minutes on two
 cores. After a sign-off run:
 
 | command | does |

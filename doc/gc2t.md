@@ -465,7 +465,7 @@ At 20 ns two samples at sf already sit above V0_max after the partner's step, so
 
 ### Results
 
-The figures below come from `signoff run signoff/gc2t.toml` on commit RUN_COMMIT, and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The run took 255 s on two cores (taskset), of which 90 s were the specification rows and 164 s the four faults.
+The figures below come from `signoff run signoff/gc2t.toml` on commit 6f6da3b, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The sign-off took 286 s, of which 103 s were the specification rows and 181 s the four faults, and CI as a whole took 363 s.
 
 | row | limit | worst | where |
 |---|---|---|---|
