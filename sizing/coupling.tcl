@@ -312,6 +312,16 @@ proc ::coupling::simulate {template folder corner netlist placeholders names} {
         ".param vdd=[dict get $design vdd] vneg=[dict get $design vneg]\n"
     write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
 
+    set log [ngspice $folder $name]
+    set figures [read_figures $log]
+    foreach figure $names {
+        figure $figures $log $figure
+    }
+    return $figures
+}
+
+# One ngspice run of deck NAME in FOLDER, on one thread. Returns the log.
+proc ::coupling::ngspice {folder name} {
     set log [file join $folder [file rootname $name].log]
     set here [pwd]
     set ::env(OMP_NUM_THREADS) 1
@@ -322,13 +332,9 @@ proc ::coupling::simulate {template folder corner netlist placeholders names} {
         cd $here
     }
     if {$failed} {
-        error "ngspice failed on [relative $folder]/$name, see its log"
+        error "ngspice failed on [relative $folder]/$name, see [file tail $log]"
     }
-    set figures [read_figures $log]
-    foreach figure $names {
-        figure $figures $log $figure
-    }
-    return $figures
+    return $log
 }
 
 # STORAGE NODE

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] coupling.tcl]
 
 namespace eval ::crosscheck {
     variable sizing [file dirname [file normalize [info script]]]
@@ -235,18 +236,7 @@ proc ::crosscheck::simulate {template folder bench placeholders} {
     write_text [file join $folder $name] $deck
     write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
 
-    set log [file join $folder [file rootname $name].log]
-    set here [pwd]
-    set ::env(OMP_NUM_THREADS) 1
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b $name >& $log}]
-    } finally {
-        cd $here
-    }
-    if {$failed} {
-        error "ngspice failed on [relative $folder]/$name, see [file tail $log]"
-    }
+    set log [::coupling::ngspice $folder $name]
     set text [read_text $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|timestep too small|no such vector} $line]} {
