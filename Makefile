@@ -5,6 +5,7 @@ BUILD     := build
 NETLISTS  := $(BUILD)/netlist/gc2t_array.spice $(BUILD)/netlist/gc2t_tile.spice $(BUILD)/netlist/gc2t.spice
 BENCHES   := $(patsubst benches/%.sch,$(BUILD)/benches/%.spice,$(wildcard benches/*.sch))
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
+XSCHEM_RUN  = HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc
 
 # xschem writes a '?' where a tcleval fails and still exits 0, so the design
 # file is loaded first and the netlist is searched for the mark.
@@ -27,8 +28,7 @@ netlist: $(NETLISTS)
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/gc2t.sch designs/gc2t.tcl tcl/bugram/design.tcl
 	$(LOAD_DESIGN)
 	mkdir -p $(BUILD)/netlist $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
-	    --tcl 'set lvs_netlist 1; set undo_type memory' -o $(BUILD)/netlist $< </dev/null
+	$(XSCHEM_RUN) --tcl 'set lvs_netlist 1; set undo_type memory' -o $(BUILD)/netlist $< </dev/null
 	test -s $@ && grep -q '^\.subckt $*' $@
 	$(NO_MARK)
 
@@ -42,8 +42,7 @@ benches: $(BENCHES)
 $(BUILD)/benches/%.spice: benches/%.sch xschem/gc2t_tile.sym xschem/gc2t_array.sym xschem/gc2t.sch designs/gc2t.tcl tcl/bugram/design.tcl
 	$(LOAD_DESIGN)
 	mkdir -p $(BUILD)/benches $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
-	    --tcl 'set undo_type memory' -o $(BUILD)/benches $< </dev/null
+	$(XSCHEM_RUN) --tcl 'set undo_type memory' -o $(BUILD)/benches $< </dev/null
 	test -s $@ && grep -q '^\.end' $@
 	$(NO_MARK)
 

@@ -32,11 +32,7 @@ proc ::crosscheck::read_text {file} {
     return $text
 }
 
-proc ::crosscheck::write_text {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} ::crosscheck::write_text {} ::coupling::write_file
 
 # Plain decimals as ngspice's echo prints them. NaN, Inf and hexadecimal are no figures.
 proc ::crosscheck::is_number {text} {
