@@ -39,7 +39,9 @@ $(BUILD)/netlist/gc2t_array.spice: xschem/gc2t_tile.sch xschem/gc2t_tile.sym
 # so every bench depends on the design file.
 benches: $(BENCHES)
 
-$(BUILD)/benches/%.spice: benches/%.sch xschem/gc2t_tile.sym xschem/gc2t_array.sym xschem/gc2t.sch designs/gc2t.tcl tcl/bugram/design.tcl
+PERIPHERY := xschem/rbl_precharge.sch xschem/rbl_precharge.sym xschem/sense_inv.sch xschem/sense_inv.sym
+
+$(BUILD)/benches/%.spice: benches/%.sch xschem/gc2t_tile.sym xschem/gc2t_array.sym xschem/gc2t.sch $(PERIPHERY) designs/gc2t.tcl tcl/bugram/design.tcl
 	$(LOAD_DESIGN)
 	mkdir -p $(BUILD)/benches $(XSCHEM_HOME)/.xschem
 	$(XSCHEM_RUN) --tcl 'set undo_type memory' -o $(BUILD)/benches $< </dev/null

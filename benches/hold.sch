@@ -24,78 +24,22 @@ C {devices/lab_pin.sym} -80 110 0 0 {name=l15 lab=RBL2}
 C {devices/lab_pin.sym} -80 130 0 0 {name=l16 lab=RBL3}
 C {devices/lab_pin.sym} -80 150 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -80 170 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Mpre0
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l40 lab=PRE_N}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l43 lab=RBL0}
-C {sky130_fd_pr/pfet_01v8.sym} 340 300 0 0 {name=Mpre1
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l44 lab=PRE_N}
-C {devices/lab_pin.sym} 360 270 0 0 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 360 300 0 0 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 360 330 0 0 {name=l47 lab=RBL1}
-C {sky130_fd_pr/pfet_01v8.sym} 480 300 0 0 {name=Mpre2
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 460 300 0 0 {name=l48 lab=PRE_N}
-C {devices/lab_pin.sym} 500 270 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 500 330 0 0 {name=l51 lab=RBL2}
-C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=Mpre3
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 600 300 0 0 {name=l52 lab=PRE_N}
-C {devices/lab_pin.sym} 640 270 0 0 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 640 300 0 0 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 640 330 0 0 {name=l55 lab=RBL3}
+C {rbl_precharge.sym} 280 300 0 0 {name=xpre0}
+C {devices/lab_pin.sym} 200 280 0 0 {name=l40 lab=PRE_N}
+C {devices/lab_pin.sym} 200 300 0 0 {name=l41 lab=RBL0}
+C {devices/lab_pin.sym} 200 320 0 0 {name=l42 lab=VDD}
+C {rbl_precharge.sym} 420 300 0 0 {name=xpre1}
+C {devices/lab_pin.sym} 340 280 0 0 {name=l43 lab=PRE_N}
+C {devices/lab_pin.sym} 340 300 0 0 {name=l44 lab=RBL1}
+C {devices/lab_pin.sym} 340 320 0 0 {name=l45 lab=VDD}
+C {rbl_precharge.sym} 560 300 0 0 {name=xpre2}
+C {devices/lab_pin.sym} 480 280 0 0 {name=l46 lab=PRE_N}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l47 lab=RBL2}
+C {devices/lab_pin.sym} 480 320 0 0 {name=l48 lab=VDD}
+C {rbl_precharge.sym} 700 300 0 0 {name=xpre3}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l49 lab=PRE_N}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l50 lab=RBL3}
+C {devices/lab_pin.sym} 620 320 0 0 {name=l51 lab=VDD}
 C {devices/vsource.sym} 200 -400 0 0 {name=Vdd value="\{vdd\}"}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l60 lab=VDD}
 C {devices/gnd.sym} 200 -370 0 0 {name=l61 lab=GND}
@@ -105,16 +49,16 @@ C {devices/gnd.sym} 340 -370 0 0 {name=l63 lab=GND}
 C {devices/vsource.sym} 480 -400 0 0 {name=Vpre value="pulse(0 \{vdd\} \{t_s0+t_pre\} \{edge\} \{edge\} \{t_on-t_pre-edge\} \{t_slot\} 6)"}
 C {devices/lab_pin.sym} 480 -430 0 0 {name=l64 lab=PRE_N}
 C {devices/gnd.sym} 480 -370 0 0 {name=l65 lab=GND}
-C {devices/vsource.sym} 200 -250 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+edge\} \{vdd\} \{t_b\} \{vdd\} \{t_b+edge\} \{vneg\} \{t_b+edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
+C {devices/vsource.sym} 200 -250 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+wwl_edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+wwl_edge\} \{vdd\} \{t_b\} \{vdd\} \{t_b+wwl_edge\} \{vneg\} \{t_b+wwl_edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
 C {devices/lab_pin.sym} 200 -280 0 0 {name=l66 lab=WWL0}
 C {devices/gnd.sym} 200 -220 0 0 {name=l67 lab=GND}
-C {devices/vsource.sym} 340 -250 0 0 {name=Vwwl1 value="pulse(\{vdd\} \{vneg\} \{t_s0\} \{edge\} \{edge\} \{t_write\} \{t_slot\} 2)"}
+C {devices/vsource.sym} 340 -250 0 0 {name=Vwwl1 value="pulse(\{vdd\} \{vneg\} \{t_s0\} \{wwl_edge\} \{wwl_edge\} \{t_write\} \{t_slot\} 2)"}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l68 lab=WWL1}
 C {devices/gnd.sym} 340 -220 0 0 {name=l69 lab=GND}
-C {devices/vsource.sym} 480 -250 0 0 {name=Vwwl2 value="pulse(\{vdd\} \{vneg\} \{t_s2\} \{edge\} \{edge\} \{t_write\} \{t_slot\} 2)"}
+C {devices/vsource.sym} 480 -250 0 0 {name=Vwwl2 value="pulse(\{vdd\} \{vneg\} \{t_s2\} \{wwl_edge\} \{wwl_edge\} \{t_write\} \{t_slot\} 2)"}
 C {devices/lab_pin.sym} 480 -280 0 0 {name=l70 lab=WWL2}
 C {devices/gnd.sym} 480 -220 0 0 {name=l71 lab=GND}
-C {devices/vsource.sym} 620 -250 0 0 {name=Vwwl3 value="pulse(\{vdd\} \{vneg\} \{t_s4\} \{edge\} \{edge\} \{t_write\} \{t_slot\} 2)"}
+C {devices/vsource.sym} 620 -250 0 0 {name=Vwwl3 value="pulse(\{vdd\} \{vneg\} \{t_s4\} \{wwl_edge\} \{wwl_edge\} \{t_write\} \{t_slot\} 2)"}
 C {devices/lab_pin.sym} 620 -280 0 0 {name=l72 lab=WWL3}
 C {devices/gnd.sym} 620 -220 0 0 {name=l73 lab=GND}
 C {devices/vsource.sym} 200 -100 0 0 {name=Vrwl0 value="\{vdd\}"}
@@ -143,7 +87,8 @@ C {devices/lab_pin.sym} 620 20 0 0 {name=l88 lab=WBL3}
 C {devices/gnd.sym} 620 80 0 0 {name=l89 lab=GND}
 C {devices/code_shown.sym} -300 500 0 0 {name=design only_toplevel=false value="tcleval(* design values of designs/gc2t.tcl
 .param vneg=[::bugram::param gc2t vneg] v1_min=[::bugram::param gc2t v1_min] v0_max=[::bugram::param gc2t v0_max]
-.param t_write=[::bugram::param gc2t t_write_ns]n t_window=[::bugram::param gc2t t_window_ns]n)"}
+.param t_write=[::bugram::param gc2t t_write_ns]n t_window=[::bugram::param gc2t t_window_ns]n
+.param wwl_edge=[::bugram::param gc2t wwl_edge_ns]n)"}
 C {devices/code_shown.sym} 300 500 0 0 {name=bench only_toplevel=false value="* SN holds about 1 fC, so the charge tolerance comes down from its default
 * of 10 fC. With the default a fresh 1 came out 30 mV low.
 .option abstol=1e-15 chgtol=1e-18
@@ -153,10 +98,12 @@ C {devices/code_shown.sym} 300 500 0 0 {name=bench only_toplevel=false value="* 
 * shortest pulse, ending at t_end. Six slots follow, two for each of rows 1
 * to 3. A slot writes its row, returns WBL to VSS, turns the precharge off,
 * holds RWL at VSS for the read window and precharges again. Even slots
-* write 0 1 0 1 and odd slots 1 0 1 0.
+* write 0 1 0 1 and odd slots 1 0 1 0. WWL edges take wwl_edge from the
+* design and every other edge takes edge. WBL changes while every WWL is at
+* VDD, at least gap after the last WWL edge has ended.
 .param edge=0.2n width=200n gap=10n
-.param t_a=20n t_b=\{t_a+width+2*gap\} t_end=\{t_b+2*edge+t_write\}
-.param t_wend=\{2*edge+t_write\} t_pre=\{t_wend+2*gap+edge\} t_read=\{t_pre+gap+edge\}
+.param t_a=20n t_b=\{t_a+width+wwl_edge+2*gap\} t_end=\{t_b+2*wwl_edge+t_write\}
+.param t_wend=\{2*wwl_edge+t_write\} t_pre=\{t_wend+2*gap+edge\} t_read=\{t_pre+gap+edge\}
 .param t_on=\{t_read+2*edge+t_window+gap\} t_slot=\{t_on+edge+2*gap\}
 .param t_s0=\{t_end+3*gap\} t_s1=\{t_s0+t_slot\} t_s2=\{t_s0+2*t_slot\}
 .param t_s3=\{t_s0+3*t_slot\} t_s4=\{t_s0+4*t_slot\} t_s5=\{t_s0+5*t_slot\}

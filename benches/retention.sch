@@ -31,10 +31,10 @@ C {devices/gnd.sym} 620 -170 0 0 {name=l27 lab=GND}
 C {devices/vsource.sym} 760 -200 0 0 {name=Vrbl1 value="\{vdd\}"}
 C {devices/lab_pin.sym} 760 -230 0 0 {name=l28 lab=RBL1}
 C {devices/gnd.sym} 760 -170 0 0 {name=l29 lab=GND}
-C {devices/vsource.sym} 200 60 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_b\} \{vdd\} \{t_b+edge\} \{vneg\} \{t_b+width\} \{vneg\} \{t_b+width+edge\} \{vdd\} \{t_c\} \{vdd\} \{t_c+edge\} \{vneg\} \{t_c+edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
+C {devices/vsource.sym} 200 60 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_b\} \{vdd\} \{t_b+wwl_edge\} \{vneg\} \{t_b+width\} \{vneg\} \{t_b+width+wwl_edge\} \{vdd\} \{t_c\} \{vdd\} \{t_c+wwl_edge\} \{vneg\} \{t_c+wwl_edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l30 lab=WWL0}
 C {devices/gnd.sym} 200 90 0 0 {name=l31 lab=GND}
-C {devices/vsource.sym} 340 60 0 0 {name=Vwwl1 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+edge\} \{vdd\} \{t_d\} \{vdd\} \{t_d+edge\} \{vneg\} \{t_d+width\} \{vneg\} \{t_d+width+edge\} \{vdd\})"}
+C {devices/vsource.sym} 340 60 0 0 {name=Vwwl1 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+wwl_edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+wwl_edge\} \{vdd\} \{t_d\} \{vdd\} \{t_d+wwl_edge\} \{vneg\} \{t_d+width\} \{vneg\} \{t_d+width+wwl_edge\} \{vdd\})"}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l32 lab=WWL1}
 C {devices/gnd.sym} 340 90 0 0 {name=l33 lab=GND}
 C {devices/vsource.sym} 480 60 0 0 {name=Vwbl0 value="pwl(0 0 \{t_b-10n\} 0 \{t_b-10n+edge\} \{vdd\} \{t_c-10n\} \{vdd\} \{t_c-10n+edge\} 0 \{t_d-10n\} 0 \{t_d-10n+edge\} \{vdd\})"}
@@ -48,19 +48,21 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l90 lab=VSS}
 C {devices/gnd.sym} 900 90 0 0 {name=l91 lab=GND}
 C {devices/code_shown.sym} -300 300 0 0 {name=design only_toplevel=false value="tcleval(* design values of designs/gc2t.tcl
 .param vneg=[::bugram::param gc2t vneg] v1_min=[::bugram::param gc2t v1_min] v0_max=[::bugram::param gc2t v0_max]
-.param t_write=[::bugram::param gc2t t_write_ns]n)"}
+.param t_write=[::bugram::param gc2t t_write_ns]n wwl_edge=[::bugram::param gc2t wwl_edge_ns]n)"}
 C {devices/code_shown.sym} 300 300 0 0 {name=bench only_toplevel=false value="* SN holds about 1 fC, so the charge tolerance comes down from its default of 10 fC.
 .option abstol=1e-18 chgtol=1e-18
 
 * TIMING
 * The partners are written first, then the opposite values, then the data
 * with the shortest pulse, and the partners are rewritten 20 ns after it.
+* WWL edges take wwl_edge from the design, WBL edges take edge. WBL changes
+* while both WWL are at VDD, 10 ns after the last WWL edge has ended.
 .param edge=0.2n width=200n span=200m
-.param t_a=1n t_b=\{t_a+width+20n\} t_c=\{t_b+width+20n\}
-.param t_end=\{t_c+2*edge+t_write\} t_d=\{t_end+20n\}
+.param t_a=1n t_b=\{t_a+width+wwl_edge+20n\} t_c=\{t_b+width+wwl_edge+20n\}
+.param t_end=\{t_c+2*wwl_edge+t_write\} t_d=\{t_end+20n\}
 .csparam v1_min=\{v1_min\}
 .csparam v0_max=\{v0_max\}
-.csparam edge=\{edge\}
+.csparam wwl_edge=\{wwl_edge\}
 .csparam width=\{width\}
 .csparam span=\{span\}
 .csparam t_end=\{t_end\}
@@ -73,7 +75,7 @@ let tmax = span/2000
 tran 1n $&tstop 0 $&tmax
 
 * LEVELS
-let t_after = t_d + width + edge + 20n
+let t_after = t_d + width + wwl_edge + 20n
 let t_last = tstop - tmax/10
 meas tran v0_release_v find v(xdut.x00.sn) at=$&t_end
 meas tran v1_release_v find v(xdut.x01.sn) at=$&t_end

@@ -34,10 +34,10 @@ C {devices/gnd.sym} 760 -170 0 0 {name=l29 lab=GND}
 C {devices/vsource.sym} 200 60 0 0 {name=Vrbl1 value="\{vdd\}"}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l30 lab=RBL1}
 C {devices/gnd.sym} 200 90 0 0 {name=l31 lab=GND}
-C {devices/vsource.sym} 340 60 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+edge\} \{vdd\} \{t_c\} \{vdd\} \{t_c+edge\} \{vneg\} \{t_c+width\} \{vneg\} \{t_c+width+edge\} \{vdd\} \{t_e\} \{vdd\} \{t_e+edge\} \{vneg\} \{t_e+edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
+C {devices/vsource.sym} 340 60 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+wwl_edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+wwl_edge\} \{vdd\} \{t_c\} \{vdd\} \{t_c+wwl_edge\} \{vneg\} \{t_c+width\} \{vneg\} \{t_c+width+wwl_edge\} \{vdd\} \{t_e\} \{vdd\} \{t_e+wwl_edge\} \{vneg\} \{t_e+wwl_edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l32 lab=WWL0}
 C {devices/gnd.sym} 340 90 0 0 {name=l33 lab=GND}
-C {devices/vsource.sym} 480 60 0 0 {name=Vwwl1 value="pwl(0 \{vdd\} \{t_b\} \{vdd\} \{t_b+edge\} \{vneg\} \{t_b+width\} \{vneg\} \{t_b+width+edge\} \{vdd\} \{t_d\} \{vdd\} \{t_d+edge\} \{vneg\} \{t_d+width\} \{vneg\} \{t_d+width+edge\} \{vdd\})"}
+C {devices/vsource.sym} 480 60 0 0 {name=Vwwl1 value="pwl(0 \{vdd\} \{t_b\} \{vdd\} \{t_b+wwl_edge\} \{vneg\} \{t_b+width\} \{vneg\} \{t_b+width+wwl_edge\} \{vdd\} \{t_d\} \{vdd\} \{t_d+wwl_edge\} \{vneg\} \{t_d+width\} \{vneg\} \{t_d+width+wwl_edge\} \{vdd\})"}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l34 lab=WWL1}
 C {devices/gnd.sym} 480 90 0 0 {name=l35 lab=GND}
 C {devices/vsource.sym} 620 60 0 0 {name=Vwbl0 value="pwl(0 0 \{t_b-10n\} 0 \{t_b-10n+edge\} \{vdd\} \{t_e-10n\} \{vdd\} \{t_e-10n+edge\} 0)"}
@@ -47,15 +47,18 @@ C {devices/vsource.sym} 760 60 0 0 {name=Vwbl1 value="pwl(0 \{vdd\} \{t_b-10n\} 
 C {devices/lab_pin.sym} 760 30 0 0 {name=l38 lab=WBL1}
 C {devices/gnd.sym} 760 90 0 0 {name=l39 lab=GND}
 C {devices/code_shown.sym} -300 300 0 0 {name=design only_toplevel=false value="tcleval(* design values of designs/gc2t.tcl
-.param vneg=[::bugram::param gc2t vneg] t_write=[::bugram::param gc2t t_write_ns]n)"}
+.param vneg=[::bugram::param gc2t vneg] t_write=[::bugram::param gc2t t_write_ns]n wwl_edge=[::bugram::param gc2t wwl_edge_ns]n)"}
 C {devices/code_shown.sym} 300 300 0 0 {name=bench only_toplevel=false value="* SN holds about 1 fC, so the charge tolerance comes down from its default of 10 fC.
 .option abstol=1e-15 chgtol=1e-18
 
 * TIMING
+* WWL edges take wwl_edge from the design, WBL edges take edge. WBL changes
+* while both WWL are at VDD, 10 ns after the last WWL edge has ended.
 .param edge=0.2n width=200n
-.param t_a=1n t_b=\{t_a+width+20n\} t_c=\{t_b+width+20n\} t_d=\{t_c+width+20n\} t_e=\{t_d+width+20n\}
-.param t_end=\{t_e+2*edge+t_write\} t_stop=\{t_end+20n\}
-.csparam edge=\{edge\}
+.param t_a=1n t_b=\{t_a+width+wwl_edge+20n\} t_c=\{t_b+width+wwl_edge+20n\}
+.param t_d=\{t_c+width+wwl_edge+20n\} t_e=\{t_d+width+wwl_edge+20n\}
+.param t_end=\{t_e+2*wwl_edge+t_write\} t_stop=\{t_end+20n\}
+.csparam wwl_edge=\{wwl_edge\}
 .csparam width=\{width\}
 .csparam t_c=\{t_c\}
 .csparam t_end=\{t_end\}
@@ -67,8 +70,9 @@ tran 10p $&t_stop 0 0.1n
 
 * T90 OF THE 200 NS WRITE
 * x00 takes a 1 over a 0, x01 a 0 over a 1. The final level is the one at
-* the end of the pulse, before release.
-let t_edge = t_c + edge/2
+* the end of the pulse, before release. t90 counts from the 50 % point of the
+* falling WWL edge.
+let t_edge = t_c + wwl_edge/2
 let t_final = t_c + width
 meas tran v1_from_v find v(xdut.x00.sn) at=$&t_c
 meas tran v1_final_v find v(xdut.x00.sn) at=$&t_final

@@ -11,7 +11,7 @@ RUN  := $(TCLSH) run.tcl
 CALC := $(TCLSH) calc.tcl
 
 TARGETS := libcheck csn cgd mwcap leak leakmc anom write vneg edge hold ion \
-	   retention t90 step crbl read readmc separation window mrss inv alt
+	   retention t90 step crbl read readmc separation window mrss inv sense alt
 
 .PHONY: all check clean FORCE $(TARGETS)
 
@@ -134,6 +134,9 @@ $(foreach c,$(CORNERS),$(eval $(call deck,window,$(c),read.sp,$(c), \
 
 $(foreach c,$(CORNERS),$(eval $(call deck,mrss,$(c),mrss.sp,$(c))))
 $(foreach c,$(CORNERS),$(eval $(call deck,inv,$(c),inv.sp,$(c))))
+
+# Trip of the design's sense inverter, the one in the read column bench
+$(foreach c,$(CORNERS),$(eval $(call deck,sense,$(c),sense.sp,$(c))))
 
 # ALTERNATIVES AND THE BIT-LINE LOAD
 # V1_min of 0.80 V at fs, read up to 20 ns

@@ -20,7 +20,7 @@ foreach {role model} {mw pfet_01v8_hvt mr nfet_01v8_lvt} {
     }
 }
 set params {}
-foreach key {mw_w mw_l mr_w mr_l vdd vneg v1_min v0_max} {
+foreach key {mw_w mw_l mr_w mr_l vdd vneg v1_min v0_max sense_p_w sense_p_l sense_n_w sense_n_l} {
     dict set params $key [dict get $design $key]
 }
 dict set params t_sense [expr {[dict get $design t_sense_ns] * 1e-9}]

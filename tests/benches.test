@@ -300,12 +300,12 @@ test benches-retention-one-lost {a 1 below V1_min at t_end has no retention} -bo
 } -result {}
 
 # WRITE
-# From t_c plus half an edge, x00 rises from the low to the high level and
+# From t_c plus half a WWL edge, x00 rises from the low to the high level and
 # x01 falls from the high to the low level. Each passes 90 % of its swing
 # after the given time and settles 150 ns after t_c. A stress spike can be
 # added to any cell.
 proc write_specs {t90_1 t90_0 low high spikes} {
-    set start {t_c+edge/2}
+    set start {t_c+wwl_edge/2}
     set v90_1 [expr {$low + 0.9 * ($high - $low)}]
     set v90_0 [expr {$high - 0.9 * ($high - $low)}]
     set specs [dict create \
@@ -389,7 +389,7 @@ proc hold_cell {excursions stuck reads path nets} {
     if {[dict exists $stuck $path]} {
         set first [set second [dict get $stuck $path]]
     }
-    set sn "0 0.2 {$even+edge} 0.2 {$even+2*edge} $first {$odd+edge} $first {$odd+2*edge} $second"
+    set sn "0 0.2 {$even+wwl_edge} 0.2 {$even+2*wwl_edge} $first {$odd+wwl_edge} $first {$odd+2*wwl_edge} $second"
     return [dict create sn $sn read $reads]
 }
 

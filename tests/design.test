@@ -67,6 +67,38 @@ test design-param-write {param gives the write pulse that the loader reads} -bod
     expr {[::bugram::param gc2t t_write_ns] == [dict get [::bugram::design::load gc2t] t_write_ns]}
 } -result 1
 
+# WWL EDGE
+foreach {name description expected} {
+    zero  {wwl_edge_ns 0}    {design file *: wwl_edge_ns is 0; allowed: above 0 up to 5}
+    max   {wwl_edge_ns 5}    loaded
+    over  {wwl_edge_ns 5.01} {design file *: wwl_edge_ns is 5.01; allowed: above 0 up to 5}
+} {
+    test design-edge-$name "WWL edge bound: $description" -body {
+        load_case design_edge_$name
+    } -match glob -result $expected
+}
+
+# SENSE TIME
+foreach {name description expected} {
+    max   {t_sense_ns 40, the read window} loaded
+    over  {t_sense_ns 40.5, past the read window of 40} {design file *: t_sense_ns is 40.5; allowed: above 0 up to t_window_ns (40)}
+} {
+    test design-sense-$name "sense time bound: $description" -body {
+        load_case design_sense_$name
+    } -match glob -result $expected
+}
+
+# COLUMN PERIPHERY
+foreach {name description expected} {
+    sense_p_short   {sense_p_l 0.3 under the lmin of pfet_01v8_lvt} {design file *: sense_p_l 0.3 is below the lmin 0.35 of pfet_01v8_lvt}
+    pre_narrow      {pre_w 0.41}                                   {design file *: pre_w 0.41 is below the wmin 0.42 of pfet_01v8}
+    missing_sense_n {no sense_n_w}                                 {design file *: missing sense_n_w}
+} {
+    test design-$name "periphery size refused: $description" -body {
+        load_case design_$name
+    } -match glob -result $expected
+}
+
 # SAFE INTERPRETER
 test design-unsafe {file delete in a design file fails and deletes nothing} -setup {
     set here [pwd]

@@ -57,7 +57,7 @@ test package-magic {package require bugram inside Magic with the sky130A rc file
 
 # XSCHEM
 # xschem in batch needs a .xschem folder in HOME, so it gets a HOME of its own.
-proc netlist {name settings} {
+proc netlist {name settings {cell gc2t}} {
     set home [file join $::scratch home]
     set out [file join $::scratch $name]
     file mkdir [file join $home .xschem] $out
@@ -65,21 +65,21 @@ proc netlist {name settings} {
     set ::env(HOME) $home
     try {
         exec [tool timeout] 120 [tool xschem] -n -q -x --rcfile [file join $::root xschem xschemrc] \
-            --tcl "set undo_type memory; $settings" -o $out [file join $::root xschem gc2t.sch] </dev/null 2>@1
+            --tcl "set undo_type memory; $settings" -o $out [file join $::root xschem $cell.sch] </dev/null 2>@1
     } finally {
         set ::env(HOME) $saved
     }
-    set channel [open [file join $out gc2t.spice]]
+    set channel [open [file join $out $cell.spice]]
     set text [read $channel]
     close $channel
     return $text
 }
 
 # Device lines as {name model L W}.
-proc devices {text} {
+proc devices {text {names {M[WR]}}} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^(XM[WR]) .* (sky130_fd_pr__\S+) .*\mL=(\S+) W=(\S+)} $line -> name model length width]} {
+        if {[regexp "^(X(?:$names)) .* (sky130_fd_pr__\\S+) .*\\mL=(\\S+) W=(\\S+)" $line -> name model length width]} {
             lappend found [list $name $model $length $width]
         }
     }
@@ -103,9 +103,37 @@ test package-xschem-param {netlist models and sizes come from bugram::param} -bo
     devices [netlist distinct {namespace eval ::bugram {variable params; set params(gc2t) {mw pfet_01v8 mw_w 0.7 mw_l 0.2 mr nfet_01v8 mr_w 1.26 mr_l 0.18}}}]
 } -result {{XMW sky130_fd_pr__pfet_01v8 0.2 0.7} {XMR sky130_fd_pr__nfet_01v8 0.18 1.26}}
 
+# COLUMN PERIPHERY
+# The models are those whose limits the design loader checks the sizes against.
+proc expected_periphery {design} {
+    set model ::bugram::kit::[dict get $design kit]::model_name
+    set models $::bugram::design::periphery
+    dict with design {}
+    set pre [list XMpre [$model [dict get $models pre]] $pre_l $pre_w]
+    set up [list XMup [$model [dict get $models sense_p]] $sense_p_l $sense_p_w]
+    set down [$model [dict get $models sense_n]]
+    return [list [list $pre] [list $up [list XMdown $down $sense_n_l $sense_n_w] [list XMfoot $down $sense_n_l $sense_n_w]]]
+}
+
+test package-xschem-periphery {precharge and sense inverter netlist with the models and sizes of the design} -body {
+    list [devices [netlist periphery {} rbl_precharge] Mpre] \
+        [devices [netlist periphery {} sense_inv] {Mup|Mdown|Mfoot}]
+} -result [expected_periphery [::bugram::design::load gc2t]]
+
+# The precharge device and the sense pull-down share their sizes in the committed
+# design, so each key gets a value of its own here.
+test package-xschem-periphery-param {periphery sizes come from bugram::param} -body {
+    set params {pre_w 0.55 pre_l 0.18 sense_p_w 2.1 sense_p_l 0.4 sense_n_w 0.64 sense_n_l 0.2}
+    set settings "namespace eval ::bugram {variable params; set params(gc2t) [list $params]}"
+    list [devices [netlist periphery_distinct $settings rbl_precharge] Mpre] \
+        [devices [netlist periphery_distinct $settings sense_inv] {Mup|Mdown|Mfoot}]
+} -result [list {{XMpre sky130_fd_pr__pfet_01v8 0.18 0.55}} \
+    {{XMup sky130_fd_pr__pfet_01v8_lvt 0.4 2.1} {XMdown sky130_fd_pr__nfet_01v8 0.2 0.64} {XMfoot sky130_fd_pr__nfet_01v8 0.2 0.64}}]
+
 rename tool {}
 rename write_script {}
 rename netlist {}
 rename devices {}
 rename expected_devices {}
+rename expected_periphery {}
 cleanupTests

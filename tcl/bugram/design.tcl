@@ -1,8 +1,14 @@
 namespace eval ::bugram::design {
     variable keys {
-        2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg t_write_ns v1_min v0_max t_sense_ns t_window_ns}
+        2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
+            pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l}
     }
-    variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns v1_min v0_max t_sense_ns t_window_ns}
+    variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
+        pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l}
+
+    # Column periphery: the precharge device and the sense inverter, whose pull-down
+    # is two devices in series.
+    variable periphery {pre pfet_01v8 sense_p pfet_01v8_lvt sense_n nfet_01v8}
 }
 
 proc ::bugram::design::path {block} {
@@ -67,6 +73,21 @@ proc ::bugram::design::load {block {file ""}} {
         }
     }
 
+    # A WWL edge is part of both pulses, and the benches leave 10 ns between events.
+    if {[dict exists $design wwl_edge_ns]} {
+        set edge [dict get $design wwl_edge_ns]
+        if {$edge <= 0 || $edge > 5} {
+            error "design file $file: wwl_edge_ns is $edge; allowed: above 0 up to 5"
+        }
+    }
+    if {[dict exists $design t_sense_ns] && [dict exists $design t_window_ns]} {
+        set sense [dict get $design t_sense_ns]
+        set window [dict get $design t_window_ns]
+        if {$sense <= 0 || $sense > $window} {
+            error "design file $file: t_sense_ns is $sense; allowed: above 0 up to t_window_ns ($window)"
+        }
+    }
+
     set kit [dict get $design kit]
     if {$kit ni [::bugram::kits]} {
         error "design file $file: unknown kit $kit; allowed: [join [::bugram::kits] {, }]"
@@ -89,9 +110,15 @@ proc ::bugram::design::load {block {file ""}} {
 
 # Every size of every device against the model minima of the kit.
 proc ::bugram::design::device_limits {design} {
+    variable periphery
     set kit [dict get $design kit]
-    foreach role {mw mr} {
-        set model [dict get $design $role]
+    set models [dict create mw [dict get $design mw] mr [dict get $design mr]]
+    dict for {role model} $periphery {
+        if {[dict exists $design ${role}_w]} {
+            dict set models $role $model
+        }
+    }
+    dict for {role model} $models {
         set device [::bugram::kit::${kit}::device $model]
         foreach {size limit} {w wmin l lmin} {
             set value [dict get $design ${role}_$size]

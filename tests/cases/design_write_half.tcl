@@ -10,8 +10,15 @@ design gc2t {
     vdd         0.9
     vneg        -0.7
     t_write_ns  0.5
+    wwl_edge_ns 1
     v1_min      0.60
     v0_max      0.35
     t_sense_ns  5
     t_window_ns 40
+    pre_w       0.42
+    pre_l       0.15
+    sense_p_w   1.68
+    sense_p_l   0.35
+    sense_n_w   0.42
+    sense_n_l   0.15
 }

@@ -1,0 +1,24 @@
+design gc2t {
+    topo        2T
+    kit         sky130
+    mw          pfet_01v8_hvt
+    mw_w        0.42
+    mw_l        0.15
+    mr          nfet_01v8_lvt
+    mr_w        0.42
+    mr_l        0.15
+    vdd         0.9
+    vneg        -0.7
+    t_write_ns  30
+    wwl_edge_ns 1
+    v1_min      0.60
+    v0_max      0.35
+    t_sense_ns  5
+    t_window_ns 40
+    pre_w       0.41
+    pre_l       0.15
+    sense_p_w   1.68
+    sense_p_l   0.35
+    sense_n_w   0.42
+    sense_n_l   0.15
+}
