@@ -72,15 +72,17 @@ sizing: layout netlist
 	$(MAKE) --no-print-directory -C sizing -j3 all
 
 # BENCH FIGURES AGAINST HAND FIGURES
-# Nominal retention at fs and write at ss of a sign-off run, each against an operating
-# point of the same extracted tile. Both comparisons run when the first fails.
+# Nominal retention at fs, write at ss and the read column at tt of a sign-off run, each
+# against an operating point of the same extracted tile. Every comparison runs when one fails.
 CROSSCHECK_RETENTION ?= $(BUILD)/signoff/gc2t/spec/retention/fs
 CROSSCHECK_WRITE     ?= $(BUILD)/signoff/gc2t/spec/write/ss
+CROSSCHECK_READ      ?= $(BUILD)/signoff/gc2t/spec/read/tt
 
 crosscheck:
 	@status=0; \
 	$(TCLSH) sizing/crosscheck.tcl retention $(CROSSCHECK_RETENTION) || status=1; \
 	$(TCLSH) sizing/crosscheck.tcl write $(CROSSCHECK_WRITE) || status=1; \
+	$(TCLSH) sizing/crosscheck.tcl read $(CROSSCHECK_READ) || status=1; \
 	exit $$status
 
 # BENCH REPORT

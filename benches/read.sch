@@ -546,7 +546,10 @@ meas tran rbl1_ones_end_v find v(RBL0) at=$&t_end
 meas tran rbl0_ones_end_v find v(RBL1) at=$&t_end
 meas tran rbl1_zeros_end_v find v(RBL2) at=$&t_end
 meas tran rbl0_zeros_end_v find v(RBL3) at=$&t_end
-meas tran iclamp_a find i(Vrwl0a) at=$&t_end
+* The source current rings from step to step after the RWL edge, so the
+* clamp current is its mean over the last 10 ns of the window.
+let t_mean = t_end - 10n
+meas tran iclamp_a avg i(Vrwl0a) from=$&t_mean to=$&t_end
 
 * SEPARATION
 * The sense trip is fixed, so the figure takes the lowest 0 against the

@@ -14,7 +14,12 @@ namespace eval ::report {
     variable write {t90_ns t90_0_ns t90_1_ns v0_short_v v1_short_v vstress_v}
     variable hold {v0_release_v v1_release_v v0_col0_v v0_col2_v v1_col1_v v1_col3_v v0_max_v v1_min_v
         rbl_read1_v rbl_read0_v reads_seen margin1_mv margin0_mv steps}
-    variable counts {reads_seen steps}
+    variable read {sep_mv vclamp_mv iclamp_ua sn1_read_v errors}
+    variable counts {reads_seen steps errors}
+
+    # The read bench prints its DOUT levels at the sense time and again at
+    # the end of the read window, under the same names.
+    variable repeated {dout1_ones_v dout0_ones_v dout1_zeros_v dout0_zeros_v}
 }
 
 proc ::report::relative {file} {
@@ -44,8 +49,10 @@ proc ::report::show_figure {name value} {
 # RUN.LOG
 
 # Every line "name = value" of a log as name -> {value line}. A meas line
-# may follow its value with "at= TIME" or the like, which is dropped.
-proc ::report::log_figures {file} {
+# may follow its value with "at= TIME" or the like, which is dropped. Only
+# the names in repeated may be printed again with another value, and their
+# first value is kept.
+proc ::report::log_figures {file {repeated {}}} {
     set text [::crosscheck::read_text $file]
     set figures [dict create]
     set number 0
@@ -56,6 +63,9 @@ proc ::report::log_figures {file} {
         }
         if {![regexp -nocase {^(\S+)(\s+[a-z]+=.*)?$} $rest -> value] || ![::crosscheck::is_number $value]} {
             error "[relative $file]:$number: $name is '$rest', not a number"
+        }
+        if {[dict exists $figures $name] && $name in $repeated} {
+            continue
         }
         if {[dict exists $figures $name] && [lindex [dict get $figures $name] 0] != $value} {
             error "[relative $file]:$number: $name is printed again, as $value after [lindex [dict get $figures $name] 0]"
@@ -78,22 +88,33 @@ proc ::report::log_temperature {file} {
     return [format %g [lindex $values 0]]
 }
 
-# The named figures of one run folder, with the folder's temperature under "temp".
-proc ::report::run_figures {folder names} {
+# The named figures of one run folder, with the folder's temperature under
+# "temp", and those of optional that the log prints.
+proc ::report::run_figures {folder names {optional {}} {repeated {}}} {
+    variable counts
     if {![file isdirectory $folder]} {
         error "[relative $folder]: no such run folder"
     }
     set log [file join $folder run.log]
-    set figures [log_figures $log]
+    set figures [log_figures $log $repeated]
     set result [dict create temp [log_temperature $log]]
-    foreach name $names {
-        if {![dict exists $figures $name]} {
+    foreach name [concat $names $optional] {
+        if {[dict exists $figures $name]} {
+            dict set result $name [lindex [dict get $figures $name] 0]
+        } elseif {$name in $names} {
             error "[relative $log]: no figure $name"
         }
-        dict set result $name [lindex [dict get $figures $name] 0]
     }
     if {[dict exists $result lower_bound] && [dict get $result lower_bound] ni {0 1}} {
         error "[relative $log]:[lindex [dict get $figures lower_bound] 1]: lower_bound is [dict get $result lower_bound], neither 0 nor 1"
+    }
+    foreach name $counts {
+        if {[dict exists $result $name]} {
+            set value [dict get $result $name]
+            if {$value < 0 || $value != floor($value)} {
+                error "[relative $log]:[lindex [dict get $figures $name] 1]: $name is $value, not a count"
+            }
+        }
     }
     return $result
 }
@@ -487,6 +508,149 @@ proc ::report::hold_section {spec corners} {
         "The least margin1_mv is [show $one] mV at $one_corner, and the least margin0_mv is [show $zero] mV at $zero_corner."] \n]
 }
 
+# READ
+
+# The nominal run and the samples of every corner. Over the samples: the
+# least sep_mv and the highest vclamp_mv, each with its sample (the lowest
+# sample number on a tie), the ranges of iclamp_ua and sn1_read_v, the sum
+# of errors and the slowest access_ns. The bench prints no access_ns when
+# DOUT of a weak 1 never rose, and such a sample is the slowest. It must
+# then also count errors, since that DOUT stayed low at both checks.
+proc ::report::read_runs {spec corners} {
+    variable read
+    variable repeated
+    set runs [runs $spec read $corners {nominal samples}]
+    set result [dict create]
+    set temperature ""
+    foreach corner $corners {
+        set folder [dict get $runs $corner nominal]
+        set nominal [run_figures $folder {sep_mv errors} {} $repeated]
+        set temps [list [dict get $nominal temp] [relative [file join $folder run.log]]]
+
+        set least {}
+        set highest {}
+        set slowest {}
+        set iclamp {}
+        set sn1 {}
+        set errors 0
+        set samples [dict get $runs $corner samples]
+        foreach sample [lsort -integer [dict keys $samples]] {
+            set folder [dict get $samples $sample]
+            set figures [run_figures $folder $read access_ns $repeated]
+            lappend temps [dict get $figures temp] [relative [file join $folder run.log]]
+            set value [dict get $figures sep_mv]
+            if {![llength $least] || $value < [lindex $least 0]} {
+                set least [list $value $sample]
+            }
+            set value [dict get $figures vclamp_mv]
+            if {![llength $highest] || $value > [lindex $highest 0]} {
+                set highest [list $value $sample]
+            }
+            lappend iclamp [dict get $figures iclamp_ua]
+            lappend sn1 [dict get $figures sn1_read_v]
+            incr errors [expr {int([dict get $figures errors])}]
+
+            if {![dict exists $figures access_ns]} {
+                if {[dict get $figures errors] == 0} {
+                    error "[relative [file join $folder run.log]]: no figure access_ns, and no errors"
+                }
+                if {[lindex $slowest 0] ne "never"} {
+                    set slowest [list never $sample]
+                }
+                continue
+            }
+            set value [dict get $figures access_ns]
+            if {![llength $slowest] || ([lindex $slowest 0] ne "never" && $value > [lindex $slowest 0])} {
+                set slowest [list $value $sample]
+            }
+        }
+
+        foreach {temp log} $temps {
+            if {$temperature eq ""} {
+                set temperature $temp
+            } elseif {$temp != $temperature} {
+                error "$log: analysis at TEMP $temp, the other runs at $temperature"
+            }
+        }
+        set iclamp [lsort -real $iclamp]
+        set sn1 [lsort -real $sn1]
+        dict set result $corner [dict create nominal $nominal count [dict size $samples] least $least \
+            highest $highest slowest $slowest errors $errors \
+            iclamp [list [lindex $iclamp 0] [lindex $iclamp end]] sn1 [list [lindex $sn1 0] [lindex $sn1 end]]]
+    }
+    return [list $temperature $result]
+}
+
+proc ::report::with_sample {value sample} {
+    return "[show $value] (sample $sample)"
+}
+
+proc ::report::read_section {spec corners} {
+    lassign [read_runs $spec $corners] temperature result
+    set rows {}
+    set counts {}
+    set never 0
+    set least {}
+    set highest {}
+    set slowest {}
+    set errors 0
+    foreach corner $corners {
+        set info [dict get $result $corner]
+        set nominal [dict get $info nominal]
+        lassign [dict get $info least] sep sep_sample
+        lassign [dict get $info highest] clamp clamp_sample
+        lassign [dict get $info slowest] access access_sample
+        if {$access eq "never"} {
+            set access_text "never (sample $access_sample)"
+            set never 1
+        } else {
+            set access_text [with_sample $access $access_sample]
+        }
+        lappend rows [list $corner [show [dict get $nominal sep_mv]] [show_figure errors [dict get $nominal errors]] \
+            [with_sample $sep $sep_sample] [with_sample $clamp $clamp_sample] \
+            "[show [lindex [dict get $info iclamp] 0]] to [show [lindex [dict get $info iclamp] 1]]" \
+            "[show [lindex [dict get $info sn1] 0]] to [show [lindex [dict get $info sn1] 1]]" \
+            [dict get $info errors] $access_text]
+        lappend counts [dict get $info count]
+
+        if {![llength $least] || $sep < [lindex $least 0]} {
+            set least [list $sep "$corner sample $sep_sample"]
+        }
+        if {![llength $highest] || $clamp > [lindex $highest 0]} {
+            set highest [list $clamp "$corner sample $clamp_sample"]
+        }
+        if {![llength $slowest] || ([lindex $slowest 0] ne "never"
+                && ($access eq "never" || $access > [lindex $slowest 0]))} {
+            set slowest [list $access "$corner sample $access_sample"]
+        }
+        incr errors [dict get $info errors]
+    }
+    set counts [lsort -integer -unique $counts]
+
+    set lines [list "## Read" "" [table [list Corner sep_mv errors "least sep_mv of the samples" \
+        "highest vclamp_mv of the samples" "iclamp_ua of the samples" "sn1_read_v of the samples" \
+        "errors of the samples" "slowest access_ns of the samples"] $rows] ""]
+    set sentence "The nominal runs and the mismatch samples are at $temperature C."
+    if {[llength $counts] == 1} {
+        append sentence " Each corner has $counts samples."
+    } else {
+        append sentence " The corners have [lindex $counts 0] to [lindex $counts end] samples."
+    }
+    lappend lines $sentence
+    if {$never} {
+        lappend lines "" "A sample marked never has a weak 1 whose DOUT stayed below VDD/2 for the whole read window, so the bench printed no access time for it."
+    }
+    if {[lindex $slowest 0] eq "never"} {
+        set access "DOUT of a weak 1 never rose at [lindex $slowest 1]"
+    } else {
+        set access "the slowest access_ns is [show [lindex $slowest 0]] ns at [lindex $slowest 1]"
+    }
+    lappend lines "" "The least sep_mv of the samples is [show [lindex $least 0]] mV at [lindex $least 1],\
+the highest vclamp_mv is [show [lindex $highest 0]] mV at [lindex $highest 1], $access,\
+and the samples count $errors errors in all."
+    return [join $lines \n]
+}
+
 # REPORT
 
 proc ::report::report {folder out} {
@@ -516,13 +680,14 @@ proc ::report::report {folder out} {
     set retention [retention_section $spec $corners]
     set write [write_section $spec $corners]
     set hold [hold_section $spec $corners]
+    set read [read_section $spec $corners]
 
     set text [join [list \
         "Generated by `tclsh benches/report.tcl` (`make report`) from the signoff run of gc2t. Do not edit it by hand." \
         "" "# gc2t bench figures" "" \
         "The figures come from `signoff run signoff/gc2t.toml` with signoff $version, whose verdict was $verdict.\
 The working tree was at commit [commit $out] when this report was written." \
-        "" [join $specification \n] "" $retention "" $write "" $hold] \n]\n
+        "" [join $specification \n] "" $retention "" $write "" $hold "" $read] \n]\n
 
     file mkdir [file dirname $out]
     ::crosscheck::write_text $out.new $text

@@ -9,6 +9,8 @@ namespace eval ::crosscheck {
     variable frequency 1e6      ;# AC analysis for C_SN
     variable intervals 40       ;# steps of the write integral
     variable ports {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
+    variable storage {x00_sn x01_sn x10_sn x11_sn}
+    variable rows 16            ;# cells of a read column
 }
 
 # FILES AND NUMBERS
@@ -333,7 +335,7 @@ proc ::crosscheck::retention {folder out} {
         "C_SN $csn F at $frequency Hz, conductance $conductance S" \
         "swing [show [expr {[dict get $inputs v0_max] - [dict get $inputs start]}]] V" \
         "tret_hand [show $hand] us, bench tret_us [dict get $inputs tret]"] \n]\n
-    return [judge tret_us [dict get $inputs tret] $hand]
+    return [list [judge tret_us [dict get $inputs tret] $hand]]
 }
 
 # WRITE
@@ -430,19 +432,210 @@ proc ::crosscheck::write {folder out} {
     }
     lappend lines "t90_hand [show $hand] ns, bench t90_ns [dict get $inputs t90]"
     write_text [file join $out hand.txt] [join $lines \n]\n
-    return [judge t90_ns [dict get $inputs t90] $hand]
+    return [list [judge t90_ns [dict get $inputs t90] $hand]]
+}
+
+# READ
+
+# The figures of a read run. The storage levels are the bench's own at the
+# sense time, so a wrong level in the bench would not show here.
+proc ::crosscheck::read_inputs {bench} {
+    set inputs [dict create vdd [param $bench vdd]]
+    foreach name {sep_ones_mv vclamp_mv iclamp_ua rbl1_ones_v rbl0_ones_v rbl1_ones_end_v rbl0_ones_end_v
+            sn1_read_v sn0_read_v partner0_read_v partner1_read_v background1_read_v background1_col1_read_v} {
+        dict set inputs $name [bench_figure $bench $name]
+    }
+    return $inputs
+}
+
+# cells.spice with the storage nodes of gc2t_tile added to the end of its
+# ports. Returns the text and the new port order.
+proc ::crosscheck::storage_ports {file text} {
+    variable storage
+    set lines [joined_lines $text]
+    set start [lsearch -regexp -nocase $lines {^\s*\.subckt\s+gc2t_tile(\s|$)}]
+    if {$start < 0} {
+        error "[relative $file]: no .subckt gc2t_tile"
+    }
+    set end [lsearch -start $start -regexp -nocase $lines {^\s*\.ends}]
+    if {$end < 0} {
+        error "[relative $file]: .subckt gc2t_tile has no .ends"
+    }
+
+    set ports {}
+    set rest {}
+    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] {
+        if {[llength $rest] || [string first = $word] >= 0 || [string equal -nocase $word params:]} {
+            lappend rest $word
+        } else {
+            lappend ports $word
+        }
+    }
+    set expected [lsort [string toupper $::crosscheck::ports]]
+    if {[lsort [string toupper $ports]] ne $expected} {
+        error "[relative $file]: gc2t_tile has ports '$ports', expected [join $::crosscheck::ports]"
+    }
+    set body [join [lrange $lines $start+1 $end-1] \n]
+    foreach net $storage {
+        if {![regexp -nocase "(^|\\s)${net}(\\s|\$)" $body]} {
+            error "[relative $file]: gc2t_tile has no net $net"
+        }
+    }
+
+    lappend ports {*}$storage
+    lset lines $start [join [concat .subckt gc2t_tile $ports $rest]]
+    return [list [join $lines \n] $ports]
+}
+
+# The bench net on a port of tile k, which holds rows 2k and 2k+1 of
+# columns 0 and 1. Storage node SNr_c is the cell of row r in column c.
+proc ::crosscheck::read_net {port tile} {
+    set even [expr {2 * $tile}]
+    set odd [expr {$even + 1}]
+    switch -- [string tolower $port] {
+        wwl0 {return WWL$even}
+        wwl1 {return WWL$odd}
+        rwl0 {return [expr {$tile == 0 ? "RWL0A" : "RWL$even"}]}
+        rwl1 {return RWL$odd}
+        x00_sn {return SN${even}_0}
+        x01_sn {return SN${even}_1}
+        x10_sn {return SN${odd}_0}
+        x11_sn {return SN${odd}_1}
+    }
+    return [string toupper $port]
+}
+
+proc ::crosscheck::read_tiles {ports} {
+    variable rows
+    set lines {}
+    for {set tile 0} {$tile < $rows / 2} {incr tile} {
+        lappend lines "xa$tile [join [lmap port $ports {read_net $port $tile}]] gc2t_tile"
+    }
+    return [join $lines \n]
+}
+
+# WWL of every row and RWL of rows 1 to 15 idle at VDD.
+proc ::crosscheck::read_rows {vdd} {
+    variable rows
+    set lines {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lines "Vwwl$row WWL$row 0 $vdd"
+    }
+    for {set row 1} {$row < $rows} {incr row} {
+        lappend lines "Vrwl$row RWL$row 0 $vdd"
+    }
+    return [join $lines \n]
+}
+
+# Level of every storage node by net: the read row and the partner row
+# at their own levels, rows 2 to 15 at the background level of their column.
+proc ::crosscheck::read_levels {inputs} {
+    variable rows
+    set levels [dict create \
+        SN0_0 [dict get $inputs sn1_read_v] SN0_1 [dict get $inputs sn0_read_v] \
+        SN1_0 [dict get $inputs partner0_read_v] SN1_1 [dict get $inputs partner1_read_v]]
+    for {set row 2} {$row < $rows} {incr row} {
+        dict set levels SN${row}_0 [dict get $inputs background1_read_v]
+        dict set levels SN${row}_1 [dict get $inputs background1_col1_read_v]
+    }
+    return $levels
+}
+
+# The subcircuits rbl_precharge and sense_inv of run.sp, and one instance of
+# each on RBL0 and RBL1 with its ports joined by name.
+proc ::crosscheck::read_periphery {file text} {
+    set lines [joined_lines $text]
+    set cells {}
+    set instances {}
+    foreach cell {rbl_precharge sense_inv} {
+        set start [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+${cell}(\\s|\$)"]
+        if {$start < 0} {
+            error "[relative $file]: no .subckt $cell"
+        }
+        set end [lsearch -start $start -regexp -nocase $lines {^\s*\.ends}]
+        if {$end < 0} {
+            error "[relative $file]: .subckt $cell has no .ends"
+        }
+        lappend cells {*}[lrange $lines $start $end]
+
+        set ports [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end]
+        foreach column {0 1} {
+            set nets {}
+            foreach port $ports {
+                switch -- [string toupper $port] {
+                    PRE_N - VDD - VSS {lappend nets [string toupper $port]}
+                    RBL {lappend nets RBL$column}
+                    DOUT {lappend nets DOUT$column}
+                    default {error "[relative $file]: $cell has port $port, which the read column does not drive"}
+                }
+            }
+            lappend instances "x[dict get {rbl_precharge pre sense_inv sense} $cell]$column [join $nets] $cell"
+        }
+    }
+    return [list [join $cells \n] [join $instances \n]]
+}
+
+# Judgements of the bench's separation, clamp and clamp current against the
+# operating point. A 0 keeps RBL at its precharge level through the window,
+# while at DC its leakage has unlimited time and RBL1 settles about 0.1 V
+# lower, so the hand separation is VDD less the DC clamp.
+proc ::crosscheck::read_judge {inputs point} {
+    set rbl0 [dict get $point rbl0_v]
+    set vdd [dict get $inputs vdd]
+    return [list \
+        [judge sep_ones_mv [dict get $inputs sep_ones_mv] [expr {($vdd - $rbl0) * 1000}]] \
+        [judge vclamp_mv [dict get $inputs vclamp_mv] [expr {$rbl0 * 1000}]] \
+        [judge iclamp_ua [dict get $inputs iclamp_ua] [expr {[dict get $point iclamp_a] * 1e6}]]]
+}
+
+# Not named read, which would hide Tcl's own read inside the namespace.
+proc ::crosscheck::read_column {folder out} {
+    set bench [bench $folder]
+    set inputs [read_inputs $bench]
+    set cells [file join [dict get $bench folder] cells.spice]
+    lassign [storage_ports $cells [dict get $bench cells.spice]] text ports
+    dict set bench cells.spice \
+        "* gc2t_tile of [relative $cells] with its storage nodes as ports, written by sizing/crosscheck.tcl\n$text\n"
+    lassign [read_periphery [file join [dict get $bench folder] run.sp] [dict get $bench run.sp]] periphery instances
+
+    set levels [read_levels $inputs]
+    set sources {}
+    foreach {net level} $levels {
+        lappend sources "V[string tolower $net] $net 0 $level"
+    }
+    set vdd [dict get $inputs vdd]
+    lassign [simulate [file join $::crosscheck::sizing crosscheck_read.sp] $out $bench \
+        [list PERIPHERY_CELLS $periphery PERIPHERY_INSTANCES $instances ROW_SOURCES [read_rows $vdd] \
+            TILE_INSTANCES [read_tiles $ports] SN_SOURCES [join $sources \n] VDD_LEVEL $vdd]] log figures
+    held $figures $log sn1_v [dict get $inputs sn1_read_v]
+    held $figures $log sn0_v [dict get $inputs sn0_read_v]
+    set point [dict create]
+    foreach name {rbl0_v rbl1_v iclamp_a} {
+        dict set point $name [figure $figures $log $name]
+    }
+
+    set lines [list "Generated by sizing/crosscheck.tcl from [relative [dict get $bench folder]]." \
+        "storage nodes held at the sense time: selected [dict get $inputs sn1_read_v] V and [dict get $inputs sn0_read_v] V,\
+            partners [dict get $inputs partner0_read_v] V and [dict get $inputs partner1_read_v] V,\
+            background [dict get $inputs background1_read_v] V and [dict get $inputs background1_col1_read_v] V" \
+        "RBL0 [dict get $inputs rbl1_ones_v] V at the sense time, [dict get $inputs rbl1_ones_end_v] V at the end, [dict get $point rbl0_v] V at DC" \
+        "RBL1 [dict get $inputs rbl0_ones_v] V at the sense time, [dict get $inputs rbl0_ones_end_v] V at the end, [dict get $point rbl1_v] V at DC" \
+        "RWL0A current [dict get $inputs iclamp_ua] uA at the end, [show [expr {[dict get $point iclamp_a] * 1e6}]] uA at DC"]
+    write_text [file join $out hand.txt] [join $lines \n]\n
+    return [read_judge $inputs $point]
 }
 
 # COMMAND
 
 proc ::crosscheck::main {arguments} {
     variable limit
-    set usage "usage: crosscheck.tcl retention|write RUN_FOLDER ?-out FOLDER?"
+    set usage "usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER?"
     if {[llength $arguments] ni {2 4}} {
         error $usage
     }
     lassign $arguments kind folder option out
-    if {$kind ni {retention write}} {
+    set comparisons {retention retention write write read read_column}
+    if {![dict exists $comparisons $kind]} {
         error $usage
     }
     if {$option eq ""} {
@@ -450,11 +643,18 @@ proc ::crosscheck::main {arguments} {
     } elseif {$option ne "-out" || $out eq ""} {
         error $usage
     }
-    lassign [$kind $folder [file normalize $out]] pass line
-    puts $line
-    if {!$pass} {
-        set name [lindex [split [lindex $line 1] :] 0]
-        error "$name: bench over hand is outside 1/$limit to $limit"
+
+    # Every line is printed before a failure is raised.
+    set failed {}
+    foreach judgement [[dict get $comparisons $kind] $folder [file normalize $out]] {
+        lassign $judgement pass line
+        puts $line
+        if {!$pass} {
+            lappend failed [lindex [split [lindex $line 1] :] 0]
+        }
+    }
+    if {[llength $failed]} {
+        error "[join $failed {, }]: bench over hand is outside 1/$limit to $limit"
     }
 }
 

@@ -114,11 +114,12 @@ test crosscheck-write-points {every level has an alter, an op and an ac, and pri
         [regexp -all -inline {point[0-9]+\.[a-z_]+} $text]
 } -result {2 2 2 {point1.level_v point1.current_a point1.csn_f point2.level_v point2.current_a point2.csn_f}}
 
-test crosscheck-decks-placeholders {both decks hold every placeholder the script fills} -body {
+test crosscheck-decks-placeholders {every deck holds every placeholder the script fills} -body {
     set missing {}
     foreach {deck keys} {
         crosscheck_retention.sp {VDD_LEVEL SN_LEVEL TILE_INSTANCE FREQUENCY}
         crosscheck_write.sp {VDD_LEVEL VNEG_LEVEL SN_LEVEL TILE_INSTANCE LEVEL_POINTS}
+        crosscheck_read.sp {VDD_LEVEL PERIPHERY_CELLS ROW_SOURCES TILE_INSTANCES PERIPHERY_INSTANCES SN_SOURCES}
     } {
         set text [::crosscheck::read_text [file join $root sizing $deck]]
         foreach key $keys {
@@ -223,8 +224,8 @@ test crosscheck-missing-figure {a run.log without v0_after_partner_v fails with 
 } -match glob -result {1 {} {crosscheck: *no_figure/run.log: no figure v0_after_partner_v}}
 
 test crosscheck-usage {an unknown comparison fails with one line} -body {
-    run_script read [file join $cases retention_fs]
-} -result {1 {} {crosscheck: usage: crosscheck.tcl retention|write RUN_FOLDER ?-out FOLDER?}}
+    run_script hold [file join $cases retention_fs]
+} -result {1 {} {crosscheck: usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER?}}
 
 # WRITE INPUTS
 test crosscheck-write-inputs {the write run gives the swing of x01 and VNEG} -body {
@@ -267,6 +268,128 @@ test crosscheck-retention-example {the example retention run against its hand fi
     list $code $errors [expr {$ratio >= 1 / 1.5 && $ratio <= 1.5}] \
         [file exists [file join [out example] hand.txt]] [file exists [file join [out example] .spiceinit]]
 } -result {0 {} 1 1 1}
+
+# READ
+# The operating point of the judgement tests gives 500 mV of separation
+# below a VDD of 0.9 V, a clamp of 400 mV and 0.5 uA. The bench's figures
+# are these times a factor.
+proc read_passes {factors} {
+    set point {rbl0_v 0.4 rbl1_v 0.9 iclamp_a 5e-7}
+    set passes {}
+    foreach factor $factors {
+        lassign $factor sep clamp current
+        set inputs [dict create vdd 0.9 sep_ones_mv [expr {500 * $sep}] vclamp_mv [expr {400 * $clamp}] \
+            iclamp_ua [expr {0.5 * $current}]]
+        lappend passes [lmap judgement [::crosscheck::read_judge $inputs $point] {lindex $judgement 0}]
+    }
+    return $passes
+}
+
+test crosscheck-read-ratio-inside {each read figure at 1.49 and 1/1.49 of the operating point passes} -body {
+    read_passes [list {1.49 1.49 1.49} [lrepeat 3 [expr {1 / 1.49}]]]
+} -result {{1 1 1} {1 1 1}}
+
+test crosscheck-read-ratio-outside {each read figure at 1.51 and 1/1.51 of the operating point fails} -body {
+    read_passes [list {1.51 1.51 1.51} [lrepeat 3 [expr {1 / 1.51}]]]
+} -result {{0 0 0} {0 0 0}}
+
+test crosscheck-read-ratio-one {one figure outside fails alone} -body {
+    read_passes [list [list 1.0 [expr {1 / 1.51}] 1.0] {1.0 1.0 1.51}]
+} -result {{1 0 1} {1 1 0}}
+
+test crosscheck-read-lines {one line for each figure, the operating point in the bench's units} -body {
+    lmap judgement [::crosscheck::read_judge {vdd 0.9 sep_ones_mv 449.27 vclamp_mv 450.12 iclamp_ua 0.57966} \
+        {rbl0_v 0.450149 rbl1_v 0.801164 iclamp_a 6.4119e-7}] {lindex $judgement 1}
+} -result {{crosscheck sep_ones_mv: bench 449.27, hand 449.85, ratio 0.9987} {crosscheck vclamp_mv: bench 450.12, hand 450.15, ratio 0.9999} {crosscheck iclamp_ua: bench 0.57966, hand 0.64119, ratio 0.904}}
+
+test crosscheck-read-inputs {the read run gives the separation, the clamp and the levels at the sense time} -body {
+    set inputs [::crosscheck::read_inputs [::crosscheck::bench [make_run read_inputs read_tt [case_text read_tt run.log.txt]]]]
+    lmap key {vdd sep_ones_mv vclamp_mv iclamp_ua sn1_read_v sn0_read_v partner0_read_v partner1_read_v
+        background1_read_v background1_col1_read_v} {dict get $inputs $key}
+} -result {0.9 449.273 450.121 0.579659 5.721117e-01 2.012721e-01 1.296704e-01 1.054939e+00 9.758347e-01 1.059467e+00}
+
+test crosscheck-read-levels {rows 0 and 1 at their own levels, rows 2 to 15 at the background of their column} -body {
+    set levels [::crosscheck::read_levels {sn1_read_v 0.57 sn0_read_v 0.2 partner0_read_v 0.13 partner1_read_v 1.05
+        background1_read_v 0.97 background1_col1_read_v 1.06}]
+    list [dict size $levels] [lmap net {SN0_0 SN0_1 SN1_0 SN1_1 SN2_0 SN2_1 SN15_0 SN15_1} {dict get $levels $net}]
+} -result {32 {0.57 0.2 0.13 1.05 0.97 1.06 0.97 1.06}}
+
+test crosscheck-read-tiles {tile k holds rows 2k and 2k+1, tile 0 on RWL0A} -body {
+    set lines [split [::crosscheck::read_tiles {VDD VSS WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 x00_sn x01_sn x10_sn x11_sn}] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {8 {xa0 VDD VSS WWL0 WWL1 RWL0A RWL1 WBL0 WBL1 RBL0 RBL1 SN0_0 SN0_1 SN1_0 SN1_1 gc2t_tile} {xa7 VDD VSS WWL14 WWL15 RWL14 RWL15 WBL0 WBL1 RBL0 RBL1 SN14_0 SN14_1 SN15_0 SN15_1 gc2t_tile}}
+
+test crosscheck-storage-ports {the storage nodes follow the ports of the tile, continuation and parameters kept} -body {
+    lassign [::crosscheck::storage_ports cells.spice [join {
+        {.subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1}
+        {+ RBL0 RBL1 VDD VSS w=1}
+        {X0 RBL0 x00_sn RWL0 VSS n}
+        {X3 RBL1 x01_sn RWL0 VSS n}
+        {X2 RWL1 x10_sn RBL0 VSS n}
+        {X5 RWL1 x11_sn RBL1 VSS n}
+        {.ends}} \n]] text ports
+    list [lindex [split $text \n] 0] $ports
+} -result {{.subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS x00_sn x01_sn x10_sn x11_sn w=1} {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS x00_sn x01_sn x10_sn x11_sn}}
+
+test crosscheck-storage-outside {a storage node outside the tile's subcircuit does not count} -body {
+    ::crosscheck::storage_ports cells.spice [join {
+        {.subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
+        {X0 RBL0 x00_sn RWL0 VSS n}
+        {X3 RBL1 x01_sn RWL0 VSS n}
+        {X5 RWL1 x11_sn RBL1 VSS n}
+        {.ends}
+        {.subckt other x10_sn}
+        {.ends}} \n]
+} -returnCodes error -result {cells.spice: gc2t_tile has no net x10_sn}
+
+test crosscheck-read-periphery {the bench's precharge and sense inverter, one of each on RBL0 and RBL1} -body {
+    lassign [::crosscheck::read_periphery run.sp [case_text read_tt run.sp]] cells instances
+    list [regexp -all -line {^\.subckt } $cells] [regexp -all -line {^\.ends} $cells] [split $instances \n]
+} -result {2 2 {{xpre0 PRE_N RBL0 VDD rbl_precharge} {xpre1 PRE_N RBL1 VDD rbl_precharge} {xsense0 RBL0 DOUT0 VDD VSS sense_inv} {xsense1 RBL1 DOUT1 VDD VSS sense_inv}}}
+
+test crosscheck-read-no-sense {a read run.sp without sense_inv fails} -body {
+    ::crosscheck::read_periphery run.sp [string map {sense_inv sense_amp} [case_text read_tt run.sp]]
+} -returnCodes error -result {run.sp: no .subckt sense_inv}
+
+test crosscheck-read-missing-folder {a read run folder that does not exist fails with one line} -body {
+    run_script read [file join $scratch absent_read] -out [out absent_read]
+} -match glob -result {1 {} {crosscheck: *absent_read: no such run folder}}
+
+test crosscheck-read-missing-figure {a read run.log without background1_col1_read_v fails with one line} -body {
+    set line {background1_col1_read_v=  1.059467e+00}
+    set folder [make_run read_no_figure read_tt [edited_log read_tt $line {}]]
+    run_script read $folder -out [out read_no_figure]
+} -match glob -result {1 {} {crosscheck: *read_no_figure/run.log: no figure background1_col1_read_v}}
+
+test crosscheck-read-garbled-figure {a read figure with a garbled number fails with one line} -body {
+    set folder [make_run read_garbled read_tt [edited_log read_tt {iclamp_ua = 0.579659} {iclamp_ua = 0.57.9659}]]
+    run_script read $folder -out [out read_garbled]
+} -match glob -result {1 {} {crosscheck: *read_garbled/run.log: iclamp_ua is '0.57.9659', not a number}}
+
+test crosscheck-read-no-storage {a tile without x10_sn fails with one line before any simulation} -body {
+    set folder [make_run read_no_x10 read_tt [case_text read_tt run.log.txt]]
+    ::crosscheck::write_text [file join $folder cells.spice] [string map {x10_sn x10_node} [case_text retention_fs cells.spice]]
+    lassign [run_script read $folder -out [out read_no_x10]] code output errors
+    list $code $output $errors [file exists [out read_no_x10]]
+} -match glob -result {1 {} {crosscheck: *read_no_x10/cells.spice: gc2t_tile has no net x10_sn} 0}
+
+# Runs ngspice on the example read run at tt, about 0.7 s each.
+test crosscheck-read-example {the example read run against the operating point of its column} -body {
+    set folder [make_run read_example read_tt [case_text read_tt run.log.txt]]
+    lassign [run_script read $folder -out [out read_example]] code output errors
+    set ratios [regexp -all -inline -line {ratio [0-9.]+$} $output]
+    list $code $errors [llength [split $output \n]] [llength $ratios] \
+        [lmap ratio $ratios {expr {[lindex $ratio 1] >= 1 / 1.5 && [lindex $ratio 1] <= 1.5}}] \
+        [file exists [file join [out read_example] hand.txt]] [file exists [file join [out read_example] .spiceinit]]
+} -result {0 {} 3 3 {1 1 1} 1 1}
+
+test crosscheck-read-doubled {a separation twice the bench's fails, and every line is printed} -body {
+    set folder [make_run read_doubled read_tt [edited_log read_tt {sep_ones_mv = 449.273} {sep_ones_mv = 898.546}]]
+    lassign [run_script read $folder -out [out read_doubled]] code output errors
+    list $code [llength [split $output \n]] [regexp {sep_ones_mv: bench 898.55, hand 449.8[0-9]*, ratio 1\.99[0-9]*} $output] $errors
+} -result {1 3 1 {crosscheck: sep_ones_mv: bench over hand is outside 1/1.5 to 1.5}}
+
+rename read_passes {}
 
 rename case_text {}
 rename make_run {}
