@@ -608,10 +608,19 @@ echo errors = $&errors
 * ACCESS
 * From the 50 % point of the RWL edge until DOUT of a weak 1 crosses VDD/2,
 * the slower of the two backgrounds.
+* An output that is already high at the edge never rises through VDD/2.
 let access_ns = 0
 let reached = 1
+meas tran dout1_ones_start find v(DOUT0) at=$&t50
+meas tran dout1_zeros_start find v(DOUT2) at=$&t50
 meas tran dout1_ones_peak max v(DOUT0) from=$&t50 to=$&t_end
 meas tran dout1_zeros_peak max v(DOUT2) from=$&t50 to=$&t_end
+if dout1_ones_start > half
+  let reached = 0
+end
+if dout1_zeros_start > half
+  let reached = 0
+end
 if dout1_ones_peak < half
   let reached = 0
 end
@@ -627,7 +636,7 @@ if reached > 0.5
   end
   echo access_ns = $&access_ns
 else
-  echo note: DOUT of a weak 1 never crossed VDD/2 and no access time is printed
+  echo note: DOUT of a weak 1 did not rise through VDD/2 after the edge and no access time is printed
 end
 let steps = length(time)
 echo steps = $&steps
