@@ -53,9 +53,14 @@ redraw that answers them, and the last one what the first benches found.
      - high
      - ``size`` subtracts the RWL step ``Cgs(MR) x VDD / C_SN`` while MR
        conducts. A metal capacitor on SN becomes a sizing variable.
-     - RWL step in ``size`` (*device tables and size -topo 2T*). Read column
-       bench (*gc2t benches and rows*). ``compare`` of the clamp level and
-       read current (*bench through CACE and ngspice, and compare*).
+     - Read column bench (benches/read.sch): the SN of the selected weak 1
+       at the sense time is printed as sn1_read_v, 0.546 V to 0.611 V over every
+       corner and sample of the run named in the gc2t notes (section Read
+       column), against V1_min of 0.85 V before the read. ``make crosscheck``
+       holds the clamp and clamp current at tt against an operating point of
+       the column with every SN held at its level during the read. Still to
+       come: the RWL step in ``size`` (*device tables and size -topo 2T*)
+       and ``compare`` (*bench through CACE and ngspice, and compare*).
    * - R3
      - The sense inverter runs below threshold at the clamp level. RBL clamps
        at 0.37 V to 0.46 V, so a pfet_01v8 pull-up sees 0.49 V to 0.53 V
@@ -90,8 +95,12 @@ redraw that answers them, and the last one what the first benches found.
      - The datasheet, Liberty and the Verilog model give a longest read
        window, after which DOUT is x. The pattern bench samples DOUT at the
        sense time and at the end of that window.
-     - Pattern rows of gc16x16 (*gc16x16 macro*). The read window in the
-       datasheet, Liberty and Verilog (*views*).
+     - For the cell, row read_errors of the read column bench
+       (benches/read.sch), which samples DOUT at the sense time and at the
+       end of the 100 ns read window with a high 0 among 1s and among 0s, at
+       five corners with 40 samples: no error in the run named in the gc2t
+       notes. Still to come: the pattern rows of gc16x16 (*gc16x16 macro*)
+       and the read window in the datasheet, Liberty and Verilog (*views*).
    * - R6
      - ``compare`` flags retention on the clean copy. ``size`` shifted Vt by
        3 sigma, but the bench reports the worst of 40 samples (about
@@ -176,13 +185,16 @@ redraw that answers them, and the last one what the first benches found.
      - A project row that counts DOUT errors with the selected cell at V0_max
        and the other 15 at 0, at every corner. It sets the trip point and the
        read window.
-     - not built yet: *gc2t benches and rows* (read column), *gc16x16 macro*
-     - Held for the plan, not failing this sizing. In a scratch column at
-       sf (sizes of designs/gc2t.tcl, trip 0.72 V) RBL crossed the trip
-       1.84 us after the RWL edge with the other cells at 0, and 485 ns for
-       the fastest of 40 samples (362 ns at 85 C, nominal). With the other
-       cells at 1 it settled at 0.864 V. The read window is 100 ns. Listed
-       as ``bugram:gc2t:read_column_zeros``.
+     - built for gc2t (read column bench); not built yet: *gc16x16 macro*
+     - Passes. Rows read_errors and read_errors_nominal count DOUT errors
+       with the selected cell at V0_max and the other 15 at 0 (column 3 of
+       benches/read.sch), at the sense time and at the end of the 100 ns
+       window, at five corners with 40 samples: none in the run named in the
+       gc2t notes. RBL of that column fell to 0.884 V at the lowest (sf, sample 6),
+       against a sense trip of 0.548 V to 0.823 V. The trip point and the
+       window are set in the gc2t notes, section Read column. Before, in a
+       scratch column at sf (trip 0.72 V), RBL crossed the trip 1.84 us after
+       the RWL edge, and 485 ns for the fastest of 40 samples.
    * - C2
      - WSEL high with WE low writes 0 into the whole row. WBL is at VSS
        whenever WE is low, while WWL may still be at VNEG.
@@ -301,8 +313,9 @@ redraw that answers them, and the last one what the first benches found.
        tests. The retention bench (benches/retention.sch) rewrites the
        partner 0 to 1 after a stored 0 and 1 to 0 after a stored 1, and
        the hold bench writes the partner row with both data. The read
-       column bench (*gc2t read column bench*, not built yet) does the same
-       before a read.
+       column bench (benches/read.sch) rewrites the partner 1 to 0 before
+       reading a weak 1 and 0 to 1 before reading a high 0, just before the
+       read.
    * - F2
      - The sense time was chosen on a bit line with no sense buffer. With
        3 fF of buffer input and precharge drain on the extracted column, the
@@ -315,9 +328,11 @@ redraw that answers them, and the last one what the first benches found.
        191 mV at 10 ns and 257 mV at 15 ns. The partner gap of F1 lengthens
        MR's drain, so the shared RBL diffusion of a pair grows from
        0.118 um2 to 0.244 um2, and RBL carries 11.3 fF in precharge.
-     - Read column bench, separation row at five corners and 40 samples
-       (*gc2t read column bench*, not built yet; ``gc2t:spec:separation`` in
-       ``signoff/pending``).
+     - Read column bench (benches/read.sch), whose RBL carries the
+       extracted wiring of 16 rows, the precharge cell and the sense
+       inverter: row separation at five corners and 40 samples and row
+       separation_nominal. In the run named in the gc2t notes the worst is
+       262 mV (fs, sample 15), at the sense time of 30 ns chosen on that bench.
    * - F3
      - p-tap implant and n-well overhang made the tile's GDS box 4.15 x
        3.685 um against a 3.9 x 3.545 um pitch, and the LEF said SIZE 3.900
@@ -359,11 +374,39 @@ redraw that answers them, and the last one what the first benches found.
        Over 16 rows that is about 1.9 fF beside the 11.3 fF of RBL.
      - A read of a 0 beside a read of a 1 may lose separation in the macro.
        The read column bench holds one column and cannot show it.
-     - Listed as ``bugram:gc2t:rbl_neighbour``: *gc2t read column bench*
-       (the column's load) and *gc16x16 macro* (the access bench).
+     - Listed as ``bugram:gc2t:rbl_neighbour``. The read column bench
+       stacks single tiles, whose extraction has no neighbour across the
+       side, so the access bench of *gc16x16 macro* must read a 0 beside a
+       1 across the tile side.
    * - B3
      - A precharge device that never turns off is not caught by the hold
        bench. RBL of a 1 still falls to 0.35 V, so every read counts.
      - The hold rows only judge SN. A stuck precharge is a fault of the
        periphery.
      - *macro periphery* and the access bench of *gc16x16 macro*.
+   * - B4
+     - The trip of an inverter sense buffer moves against the clamp. At sf
+       the other 15 cells hold RBL up, while the inverter's fast NMOS pulls
+       its trip down to 0.548 V. With 0.2 ns WWL edges the clamp at sf was
+       537 mV to 593 mV over 40 samples, and 23 of 40 samples read a weak 1
+       as 0 (sizing/edge.sh on commit 063bf6e).
+     - A WWL release edge of 0.8 ns (design value wwl_edge_ns) lowers the
+       fresh 1 of the other cells to about 1.07 V and the clamp at sf to
+       457 mV to 514 mV. The lower 1 leaves hold_1 9.8 mV at ff.
+     - *macro periphery* (the row driver's edge, listed as
+       ``bugram:gc16x16:wwl_edge``).
+   * - B5
+     - The current of an ideal RWL source rings from step to step after its
+       edge under trapezoidal integration (0.29 uA and 0.014 uA alternately
+       at fs, against 0.15 uA of drain current).
+     - The read bench takes the clamp current as the mean of the last 10 ns
+       of the window.
+     - The read bench.
+   * - B6
+     - At fs, 85 C and 0.7 V the sense inverter's two series NMOS cannot
+       pull DOUT below 0.68 V with RBL at VDD, so every 0 reads as 1
+       (reports/gc2t/crossings.md).
+     - gc2t has no row at 0.7 V. Listed as
+       ``bugram:gc2t:crossing_fs_85c_0v7``.
+     - *macro periphery* (the sense inverter) and the 0.7 V stretch rows of
+       *gc16x16 macro*.

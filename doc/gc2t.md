@@ -4,18 +4,22 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later, on the retention bench. No metal capacitor is placed on SN at this stage.
+The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later on the retention bench, and the WWL edge, the sense time and the column periphery on the read column bench. No metal capacitor is placed on SN at this stage.
 
 | value | chosen | main reason |
 |---|---|---|
 | mw_w / mw_l | 0.42 / 0.25 um | MW at fs leaks 4.6 fA nominal and at most 17 fA in five draws of 40 samples, against 245 fA nominal at L = 0.15 um. The narrow MW keeps a fresh 1 near 1.17 V |
 | mr_w / mr_l | 0.42 / 0.25 um | a wider MR couples more of the falling RWL into SN and reads a 1 more slowly at fs. Vt mismatch 16.8 mV. The generator refuses MR shorter than 0.22 um, whose SN pad would come too close to the partner (see Layout) |
 | vneg | -0.8 V | t90 of 7.8 ns at ss against the 20 ns row, stress 1.70 V |
-| t_write_ns | 30 | the shortest write pulse. The worst of 40 samples at sf leaves a 0 18 mV below V0_max after the partner's step (see Benches) |
+| t_write_ns | 30 | the shortest write pulse. With 0.2 ns WWL edges the worst of 40 samples at sf left a 0 18 mV below V0_max after the partner's step (see Benches) |
+| wwl_edge_ns | 0.8 | the edge of every WWL pulse, which the macro's row driver must give. A slower release lowers a fresh 1 and the read clamp at sf below the sense trip, and a faster one keeps more hold margin of a 1 (see Read column) |
 | v1_min | 0.85 V | worst separation of 40 samples is 230 mV at fs on the bare column. Half of the samples at fs settle below 0.85 V, and the first reaches it after 23 ms |
 | v0_max | 0.35 V | a 0 stays off during a read, and has 0.17 V to 0.19 V of allowed loss |
-| t_sense_ns | 10 | enough on the bare column (230 mV at fs), not with the sense buffer's load (191 mV, see Read) |
-| t_window_ns | 100 | RBL reading a 0 at V0_max stays above 0.877 V for 2 us at every corner |
+| t_sense_ns | 30 | the slowest read of a 1 is at fs. The worst of 40 samples at fs separates by 262 mV at 30 ns on the read column bench. 10 ns was enough on the bare column of the sizing decks (230 mV at fs), not with the sense buffer's load (191 mV, see Read) |
+| t_window_ns | 100 | RBL reading a 0 at V0_max stays above 0.877 V for 2 us at every corner. On the read column bench no DOUT is wrong at the end of the window |
+| pre_w / pre_l | 0.42 / 0.15 um | the RBL precharge pfet_01v8, the smallest device, so that its drain adds little to RBL |
+| sense_p_w / sense_p_l | 1.68 / 0.35 um | the sense inverter's pfet_01v8_lvt pull-up (finding R3), wide to raise the trip at sf |
+| sense_n_w / sense_n_l | 0.42 / 0.15 um | each of the sense inverter's two nfet_01v8 pull-down devices in series, which raise the trip at sf |
 
 ### Decks
 
@@ -435,15 +439,16 @@ fresh 1 14 mV low at fs.
 
 ## Benches
 
-Three benches check the cell against the specification on the extracted layout. Each is an xschem schematic in benches/, and its netlist is the deck that signoff runs. `make benches` writes the netlists to build/benches, with the design values of designs/gc2t.tcl filled in through `tcleval`. `signoff run signoff/gc2t.toml` extracts the tile and the array and runs every row at the five corners, at 27 C and 0.9 V.
+Four benches check the cell against the specification on the extracted layout. Each is an xschem schematic in benches/, and its netlist is the deck that signoff runs. `make benches` writes the netlists to build/benches, with the design values of designs/gc2t.tcl filled in through `tcleval`. `signoff run signoff/gc2t.toml` extracts the tile and the array and runs every row at the five corners, at 27 C and 0.9 V.
 
 | bench | circuit | what it does | figures | rows |
 |---|---|---|---|---|
 | write | gc2t_tile | writes a 1 over a 0 (x00) and a 0 over a 1 (x01) with a 200 ns pulse, then a 1 over a 1 and a 0 over a 0 in row 1, then the opposite values in row 0 with the shortest pulse | write.t90_ns (the worse of the two), t90_0_ns, t90_1_ns, v0_short_v, v1_short_v, write.vstress_v | write (ss), stress (every corner) |
 | retention | gc2t_tile | writes a 0 into x00 and a 1 into x01 with the shortest pulse over the opposite value, rewrites the partners 0 to 1 and 1 to 0, then parks WBL0 at VDD and WBL1 at VSS for 200 ms | retention.tret_us (the worse of the two), tret0_us, tret1_us, lower_bound, the levels after release and after the partner's step | retention (40 samples at every corner), retention_nominal, retention_tt_1ms and retention_85c (stretch) |
-| hold | gc2t_array | row 0 holds 0 1 0 1 from the shortest pulse while rows 1 to 3 are each written with both data patterns and read for the whole read window, RBL precharged by a pfet_01v8 of 1/0.15 um per column | margin1_mv (lowest 1 above V1_min), margin0_mv (highest 0 below V0_max), reads_seen | hold_1, hold_0 (project rows, every corner) |
+| hold | gc2t_array | row 0 holds 0 1 0 1 from the shortest pulse while rows 1 to 3 are each written with both data patterns and read for the whole read window, RBL precharged by the cell rbl_precharge in each column | margin1_mv (lowest 1 above V1_min), margin0_mv (highest 0 below V0_max), reads_seen | hold_1, hold_0 (project rows, every corner) |
+| read | 16 gc2t_tile, each column of 16 cells from 8 of them | reads a weak 1 and a high 0 among 1s and among 0s through the precharge and sense inverter cells (see Read column) | read.sep_mv, read.vclamp_mv, read.iclamp_ua, sn1_read_v, read.errors, access_ns | separation (40 samples at every corner), separation_nominal, read_errors (40 samples) and read_errors_nominal (project rows) |
 
-WWL edges take 0.2 ns in every bench, because the macro's row driver is not drawn yet. The sizing decks showed that a faster edge raises a fresh 1 (1.28 V with 50 ps against 1.17 V with 0.2 ns at tt) and leaves the stress at 1.70 V even for a 1 written over a 1 with 20 ps edges (target edge). WBL is an ideal source. Retention and hold start from the levels that the shortest write pulse leaves, and the partner is rewritten after the selected cell is set, as F1 of the design review asks. A 1 is lost below V1_min and a 0 above V0_max. A level that has not crossed its bound by the end of the 200 ms span prints the span with lower_bound = 1, and the deck says so.
+WWL edges take wwl_edge_ns (0.8 ns) in every bench, and the macro's row driver must give that edge. The sizing decks showed that a faster edge raises a fresh 1 (1.28 V with 50 ps against 1.17 V with 0.2 ns at tt) and leaves the stress at 1.70 V even for a 1 written over a 1 with 20 ps edges (target edge). The read column bench showed why the edge is slower now (see Read column). All other edges take 0.2 ns. WBL is an ideal source. Retention and hold start from the levels that the shortest write pulse leaves, and the partner is rewritten after the selected cell is set, as F1 of the design review asks. A 1 is lost below V1_min and a 0 above V0_max. A level that has not crossed its bound by the end of the 200 ms span prints the span with lower_bound = 1, and the deck says so.
 
 Every bench sets `chgtol=1e-18`. ngspice's default charge tolerance of 10 fC is ten times the charge on SN, and with it a fresh 1 in the hold bench came out 30 mV low at 0.1 ns steps and 1 ns steps alike. With the tolerance lowered, 1 ns steps agree with 0.02 ns steps within 0.3 mV and run about 17 times faster. The hold bench counts the 24 reads of rows 1 to 3 whose RBL shows the written value, and prints its margins only when all 24 did, so a broken read leaves both rows without a figure.
 
@@ -459,52 +464,123 @@ The shortest write pulse, t_write_ns, is a design value. It is the time that WWL
 | 40 | 0.255 V to 0.318 V | 34.6 ms (sample 18) |
 | 50 | 0.246 V to 0.307 V | 44.2 ms (sample 18) |
 
-The sweep ran on commit 4d476a6.
+The sweep ran on commit 4d476a6, with WWL edges of 0.2 ns.
 
-At 20 ns two samples at sf already sit above V0_max after the partner's step, so their retention ends at that step, 0.22 us after the write. We chose 30 ns, which leaves the worst of 40 samples 18 mV below V0_max, with 21.7 ms of retention. Over the 40 samples of the sign-off run below, the level at sf has a mean of 0.295 V and a standard deviation of 13.2 mV, so V0_max lies 4.2 sigma above the mean. Longer pulses gain about 12 mV for each further 10 ns, at the cost of a longer write cycle. A pulse of 30 ns is 2.3 times the nominal t90 at sf (13.1 ns).
+At 20 ns two samples at sf already sit above V0_max after the partner's step, so their retention ends at that step, 0.22 us after the write. We chose 30 ns, which left the worst of 40 samples 18 mV below V0_max, with 21.7 ms of retention. With the WWL edge of 0.8 ns chosen later (see Read column), the sign-off run below leaves the worst sample at sf 20 mV below V0_max with 21.4 ms of retention, and the 40 samples have a mean of 0.293 V and a standard deviation of 13.2 mV, so V0_max lies 4.4 sigma above the mean. Longer pulses gain about 12 mV for each further 10 ns, at the cost of a longer write cycle. A pulse of 30 ns is 1.9 times the nominal t90 at sf (15.6 ns with the 0.8 ns edge).
+
+### Read column
+
+The read bench (benches/read.sch) holds four columns of 16 cells. Each column is one column of 8 extracted tiles stacked by their rows, so its RBL carries the wiring of 16 rows and the drain junctions of 16 MR devices exactly as extracted. The tiles abut with no wire between them. Every RBL ends in the column periphery that the macro will reuse, drawn as two xschem cells with sizes from designs/gc2t.tcl:
+
+| cell | devices | design values |
+|---|---|---|
+| rbl_precharge | pfet_01v8 from VDD to RBL, gate PRE_N | pre_w / pre_l = 0.42 / 0.15 um |
+| sense_inv | pfet_01v8_lvt pull-up over two nfet_01v8 in series, input RBL, output DOUT | sense_p_w / sense_p_l = 1.68 / 0.35 um, sense_n_w / sense_n_l = 0.42 / 0.15 um |
+
+DOUT drives a minimum inverter of kit devices as the next gate. The routing from the array edge to the periphery is not in the bench.
+
+Row 0 is read. Its cells start at the weakest readable levels through `.ic`, V1_min in columns 0 and 2 and V0_max in columns 1 and 3. Rows 1 to 15 are then written with the partner's first value, rows 2 to 15 with the background (1s in columns 0 and 1, 0s in columns 2 and 3), and row 1 with the partner's last value, each with the shortest write pulse. So the partner of a weak 1 steps from 1 to 0 and the partner of a high 0 from 0 to 1 just before the read, as F1 of the design review asks. The precharge then turns off and RWL of row 0 falls with a 0.2 ns edge. Times count from the 50 % point of that edge.
+
+| column | selected cell | other 15 cells | case |
+|---|---|---|---|
+| 0 | weak 1 | 1s, the partner a 0 | the separation row |
+| 1 | high 0 | 1s | the separation row |
+| 2 | weak 1 | 0s | C1 of the second review |
+| 3 | high 0 | 0s, the partner a 1 | C1 of the second review |
+
+| figure | meaning |
+|---|---|
+| read.sep_mv | the lowest RBL of a high 0 minus the highest RBL of a weak 1, over both backgrounds, at the sense time. The trip of the sense inverter is fixed, so the figure pairs the worst of either background |
+| sep_ones_mv, sep_zeros_mv | the same within one background (sep_ones_mv is the specification's own case) |
+| read.vclamp_mv | RBL of the weak 1 among 1s at the end of the read window |
+| read.iclamp_ua | current out of RWL of row 0 in columns 0 and 1, the mean of the last 10 ns of the window |
+| sn1_read_v, sn0_read_v | SN of the selected weak 1 and high 0 at the sense time (finding R2) |
+| read.errors | DOUT on the wrong side of VDD/2 at the sense time and at the end of the read window, over the four columns (eight checks) |
+| access_ns | from the RWL edge until DOUT of a weak 1 rises through VDD/2, the slower background |
+
+signoff/gc2t.toml runs the bench at the five corners with 40 samples each (rows separation and read_errors) and nominal at every corner (rows separation_nominal and read_errors_nominal).
+
+#### Trip, clamp and the WWL edge
+
+A weak 1 reads correctly only when its clamp lies below the trip of the sense inverter, and a high 0 only when RBL stays above it. The trip moves against the clamp across corners. At sf the fast NMOS of the other 15 cells holds RBL up, so the clamp is highest, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest. `make -C sizing sense` (deck sizing/sense.sp, the design's sense inverter alone) gives
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| trip of sense_inv | 0.684 V | 0.672 V | 0.703 V | 0.548 V | 0.823 V |
+
+Sizing the two devices moves the trip only a little, because both sit near threshold at 0.9 V. A plain inverter of a 1.26/0.35 um pull-up over one 0.42/0.15 um nfet_01v8 trips at 0.512 V at sf (target inv). The two series pull-down devices raise the sf trip, and the fs trip stays 77 mV below VDD.
+
+With the WWL edges of 0.2 ns used so far, the clamp at sf sat above that trip. A slower release edge lets more of MW's channel charge flow back to WBL, so the fresh 1 of the other 15 cells is lower and so is the clamp. The same lower 1 leaves less margin to V1_min in the hold bench. sizing/edge.sh runs the read bench at sf with 40 samples and the hold bench at ff and sf for several edges, each in a copy of the committed tree with wwl_edge_ns changed. On commit 063bf6e it gave
+
+| wwl_edge_ns | fresh 1 among the 15, sf | clamp at sf, 40 samples | lowest DOUT of a weak 1 among 1s, sf | samples with read errors, sf | hold_1 at ff | hold_1 at sf |
+|---|---|---|---|---|---|---|
+| 0.2 | 1.152 V to 1.159 V | 537 mV to 593 mV | 0.008 V | 23 of 40 | 84.1 mV | 93.5 mV |
+| 0.5 | 1.086 V to 1.097 V | 481 mV to 539 mV | 0.136 V | 1 of 40 | 36.8 mV | 41.1 mV |
+| 0.7 | 1.070 V to 1.079 V | 460 mV to 519 mV | 0.532 V | 0 of 40 | 17.3 mV | 26.9 mV |
+| 0.8 | 1.064 V to 1.073 V | 457 mV to 514 mV | 0.626 V | 0 of 40 | 9.8 mV | 17.2 mV |
+| 1.0 | 1.056 V to 1.065 V | 446 mV to 506 mV | 0.746 V | 0 of 40 | 1.7 mV | 10.1 mV |
+
+We chose 0.8 ns. It is the shortest edge tried whose weakest DOUT at sf stays more than 0.15 V above VDD/2, and it keeps hold_1 positive at every corner. The two margins pull in opposite directions, and neither is large. The edge is a requirement on the macro's row driver, listed as `bugram:gc16x16:wwl_edge` in signoff/pending until that driver is drawn. V1_min stays at 0.85 V, because a higher V1_min lowers the clamp by only about 25 mV for 50 mV and costs hold_1 the full 50 mV.
+
+The sense time is set by fs, where the slow NMOS of the selected cell discharges RBL slowly. We chose 30 ns. In the run below the slowest sample at fs (sample 15) still reads 0.639 V on RBL at 30 ns against its clamp of 0.485 V at the end of the window, and separates by 262 mV. Access through the inverter takes 1.9 ns (ff) to 9.8 ns (ss) nominal and 20.8 ns at most (ss, sample 15), well inside the 40 ns of the macro's access row. The read window stays at 100 ns. With the other 15 cells at 0, RBL of a high 0 falls no lower than 0.884 V by the end of the window (sf, sample 6), far above the trip at every corner.
 
 ### Results
 
-The figures below come from `signoff run signoff/gc2t.toml` on commit 6f6da3b, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The sign-off took 286 s, of which 103 s were the specification rows and 181 s the four faults, and CI as a whole took 363 s.
+The figures below come from `signoff run signoff/gc2t.toml` on commit b91f967, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The verdict was SIGNOFF PASS. The sign-off took 656 s, of which 490 s were the specification rows (the read bench about 400 s of it) and 165 s the four faults, and CI as a whole took 741 s.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| retention | at least 100 us | 16.1 ms | fs, sample 13 |
+| retention | at least 100 us | 16.2 ms | fs, sample 13 |
 | retention_nominal | at least 100 us | 31.0 ms | fs |
-| write | at most 20 ns | 8.26 ns | ss |
+| write | at most 20 ns | 9.96 ns | ss |
+| separation | at least 200 mV | 262 mV | fs, sample 15 |
+| separation_nominal | at least 200 mV | 414 mV | sf |
 | stress | at most 1.95 V | 1.700 V | every corner |
-| hold_1 | at least 0 mV | 84.6 mV | ff |
-| hold_0 | at least 0 mV | 57.3 mV | sf |
-| retention_tt_1ms (stretch) | at least 1 ms | 105 ms | tt |
-| retention_85c (stretch) | at least 20 us | 138 us | fs, 85 C |
+| hold_1 | at least 0 mV | 9.8 mV | ff |
+| hold_0 | at least 0 mV | 58.7 mV | sf |
+| read_errors | at most 0 | 0 | every corner and sample |
+| read_errors_nominal | at most 0 | 0 | every corner |
+| retention_tt_1ms (stretch) | at least 1 ms | 104 ms | tt |
+| retention_85c (stretch) | at least 20 us | 140 us | fs, 85 C |
 
-Retention is set by the 0 at every corner, nominal and sampled. No stored 1 reached V1_min within 200 ms in the nominal runs or in the samples at tt, ss, ff and sf. At fs, where half of the samples settle below V1_min (see Sizing), 20 of the 40 sampled 1s crossed it, the first after 25.6 ms. The bench figures lie within 20 % of the transient in the Sizing section, which started from the levels of a 200 ns pulse without the partner's step: nominal retention at fs is 31.0 ms against 38.5 ms there. t90 at ss is 8.26 ns against 7.84 ns in the sizing deck, which simulated one cell with its wiring split to fixed nets (see Decks).
+Retention is set by the 0 at every corner, nominal and sampled. No stored 1 reached V1_min within 200 ms in the nominal runs or in the samples at tt, ss, ff and sf. At fs, where half of the samples settle below V1_min (see Sizing), 20 of the 40 sampled 1s crossed it, the first after 25.6 ms. The bench figures lie within 20 % of the transient in the Sizing section, which started from the levels of a 200 ns pulse without the partner's step: nominal retention at fs is 31.0 ms against 38.5 ms there. t90 at ss is 9.96 ns against 7.84 ns in the sizing deck, which used 0.2 ns WWL edges and simulated one cell with its wiring split to fixed nets (see Decks). With the 0.8 ns edge a fresh 1 starts near 1.09 V instead of 1.17 V, and the 0 takes longer to reach 90 % of its swing. The same bench with 0.2 ns edges gave 8.26 ns on commit 6f6da3b.
 
-The stress of 1.700 V at every corner is VDD - VNEG, between WWL at VNEG and a WBL or SN at VDD during a write. The step of a 1 at release (to 1.17 V to 1.18 V) stays below it.
+The stress of 1.700 V at every corner is VDD - VNEG, between WWL at VNEG and a WBL or SN at VDD during a write. The step of a 1 at release (to 1.09 V to 1.10 V) stays below it.
 
-At 85 C retention falls to 138 us at fs and 280 us to 490 us elsewhere, so the stretch row of 20 us holds with a factor of 6.9.
+At 85 C retention falls to 140 us at fs and 280 us to 490 us elsewhere, so the stretch row of 20 us holds with a factor of 7.
 
-In the hold bench the deepest disturbance of a stored 1 is a read of a 1 in another row of its column. Its RBL falls to 0.21 V to 0.27 V, MR of the held cell turns on, and its channel pulls SN down by about 0.2 V until RBL is precharged again. The highest 0 comes from WBL rising to VDD (23.7 mV at tt against 24.9 aF x 0.9 V / 0.961 fF = 23.3 mV from the extracted coupling) and from the partner's 0 to 1 step (13.4 mV against 13.5 mV by the same estimate). Both were compared on one scratch run at tt.
+In the hold bench the deepest disturbance of a stored 1 is a read of a 1 in another row of its column. Its RBL falls to 0.20 V to 0.24 V, MR of the held cell turns on, and its channel pulls SN down by about 0.2 V until RBL is precharged again. With the lower fresh 1 of the 0.8 ns edge this leaves hold_1 only 9.8 mV at ff. The highest 0 comes from WBL rising to VDD (23.7 mV at tt against 24.9 aF x 0.9 V / 0.961 fF = 23.3 mV from the extracted coupling) and from the partner's 0 to 1 step (13.4 mV against 13.5 mV by the same estimate). Both were compared on one scratch run at tt with 0.2 ns edges.
+
+In the read bench the selected 1 starts at 0.839 V after its partner's step (V1_min less 11 mV) and its SN falls to 0.546 V to 0.611 V at the sense time over every corner and sample, as R2 of the design review expects. The high 0 starts at 0.363 V. The clamp of a weak 1 among 1s ends at 437 mV (fs) to 479 mV (sf) nominal and 515 mV at most (sf, sample 15), against a trip of 0.548 V there. The lowest DOUT of a weak 1 at sf is 0.626 V (sample 15). The clamp current runs from 0.15 uA (fs) to 2.1 uA (sf) nominal.
 
 ### Checks of the bench figures
 
-`make crosscheck` compares two figures of a sign-off run with a hand calculation on an operating point of the same extracted tile, using the run's own models and cells (sizing/crosscheck.tcl). CI runs it after the sign-off, and it fails when a ratio lies outside 1/1.5 to 1.5.
+`make crosscheck` compares figures of a sign-off run with a hand calculation on an operating point of the same extracted netlist, using the run's own models and cells (sizing/crosscheck.tcl). CI runs it after the sign-off, and it fails when a ratio lies outside 1/1.5 to 1.5. In the run above it gave
 
 | figure | run | bench | hand | ratio |
 |---|---|---|---|---|
-| retention.tret_us | retention, fs nominal | 30970 us | 29048 us | 1.066 |
-| write.t90_ns | write, ss | 8.26 ns | 8.13 ns | 1.017 |
+| retention.tret_us | retention, fs nominal | 30996 us | 29641 us | 1.046 |
+| write.t90_ns | write, ss | 9.956 ns | 9.582 ns | 1.039 |
+| sep_ones_mv | read, tt nominal | 444.08 mV | 444.64 mV | 0.999 |
+| read.vclamp_mv | read, tt nominal | 455.33 mV | 455.36 mV | 1.000 |
+| read.iclamp_ua | read, tt nominal | 0.6486 uA | 0.6486 uA | 1.000 |
 
-For retention the hand figure is C_SN x (V0_max - v0_after_partner_v) / I, with the current into x00_sn held at the middle of that swing and C_SN from an AC source on SN at 1 MHz. For t90 it is the sum of C_SN(V) dV / I(V) over 40 steps of the swing, with WWL0 at VNEG and WBL1 at VSS. Both start from the levels that the bench printed, so a wrong starting level in a bench would not show here.
+For retention the hand figure is C_SN x (V0_max - v0_after_partner_v) / I, with the current into x00_sn held at the middle of that swing and C_SN from an AC source on SN at 1 MHz. For t90 it is the sum of C_SN(V) dV / I(V) over 40 steps of the swing, with WWL0 at VNEG and WBL1 at VSS. For the read column the hand figures come from an operating point of columns 0 and 1 of the bench (deck sizing/crosscheck_read.sp), with RWL of row 0 at 0, the precharge off and every storage node held by a source at its level at the sense time. The clamp is RBL0 of that point and the separation is VDD less the clamp, because a 0 keeps RBL at its precharge level through the window (0.899 V in the bench), while at DC its leakage has unlimited time and RBL1 settles at 0.806 V. All of these start from the levels that the bench printed, so a wrong starting level in a bench would not show here. At fs the clamp current of an ideal RWL source rings from step to step after its edge, which is why the bench takes its mean over the last 10 ns of the window.
 
 ### Fault mw_regular_vt
 
-The fault tests/faults/mw_regular_vt.patch turns MW into a pfet_01v8 in designs/gc2t.tcl, and its build remakes the layout, the netlists and the benches. DRC and LVS still pass, and the extracted MW becomes a pfet_01v8. At fs a 0 at 0.25 V then takes 1.19 pA through MW instead of 4.09 fA. In the run above the fault failed the retention row at 35.7 us (fs, sample 15), with 28 of the 200 samples below 100 us.
+The fault tests/faults/mw_regular_vt.patch turns MW into a pfet_01v8 in designs/gc2t.tcl, and its build remakes the layout, the netlists and the benches. DRC and LVS still pass, and the extracted MW becomes a pfet_01v8. At fs a 0 at 0.25 V then takes 1.19 pA through MW instead of 4.09 fA. In the run above the fault failed the retention row at 36.3 us (fs, sample 15), with 25 of the 200 samples below 100 us.
+
+### Fault sense_regular_vt
+
+The fault tests/faults/sense_regular_vt.patch turns the pull-up of the sense inverter into a regular-Vt pfet_01v8, as in finding R3. It must fail the row read_errors_nominal, which keeps the fault to five nominal runs, because the sampled row would cost about 400 s more. `signoff sim signoff/gc2t.toml read --samples 0` on a copy of commit b91f967 with the patch applied printed 2 or 3 read errors at every corner, where the committed inverter prints none.
 
 ### What the benches leave out
 
-- Only 27 C and 0.9 V are run, apart from retention at 85 C. The crossings of ss at 27 C and ff and fs at 85 C and 0.7 V are run with the read bench.
-- The WWL edge is assumed, and WBL and the hold bench's RWL are ideal sources.
-- The hold bench runs nominal devices only, on a column of four rows. With so few rows RBL falls to 0.2 V during a read of a 1, lower than the clamp of a 16-row column.
-- A precharge device that never turns off is not caught by the hold bench: RBL of a 1 still falls to 0.35 V, so every read counts.
-- In gc2t_array the bit lines RBL1 and RBL2 couple by 0.48 fF across the side of the tile, against 10 aF between RBL0 and RBL1 inside a tile. In the hold bench a column reading a 0 next to a falling 1 across that side droops to 0.80 V to 0.83 V, while the others stay near 0.93 V. Over 16 rows this is about 1.9 fF beside an RBL of 11.3 fF. The read column bench does not hold a neighbour column, so this stands as an open item in signoff/pending.
+- Only 27 C and 0.9 V are run in sign-off, apart from retention at 85 C. sizing/crossings.sh runs the read and write benches once, nominal, at ss (27 C) and at ff and fs (85 C), all at 0.7 V, and writes reports/gc2t/crossings.md. On commit b91f967 every figure met its limit except the read at fs, 85 C and 0.7 V, where the sense inverter's series NMOS cannot pull DOUT below 0.68 V with RBL at VDD and every 0 reads as 1 (4 errors). gc2t has no row at 0.7 V, and the case stands in signoff/pending as `bugram:gc2t:crossing_fs_85c_0v7`.
+- The WWL edge is a design value that the row driver is not drawn to yet, and WBL, RWL and PRE_N are ideal sources.
+- The hold bench runs nominal devices only, on a column of four rows. With so few rows RBL falls to 0.2 V during a read of a 1, lower than the clamp of a 16-row column, so its dip of a held 1 is larger than in the macro.
+- A precharge device that never turns off is not caught by the hold bench (finding B3). The read bench would count it as read errors, but no such fault is run, because the precharge cell has no VSS port that a patch could tie its gate to. The fault sense_regular_vt stands for the read column instead.
+- The read column has no routing from the array edge to the periphery, and its tiles carry no neighbour across their side. In gc2t_array the bit lines RBL1 and RBL2 couple by 0.48 fF across that side, against 10 aF between RBL0 and RBL1 inside a tile. In the hold bench a column reading a 0 next to a falling 1 across that side droops to 0.80 V to 0.83 V, while the others stay near 0.93 V. Over 16 rows this is about 1.9 fF beside an RBL of 11.3 fF. This stands as an open item in signoff/pending for the macro's access bench.
+- read.sep_mv is a difference of RBL levels and does not show how close a clamp lies to the sense trip. Only read.errors sees that, at two instants, and the printed DOUT levels (0.626 V for the weakest 1 at sf) show the margin.
+- The read bench starts its selected cells at V1_min and V0_max through `.ic` and its other cells from writes, so the levels of a real hold time come only from the retention bench.
