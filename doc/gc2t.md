@@ -520,7 +520,7 @@ With the WWL edges of 0.2 ns used so far, the clamp at sf sat above that trip. A
 | 0.8 | 1.064 V to 1.073 V | 457 mV to 514 mV | 0.626 V | 0 of 40 | 9.8 mV | 17.2 mV |
 | 1.0 | 1.056 V to 1.065 V | 446 mV to 506 mV | 0.746 V | 0 of 40 | 1.7 mV | 10.1 mV |
 
-We chose 0.8 ns. It is the shortest edge tried whose weakest DOUT at sf stays more than 0.15 V above VDD/2, and it keeps hold_1 positive at every corner. The two margins pull in opposite directions, and neither is large. The edge is a requirement on the macro's row driver, listed as `bugram:gc16x16:wwl_edge` in signoff/pending until that driver is drawn. V1_min stays at 0.85 V, because a higher V1_min lowers the clamp by only about 25 mV for 50 mV and costs hold_1 the full 50 mV.
+We chose 0.8 ns. It is the shortest edge tried whose weakest DOUT at sf stays more than 0.15 V above VDD/2, and it keeps hold_1 positive at every corner. The two margins pull in opposite directions, and neither is large. The edge is a requirement on the macro's row driver, listed as `bugram:gc16x16:wwl_edge` in signoff/pending until that driver is drawn. V1_min stays at 0.85 V, because hold_1 has only 9.8 mV left at ff with the 0.8 ns edge, and every millivolt of a higher V1_min comes off it.
 
 The sense time is set by fs, where the slow NMOS of the selected cell discharges RBL slowly. We chose 30 ns. In the run below the slowest sample at fs (sample 15) still reads 0.639 V on RBL at 30 ns against its clamp of 0.485 V at the end of the window, and separates by 262 mV. Access through the inverter takes 1.9 ns (ff) to 9.8 ns (ss) nominal and 20.8 ns at most (ss, sample 15), well inside the 40 ns of the macro's access row. The read window stays at 100 ns. With the other 15 cells at 0, RBL of a high 0 falls no lower than 0.884 V by the end of the window (sf, sample 6), far above the trip at every corner.
 
