@@ -22,6 +22,17 @@ namespace eval ::report {
     variable repeated {dout1_ones_v dout0_ones_v dout1_zeros_v dout0_zeros_v}
 }
 
+# Temperature and sample count of a section's runs, in one sentence.
+proc ::report::samples_sentence {temperature counts} {
+    set sentence "The nominal runs and the mismatch samples are at $temperature C."
+    if {[llength $counts] == 1} {
+        append sentence " Each corner has $counts samples."
+    } else {
+        append sentence " The corners have [lindex $counts 0] to [lindex $counts end] samples."
+    }
+    return $sentence
+}
+
 proc ::report::relative {file} {
     return [::crosscheck::relative $file]
 }
@@ -438,13 +449,7 @@ proc ::report::retention_section {spec corners} {
     set lines [list "## Retention" "" [table [list Corner "tret_us at $temperature C" tret0_us tret1_us \
         v0_release_v v0_after_partner_v "least tret_us of the samples" "v0_after_partner_v of the samples" \
         "tret_us at $hot C"] $rows] ""]
-    set sentence "The nominal runs and the mismatch samples are at $temperature C."
-    if {[llength $counts] == 1} {
-        append sentence " Each corner has $counts samples."
-    } else {
-        append sentence " The corners have [lindex $counts 0] to [lindex $counts end] samples."
-    }
-    lappend lines $sentence
+    lappend lines [samples_sentence $temperature $counts]
     if {$bounded} {
         lappend lines "" "A time marked (lower bound) is the span that the bench simulated, because the level did not leave its bound within it."
     }
@@ -630,13 +635,7 @@ proc ::report::read_section {spec corners} {
     set lines [list "## Read" "" [table [list Corner sep_mv errors "least sep_mv of the samples" \
         "highest vclamp_mv of the samples" "iclamp_ua of the samples" "sn1_read_v of the samples" \
         "errors of the samples" "slowest access_ns of the samples"] $rows] ""]
-    set sentence "The nominal runs and the mismatch samples are at $temperature C."
-    if {[llength $counts] == 1} {
-        append sentence " Each corner has $counts samples."
-    } else {
-        append sentence " The corners have [lindex $counts 0] to [lindex $counts end] samples."
-    }
-    lappend lines $sentence
+    lappend lines [samples_sentence $temperature $counts]
     if {$never} {
         lappend lines "" "A sample marked never has a weak 1 whose DOUT stayed below VDD/2 for the whole read window, so the bench printed no access time for it."
     }
