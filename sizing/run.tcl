@@ -23,7 +23,10 @@ set params {}
 foreach key {mw_w mw_l mr_w mr_l vdd vneg v1_min v0_max sense_p_w sense_p_l sense_n_w sense_n_l} {
     dict set params $key [dict get $design $key]
 }
-dict set params t_sense [expr {[dict get $design t_sense_ns] * 1e-9}]
+# The read decks repeat the hand study, which read the bare column at 10 ns.
+# The design's sense time was chosen later on the read column bench, and
+# their spans end before it.
+dict set params t_sense 10e-9
 dict set params t_window [expr {[dict get $design t_window_ns] * 1e-9}]
 dict set params c_metal 0
 

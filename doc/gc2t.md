@@ -23,7 +23,7 @@ The cell was sized by hand from the ngspice decks in sizing/, because `bugram si
 
 ### Decks
 
-Unless a paragraph says otherwise, every figure in this section comes from `make -C sizing -j3 all`, which ran in 2 min 46 s on three cores. Each figure names its make target, and target TARGET keeps run RUN in build/sizing/TARGET/RUN and prints its figures as `TARGET.RUN.name = value`, also written to build/sizing/TARGET.txt. All runs are at 27 C and 0.9 V. In the kit's combined models sf has the fast NMOS and the slow PMOS, and fs the reverse.
+Unless a paragraph says otherwise, every figure in this section comes from `make -C sizing -j3 all`, which ran in 2 min 46 s on three cores. Each figure names its make target, and target TARGET keeps run RUN in build/sizing/TARGET/RUN and prints its figures as `TARGET.RUN.name = value`, also written to build/sizing/TARGET.txt. All runs are at 27 C and 0.9 V. In the kit's combined models sf has the fast NMOS and the slow PMOS, and fs the reverse. The read decks keep the sense time of 10 ns that the design held when they ran (sizing/run.tcl), while the design's t_sense_ns is now 30.
 
 | target | deck | gives |
 |---|---|---|
