@@ -6,45 +6,8 @@ set scratch [file join $root build tests benches]
 file delete -force $scratch
 file mkdir $scratch
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# NETLISTS
-proc netlist {bench} {
-    set path [file join $::root build benches $bench.spice]
-    set schematic [file join $::root benches $bench.sch]
-    if {![file exists $path]} {
-        error "build/benches/$bench.spice: no such file, run make benches first"
-    }
-    if {[file exists $schematic] && [file mtime $schematic] > [file mtime $path]} {
-        error "build/benches/$bench.spice is older than benches/$bench.sch, run make benches first"
-    }
-    return [read_text $path]
-}
-
-# A plain number of a .param line, such as vneg or v1_min.
-proc design_value {text name} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.param\s} $line]
-                && [regexp -nocase "(?:^|\\s)$name\\s*=\\s*(\\S+)" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "bench netlist: .param $name is '$value', not a plain number"
-            }
-            return $value
-        }
-    }
-    error "bench netlist: no .param $name"
-}
+source [file join $root tests benchstub.tcl]
+namespace import -force ::benchstub::*
 
 # The netlist without the cells, and each cell's ports and instance lines.
 proc split_cells {text} {
@@ -100,22 +63,6 @@ proc stub_cell {name ports spec} {
     }
     lappend lines .ends
     return $lines
-}
-
-# Port to net of one instance line against the ports of its subcircuit.
-proc connections {instance ports outer} {
-    set nets [lrange $instance 1 end-1]
-    if {[llength $nets] != [llength $ports]} {
-        error "bench netlist: [lindex $instance 0] has [llength $nets] nets for [llength $ports] ports"
-    }
-    set map {}
-    foreach port $ports net $nets {
-        if {[dict exists $outer $net]} {
-            set net [dict get $outer $net]
-        }
-        dict set map $port $net
-    }
-    return $map
 }
 
 # Stub tile of the given name, its cells asked from the command prefix spec
