@@ -6,8 +6,7 @@ namespace eval ::bugram::design {
     variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
         pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm rbl_one_max rbl_zero_min}
 
-    # Column periphery: the precharge device and the sense inverter, whose pull-down
-    # is two devices in series.
+    # Column periphery: the precharge device and the sense inverter
     variable periphery {pre pfet_01v8 sense_p pfet_01v8_lvt sense_n nfet_01v8}
 }
 
