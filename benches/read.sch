@@ -362,6 +362,9 @@ meas tran sn0_read_v find v(xa0.x01.x01.sn) at=$&t_sense_at
 meas tran partner0_read_v find v(xa0.x00.x10.sn) at=$&t_sense_at
 meas tran partner1_read_v find v(xa0.x01.x11.sn) at=$&t_sense_at
 meas tran background1_read_v find v(xa0.x10.x00.sn) at=$&t_sense_at
+meas tran sn1_zeros_read_v find v(xa0.x00.x01.sn) at=$&t_sense_at
+meas tran partner1_zeros_read_v find v(xa0.x00.x11.sn) at=$&t_sense_at
+meas tran background0_read_v find v(xa0.x10.x01.sn) at=$&t_sense_at
 meas tran rwl0_read_v find v(RWL0) at=$&t_sense_at
 meas tran rbl1_ones_v find v(RBL0) at=$&t_sense_at
 meas tran rbl0_ones_v find v(RBL3) at=$&t_sense_at
