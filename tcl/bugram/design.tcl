@@ -87,6 +87,23 @@ proc ::bugram::design::load {block {file ""}} {
         }
     }
 
+    # The read bench carries the row driver's resistance for 16 columns, so a
+    # driver above 1 kOhm would lift RWL by tens of mV and is refused.
+    if {[dict exists $design r_rwl_ohm]} {
+        set resistance [dict get $design r_rwl_ohm]
+        if {$resistance <= 0 || $resistance > 1000} {
+            error "design file $file: r_rwl_ohm is $resistance; allowed: above 0 up to 1000"
+        }
+    }
+    if {[dict exists $design rbl_one_max] && [dict exists $design rbl_zero_min]} {
+        set one [dict get $design rbl_one_max]
+        set zero [dict get $design rbl_zero_min]
+        set vdd [dict get $design vdd]
+        if {$one <= 0 || $one >= $zero || $zero >= $vdd} {
+            error "design file $file: rbl_one_max $one and rbl_zero_min $zero; allowed: 0 < rbl_one_max < rbl_zero_min < vdd ($vdd)"
+        }
+    }
+
     set kit [dict get $design kit]
     if {$kit ni [::bugram::kits]} {
         error "design file $file: unknown kit $kit; allowed: [join [::bugram::kits] {, }]"
