@@ -31,16 +31,16 @@ C {devices/gnd.sym} 620 -170 0 0 {name=l27 lab=GND}
 C {devices/vsource.sym} 760 -200 0 0 {name=Vrbl1 value="\{vdd\}"}
 C {devices/lab_pin.sym} 760 -230 0 0 {name=l28 lab=RBL1}
 C {devices/gnd.sym} 760 -170 0 0 {name=l29 lab=GND}
-C {devices/vsource.sym} 200 60 0 0 {name=Vwwl0 value="pwl(0 \{vdd\} \{t_b\} \{vdd\} \{t_b+wwl_edge\} \{vneg\} \{t_b+width\} \{vneg\} \{t_b+width+wwl_edge\} \{vdd\} \{t_c\} \{vdd\} \{t_c+wwl_edge\} \{vneg\} \{t_c+wwl_edge+t_write\} \{vneg\} \{t_end\} \{vdd\})"}
+C {devices/vsource.sym} 200 60 0 0 {name=Vwwl0 value="tcleval(pwl([::bugram::pwl \{0 vdd t_b vdd t_b+wwl_edge vneg t_b+width vneg t_b+width+wwl_edge vdd t_c vdd t_c+wwl_edge vneg t_c+wwl_edge+t_write vneg t_end vdd\}]))"}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l30 lab=WWL0}
 C {devices/gnd.sym} 200 90 0 0 {name=l31 lab=GND}
-C {devices/vsource.sym} 340 60 0 0 {name=Vwwl1 value="pwl(0 \{vdd\} \{t_a\} \{vdd\} \{t_a+wwl_edge\} \{vneg\} \{t_a+width\} \{vneg\} \{t_a+width+wwl_edge\} \{vdd\} \{t_d\} \{vdd\} \{t_d+wwl_edge\} \{vneg\} \{t_d+width\} \{vneg\} \{t_d+width+wwl_edge\} \{vdd\})"}
+C {devices/vsource.sym} 340 60 0 0 {name=Vwwl1 value="tcleval(pwl([::bugram::pwl \{0 vdd t_a vdd t_a+wwl_edge vneg t_a+width vneg t_a+width+wwl_edge vdd t_d vdd t_d+wwl_edge vneg t_d+width vneg t_d+width+wwl_edge vdd\}]))"}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l32 lab=WWL1}
 C {devices/gnd.sym} 340 90 0 0 {name=l33 lab=GND}
-C {devices/vsource.sym} 480 60 0 0 {name=Vwbl0 value="pwl(0 0 \{t_b-10n\} 0 \{t_b-10n+edge\} \{vdd\} \{t_c-10n\} \{vdd\} \{t_c-10n+edge\} 0 \{t_d-10n\} 0 \{t_d-10n+edge\} \{vdd\})"}
+C {devices/vsource.sym} 480 60 0 0 {name=Vwbl0 value="tcleval(pwl([::bugram::pwl \{0 0 t_b-10n 0 t_b-10n+edge vdd t_c-10n vdd t_c-10n+edge 0 t_d-10n 0 t_d-10n+edge vdd\}]))"}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l34 lab=WBL0}
 C {devices/gnd.sym} 480 90 0 0 {name=l35 lab=GND}
-C {devices/vsource.sym} 620 60 0 0 {name=Vwbl1 value="pwl(0 \{vdd\} \{t_b-10n\} \{vdd\} \{t_b-10n+edge\} 0 \{t_c-10n\} 0 \{t_c-10n+edge\} \{vdd\} \{t_d-10n\} \{vdd\} \{t_d-10n+edge\} 0)"}
+C {devices/vsource.sym} 620 60 0 0 {name=Vwbl1 value="tcleval(pwl([::bugram::pwl \{0 vdd t_b-10n vdd t_b-10n+edge 0 t_c-10n 0 t_c-10n+edge vdd t_d-10n vdd t_d-10n+edge 0\}]))"}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l36 lab=WBL1}
 C {devices/gnd.sym} 620 90 0 0 {name=l37 lab=GND}
 C {devices/vsource.sym} 900 60 0 0 {name=Vss value=0}
@@ -57,6 +57,8 @@ C {devices/code_shown.sym} 300 300 0 0 {name=bench only_toplevel=false value="* 
 * with the shortest pulse, and the partners are rewritten 20 ns after it.
 * WWL edges take wwl_edge from the design, WBL edges take edge. WBL changes
 * while both WWL are at VDD, 10 ns after the last WWL edge has ended.
+* Every WWL and WBL edge carries breakpoints from ::bugram::pwl, so that no
+* time step spans a whole edge.
 .param edge=0.2n width=200n span=200m
 .param t_a=1n t_b=\{t_a+width+wwl_edge+20n\} t_c=\{t_b+width+wwl_edge+20n\}
 .param t_end=\{t_c+2*wwl_edge+t_write\} t_d=\{t_end+20n\}
