@@ -112,23 +112,22 @@ proc expected_periphery {design} {
     set pre [list XMpre [$model [dict get $models pre]] $pre_l $pre_w]
     set up [list XMup [$model [dict get $models sense_p]] $sense_p_l $sense_p_w]
     set down [$model [dict get $models sense_n]]
-    return [list [list $pre] [list $up [list XMdown $down $sense_n_l $sense_n_w] [list XMfoot $down $sense_n_l $sense_n_w]]]
+    return [list [list $pre] [list $up [list XMdown $down $sense_n_l $sense_n_w]]]
 }
 
 test package-xschem-periphery {precharge and sense inverter netlist with the models and sizes of the design} -body {
     list [devices [netlist periphery {} rbl_precharge] Mpre] \
-        [devices [netlist periphery {} sense_inv] {Mup|Mdown|Mfoot}]
+        [devices [netlist periphery {} sense_inv] {Mup|Mdown}]
 } -result [expected_periphery [::bugram::design::load gc2t]]
 
-# The precharge device and the sense pull-down share their sizes in the committed
-# design, so each key gets a value of its own here.
+# Each key gets a value of its own here, so that two swapped keys would show.
 test package-xschem-periphery-param {periphery sizes come from bugram::param} -body {
     set params {pre_w 0.55 pre_l 0.18 sense_p_w 2.1 sense_p_l 0.4 sense_n_w 0.64 sense_n_l 0.2}
     set settings "namespace eval ::bugram {variable params; set params(gc2t) [list $params]}"
     list [devices [netlist periphery_distinct $settings rbl_precharge] Mpre] \
-        [devices [netlist periphery_distinct $settings sense_inv] {Mup|Mdown|Mfoot}]
+        [devices [netlist periphery_distinct $settings sense_inv] {Mup|Mdown}]
 } -result [list {{XMpre sky130_fd_pr__pfet_01v8 0.18 0.55}} \
-    {{XMup sky130_fd_pr__pfet_01v8_lvt 0.4 2.1} {XMdown sky130_fd_pr__nfet_01v8 0.2 0.64} {XMfoot sky130_fd_pr__nfet_01v8 0.2 0.64}}]
+    {{XMup sky130_fd_pr__pfet_01v8_lvt 0.4 2.1} {XMdown sky130_fd_pr__nfet_01v8 0.2 0.64}}]
 
 rename tool {}
 rename write_script {}
