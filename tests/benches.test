@@ -9,14 +9,15 @@ file mkdir $scratch
 source [file join $root tests benchstub.tcl]
 namespace import -force ::benchstub::*
 
-# The netlist without the cells, and each cell's ports and instance lines.
+# The netlist without the cells and the sense inverter, and each one's ports
+# and instance lines.
 proc split_cells {text} {
     set kept {}
     set cells {}
     set name ""
     foreach line [split $text \n] {
         if {$name eq ""} {
-            if {[regexp -nocase {^\.subckt\s+(gc2t|gc2t_tile|gc2t_array)\s+(.*)$} $line -> name ports]} {
+            if {[regexp -nocase {^\.subckt\s+(gc2t|gc2t_tile|gc2t_array|sense_inv)\s+(.*)$} $line -> name ports]} {
                 set name [string tolower $name]
                 dict set cells $name ports [string trim $ports]
                 dict set cells $name instances {}
@@ -48,6 +49,8 @@ proc split_cells {text} {
 # Every storage node is a pwl source and nothing else. The cell's read device
 # becomes a switch from RBL to RWL that closes while SN stands more than
 # VDD/2 above RWL, and RBL gets 1 fF, so that a read of a 1 pulls RBL down.
+# RWL gets 100 fF, because a bench that drives RWL through a resistor would
+# otherwise lift it by the switch's own current and open the switch again.
 proc stub_cell {name ports spec} {
     set lines [list ".subckt $name $ports" "Vsn sn 0 pwl([dict get $spec sn])"]
     if {[dict exists $spec read]} {
@@ -56,13 +59,24 @@ proc stub_cell {name ports spec} {
                 error "bench netlist: gc2t has no port $port"
             }
         }
-        lappend lines "Crbl RBL VSS 1f"
+        lappend lines "Crbl RBL VSS 1f" "Crwl RWL VSS 100f"
         if {[dict get $spec read]} {
             lappend lines "Sread RBL RWL sn RWL stub_switch"
         }
     }
     lappend lines .ends
     return $lines
+}
+
+# DOUT swings from VDD to VSS as RBL rises through VDD/2.
+proc stub_sense {ports} {
+    foreach port {RBL DOUT VSS} {
+        if {$port ni $ports} {
+            error "bench netlist: sense_inv has no port $port"
+        }
+    }
+    return [list ".subckt sense_inv [join $ports]" \
+        "Bsense DOUT VSS v=max(0, min({vdd}, {vdd}/2+10*({vdd}/2-v(RBL))))" .ends]
 }
 
 # Stub tile of the given name, its cells asked from the command prefix spec
@@ -110,6 +124,9 @@ proc stub_deck {text title spec} {
         }
         lappend array .ends
         set stubs [concat $array $stubs]
+    }
+    if {[dict exists $cells sense_inv]} {
+        lappend stubs {*}[stub_sense [dict get $cells sense_inv ports]]
     }
     lappend stubs \
         ".subckt sky130_fd_pr__pfet_01v8 d g s b l=0.15 w=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1" \
@@ -311,22 +328,27 @@ test benches-write-stress-x00 {SN of x00 above its WWL at VNEG sets the stress} 
 
 # HOLD
 # Row 0 holds 0 1 0 1, each cell first at the opposite value, and from t_end
-# on at 0.2 V or 1.1 V with one 40 ns excursion. Rows 1 to 3 follow the data
-# of their slots (0 1 0 1, then 1 0 1 0), so the stub switch reads them.
+# on at 0.2 V or 1.1 V with one 40 ns excursion. It takes its read level at
+# t_r0, where the RWL0 source starts to fall, the stored level unless a case
+# gives another. Rows 1 to 3 follow the data of their slots (0 1 0 1, then
+# 1 0 1 0), so the stub switch reads them.
 proc slot_start {slot} {
     return "t_s0+$slot*t_slot"
 }
 
-proc hold_cell {excursions stuck reads path nets} {
+proc hold_cell {row0 stuck reads path nets} {
     regexp {^WWL(\d+)$} [dict get $nets WWL] -> row
     regexp {^WBL(\d+)$} [dict get $nets WBL] -> column
     set one [expr {$column % 2}]
     if {$row == 0} {
-        lassign [dict get $excursions $column] slot level
-        set at "[slot_start $slot]+50n"
+        lassign [dict get $row0 $column] at level read
         set stored [expr {$one ? 1.1 : 0.2}]
         set opposite [expr {$one ? 0.2 : 1.1}]
+        if {$read eq ""} {
+            set read $stored
+        }
         set sn "0 $opposite {t_b} $opposite {t_b+5n} $stored {$at-20n} $stored {$at} {$level} {$at+20n} $stored"
+        append sn " {t_r0} $stored {t_r0+1n} $read"
         return [dict create sn $sn read $reads]
     }
     set even [slot_start [expr {2 * $row - 2}]]
@@ -340,11 +362,12 @@ proc hold_cell {excursions stuck reads path nets} {
     return [dict create sn $sn read $reads]
 }
 
-# Excursions by column (slot and level), the 1s dipping towards V1_min and
-# the 0s rising towards V0_max. stuck holds cells of rows 1 to 3 that keep one
-# level, and reads 0 leaves out every read switch.
-proc hold {name excursions {stuck {}} {reads 1}} {
-    return [run_case hold $name [list hold_cell $excursions $stuck $reads]]
+# row0 gives each column of row 0 its excursion (time and level, the 1s
+# dipping towards V1_min and the 0s rising towards V0_max) and optionally its
+# level at the read. stuck holds cells of rows 1 to 3 that keep one level,
+# and reads 0 leaves out every read switch.
+proc hold {name row0 {stuck {}} {reads 1}} {
+    return [run_case hold $name [list hold_cell $row0 $stuck $reads]]
 }
 
 proc hold_expected {text dip peak} {
@@ -354,28 +377,110 @@ proc hold_expected {text dip peak} {
         margin1_mv [expr {$dip * 1000}] margin0_mv [expr {$peak * 1000}] reads_seen 24]
 }
 
+# RBL and DOUT of the four columns of row 0 at its sense time, each as 1
+# above VDD/2 and 0 below it.
+proc row0_sides {figures} {
+    set sides {}
+    foreach name {rbl dout} {
+        set bits ""
+        foreach column {0 1 2 3} {
+            append bits [expr {[dict get $figures ${name}${column}_sense_v] > 0.45}]
+        }
+        lappend sides $name $bits
+    }
+    return $sides
+}
+
+# Each case puts the excursion of one 0 and of one 1 into the hold and the
+# other two into the slots.
 test benches-hold-column1-low {the 1 of column 1 dips lower and the 0 of column 0 rises higher} -body {
-    set excursions {0 {2 v0_max-0.05} 1 {1 v1_min+0.08} 2 {4 v0_max-0.09} 3 {3 v1_min+0.12}}
-    misses [hold column1_low $excursions] [hold_expected [netlist hold] 0.08 0.05] 0.001
-} -result {}
+    set row0 [list 0 {t_end+50u v0_max-0.05} 1 "[slot_start 1]+50n v1_min+0.08" \
+        2 "[slot_start 4]+50n v0_max-0.09" 3 {t_s0-1u v1_min+0.12}]
+    set figures [hold column1_low $row0]
+    list [misses $figures [concat [hold_expected [netlist hold] 0.08 0.05] errors 0] 0.001] \
+        [row0_sides $figures]
+} -result {{} {rbl 1010 dout 0101}}
 
 test benches-hold-column3-low {the 1 of column 3 dips lower and the 0 of column 2 rises higher} -body {
-    set excursions {0 {2 v0_max-0.09} 1 {1 v1_min+0.12} 2 {4 v0_max-0.06} 3 {3 v1_min+0.07}}
-    misses [hold column3_low $excursions] [hold_expected [netlist hold] 0.07 0.06] 0.001
-} -result {}
+    set row0 [list 0 {t_s0-1u v0_max-0.09} 1 {t_end+50u v1_min+0.12} \
+        2 "[slot_start 4]+50n v0_max-0.06" 3 "[slot_start 3]+50n v1_min+0.07"]
+    set figures [hold column3_low $row0]
+    list [misses $figures [concat [hold_expected [netlist hold] 0.07 0.06] errors 0] 0.001] \
+        [row0_sides $figures]
+} -result {{} {rbl 1010 dout 0101}}
+
+test benches-hold-past-limits {a 1 half a millivolt below V1_min and a 0 half a millivolt above V0_max} -body {
+    set row0 [list 0 "[slot_start 2]+50n v0_max+0.0005" 1 {t_end+20u v1_min-0.0005} \
+        2 "[slot_start 4]+50n v0_max-0.09" 3 "[slot_start 3]+50n v1_min+0.12"]
+    set figures [hold past_limits $row0]
+    list [misses $figures [hold_expected [netlist hold] -0.0005 -0.0005] 0.001] \
+        [expr {[dict get $figures margin1_mv] < 0}] [expr {[dict get $figures margin0_mv] < 0}]
+} -result {{} 1 1}
 
 test benches-hold-reads-23 {a 1 of row 3 that never reads leaves 23 reads and no margin} -body {
-    set excursions {0 {2 v0_max-0.05} 1 {1 v1_min+0.08} 2 {4 v0_max-0.09} 3 {3 v1_min+0.12}}
-    set figures [hold reads_23 $excursions {x10.x11 0.2}]
-    list [misses $figures {reads_seen 23 margin1_mv none margin0_mv none}] [llength [dict get $figures note]]
+    set row0 [list 0 "[slot_start 2]+50n v0_max-0.05" 1 "[slot_start 1]+50n v1_min+0.08" \
+        2 "[slot_start 4]+50n v0_max-0.09" 3 "[slot_start 3]+50n v1_min+0.12"]
+    set figures [hold reads_23 $row0 {x10.x11 0.2}]
+    list [misses $figures {reads_seen 23 margin1_mv none margin0_mv none errors 0}] \
+        [llength [dict get $figures note]]
 } -result {{} 1}
 
-# No cell pulls RBL, so only the twelve reads of a 0 count.
+# No cell pulls RBL, so only the twelve reads of a 0 count, and both 1s of
+# row 0 read as 0.
 test benches-hold-no-reads {reads that never pull RBL leave no margin} -body {
-    set excursions {0 {2 v0_max-0.05} 1 {1 v1_min+0.08} 2 {4 v0_max-0.09} 3 {3 v1_min+0.12}}
-    set figures [hold no_reads $excursions {} 0]
-    list [misses $figures {reads_seen 12 margin1_mv none margin0_mv none}] [llength [dict get $figures note]]
-} -result {{} 1}
+    set row0 [list 0 "[slot_start 2]+50n v0_max-0.05" 1 "[slot_start 1]+50n v1_min+0.08" \
+        2 "[slot_start 4]+50n v0_max-0.09" 3 "[slot_start 3]+50n v1_min+0.12"]
+    set figures [hold no_reads $row0 {} 0]
+    list [misses $figures {reads_seen 12 margin1_mv none margin0_mv none errors 2}] \
+        [llength [dict get $figures note]] [row0_sides $figures]
+} -result {{} 1 {rbl 1111 dout 0000}}
+
+# ROW 0 READ
+# A cell that changes its level at t_r0 leaves the margins alone, because the
+# hold window ends there.
+test benches-hold-lost-one {a 1 of column 1 at 0.2 V when it is read is one error} -body {
+    set row0 [list 0 "[slot_start 2]+50n v0_max-0.05" 1 "[slot_start 1]+50n v1_min+0.08 0.2" \
+        2 "[slot_start 4]+50n v0_max-0.09" 3 "[slot_start 3]+50n v1_min+0.12"]
+    set figures [hold lost_one $row0]
+    list [misses $figures [concat [hold_expected [netlist hold] 0.08 0.05] errors 1] 0.001] \
+        [row0_sides $figures]
+} -result {{} {rbl 1110 dout 0001}}
+
+test benches-hold-lost-zero {a 0 of column 2 at 1.1 V when it is read is one error} -body {
+    set row0 [list 0 "[slot_start 2]+50n v0_max-0.05" 1 "[slot_start 1]+50n v1_min+0.08" \
+        2 "[slot_start 4]+50n v0_max-0.09 1.1" 3 "[slot_start 3]+50n v1_min+0.12"]
+    set figures [hold lost_zero $row0]
+    list [misses $figures [concat [hold_expected [netlist hold] 0.08 0.05] errors 1] 0.001] \
+        [row0_sides $figures]
+} -result {{} {rbl 1000 dout 0111}}
+
+test benches-hold-all-wrong {every cell of row 0 at the opposite level when it is read is four errors} -body {
+    set row0 [list 0 "[slot_start 2]+50n v0_max-0.05 1.1" 1 "[slot_start 1]+50n v1_min+0.08 0.2" \
+        2 "[slot_start 4]+50n v0_max-0.09 1.1" 3 "[slot_start 3]+50n v1_min+0.12 0.2"]
+    set figures [hold all_wrong $row0]
+    list [misses $figures [concat [hold_expected [netlist hold] 0.08 0.05] errors 4] 0.001] \
+        [row0_sides $figures]
+} -result {{} {rbl 0101 dout 1010}}
+
+# RWL DRIVER
+# Each RWL source reaches its row through one resistor of 16 * r_rwl_ohm / 2.
+test benches-hold-rwl-driver {every RWL of the hold bench goes through the driver resistance} -body {
+    lappend ::auto_path [file join $::root tcl]
+    package require bugram
+    set text [netlist hold]
+    set resistors [regexp -all -inline -line -nocase {^R\S+\s+RWL(\d)_DRIVER\s+RWL(\d)\s+\{16\*r_rwl/2\}.*$} $text]
+    set rows {}
+    foreach {- driver pin} $resistors {
+        lappend rows $driver$pin
+    }
+    list [lsort $rows] [regexp -all -line -nocase {^V\S+\s+RWL\d_DRIVER\s} $text] \
+        [regexp -all -line -nocase {^V\S+\s+RWL\d\s} $text] \
+        [expr {[design_value $text r_rwl] == [::bugram::param gc2t r_rwl_ohm]}]
+} -result {{00 11 22 33} 4 0 1}
+
+test benches-hold-sense-ports {a sense inverter without DOUT fails with one line} -body {
+    stub_sense {RBL VDD VSS}
+} -returnCodes error -result {bench netlist: sense_inv has no port DOUT}
 
 # INPUTS
 test benches-netlist-missing {a bench netlist that is missing fails with one line} -body {
@@ -404,7 +509,7 @@ test benches-stub-hierarchy {the tile stub keeps x00 to x11 and leaves no cell o
 foreach command {
     read_text write_text netlist design_value split_cells stub_cell connections stub_tile stub_deck
     run_case misses by_path retention_specs retention write_specs spike write slot_start hold_cell
-    hold hold_expected
+    hold hold_expected row0_sides stub_sense
 } {
     rename $command {}
 }

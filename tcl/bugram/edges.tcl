@@ -30,3 +30,26 @@ proc ::bugram::pwl {points} {
     }
     return [join $words " "]
 }
+
+# The points of one pulse repeated count times, each copy later than the one
+# before by period, for a pulse train in ::bugram::pwl:
+# [::bugram::pwl [concat \{0 vdd\} [::bugram::train \{t0 vdd t0+edge 0\} t_slot 2]]].
+# The first copy keeps its times as given.
+proc ::bugram::train {points period count} {
+    if {[llength $points] < 2 || [llength $points] % 2} {
+        error "train needs time and level pairs, got '$points'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "train needs a count of at least 1, got '$count'"
+    }
+    set words {}
+    for {set copy 0} {$copy < $count} {incr copy} {
+        foreach {time level} $points {
+            if {$copy > 0} {
+                set time "($time)+$copy*($period)"
+            }
+            lappend words $time $level
+        }
+    }
+    return $words
+}
