@@ -76,7 +76,7 @@ sizing: layout netlist
 # against an operating point of the same extracted tile. Every comparison runs when one fails.
 CROSSCHECK_RETENTION ?= $(BUILD)/signoff/gc2t/spec/retention/fs
 CROSSCHECK_WRITE     ?= $(BUILD)/signoff/gc2t/spec/write/ss
-CROSSCHECK_READ      ?= $(BUILD)/signoff/gc2t/spec/read/tt
+CROSSCHECK_READ      ?= $(BUILD)/signoff/gc2t/spec/read/fs
 
 crosscheck:
 	@status=0; \

@@ -6,11 +6,12 @@ namespace eval ::crosscheck {
     variable root [file dirname $sizing]
     variable runs [file join $root build crosscheck]
     variable limit 1.5          ;# bench over hand, and hand over bench
-    variable frequency 1e6      ;# AC analysis for C_SN
+    variable frequency 1e6      ;# AC analysis for C_SN and C_RBL
     variable intervals 40       ;# steps of the write integral
     variable ports {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
-    variable storage {x00_sn x01_sn x10_sn x11_sn}
-    variable rows 16            ;# cells of a read column
+    variable array_ports {WWL0 WWL1 WWL2 WWL3 RWL0 RWL1 RWL2 RWL3 WBL0 WBL1 WBL2 WBL3 RBL0 RBL1 RBL2 RBL3 VDD VSS}
+    variable arrays 4           ;# gc2t_array instances of a read column
+    variable read_intervals 40  ;# steps of the read integral
 }
 
 # FILES AND NUMBERS
@@ -437,29 +438,56 @@ proc ::crosscheck::write {folder out} {
 
 # READ
 
-# The figures of a read run. The storage levels are the bench's own at the
-# sense time, so a wrong level in the bench would not show here.
+# The figures of the fs read run that the hand figure needs: RBL1 at the
+# sense time and the storage levels of column 1 at that time. A wrong level
+# in the bench would be copied here, but a wrong load or sense time would not.
 proc ::crosscheck::read_inputs {bench} {
     set inputs [dict create vdd [param $bench vdd]]
-    foreach name {sep_ones_mv vclamp_mv iclamp_ua rbl1_ones_v rbl0_ones_v rbl1_ones_end_v rbl0_ones_end_v
-            sn1_read_v sn0_read_v partner0_read_v partner1_read_v background1_read_v background1_col1_read_v} {
-        dict set inputs $name [bench_figure $bench $name]
+    foreach {key name} {rbl rbl1_zeros_v selected sn1_zeros_read_v partner partner1_zeros_read_v
+            background background0_read_v} {
+        dict set inputs $key [bench_figure $bench $name]
+    }
+    set log [relative [file join [dict get $bench folder] run.log]]
+    if {[dict get $inputs rbl] >= [dict get $inputs vdd]} {
+        error "$log: rbl1_zeros_v is [dict get $inputs rbl], not below VDD [dict get $inputs vdd], so RBL1 has not fallen"
+    }
+    if {[dict get $inputs rbl] <= 0} {
+        error "$log: rbl1_zeros_v is [dict get $inputs rbl], not above VSS"
     }
     return $inputs
 }
 
-# cells.spice with the storage nodes of gc2t_tile added to the end of its
+# Design values through bugram's own loader.
+proc ::crosscheck::design_value {key} {
+    set design [::coupling::design]
+    if {![dict exists $design $key]} {
+        error "design gc2t has no $key"
+    }
+    return [dict get $design $key]
+}
+
+proc ::crosscheck::array_storage {} {
+    set nets {}
+    foreach tile {00 01 10 11} {
+        foreach cell {00 01 10 11} {
+            lappend nets x${tile}_x${cell}_sn
+        }
+    }
+    return $nets
+}
+
+# cells.spice with the 16 storage nodes of gc2t_array added to the end of its
 # ports. Returns the text and the new port order.
 proc ::crosscheck::storage_ports {file text} {
-    variable storage
+    variable array_ports
     set lines [joined_lines $text]
-    set start [lsearch -regexp -nocase $lines {^\s*\.subckt\s+gc2t_tile(\s|$)}]
+    set start [lsearch -regexp -nocase $lines {^\s*\.subckt\s+gc2t_array(\s|$)}]
     if {$start < 0} {
-        error "[relative $file]: no .subckt gc2t_tile"
+        error "[relative $file]: no .subckt gc2t_array"
     }
     set end [lsearch -start $start -regexp -nocase $lines {^\s*\.ends}]
     if {$end < 0} {
-        error "[relative $file]: .subckt gc2t_tile has no .ends"
+        error "[relative $file]: .subckt gc2t_array has no .ends"
     }
 
     set ports {}
@@ -471,78 +499,59 @@ proc ::crosscheck::storage_ports {file text} {
             lappend ports $word
         }
     }
-    set expected [lsort [string toupper $::crosscheck::ports]]
-    if {[lsort [string toupper $ports]] ne $expected} {
-        error "[relative $file]: gc2t_tile has ports '$ports', expected [join $::crosscheck::ports]"
+    if {[lsort [string toupper $ports]] ne [lsort [string toupper $array_ports]]} {
+        error "[relative $file]: gc2t_array has ports '$ports', expected [join $array_ports]"
     }
     set body [join [lrange $lines $start+1 $end-1] \n]
+    set storage [array_storage]
     foreach net $storage {
         if {![regexp -nocase "(^|\\s)${net}(\\s|\$)" $body]} {
-            error "[relative $file]: gc2t_tile has no net $net"
+            error "[relative $file]: gc2t_array has no net $net"
         }
     }
 
     lappend ports {*}$storage
-    lset lines $start [join [concat .subckt gc2t_tile $ports $rest]]
+    lset lines $start [join [concat .subckt gc2t_array $ports $rest]]
     return [list [join $lines \n] $ports]
 }
 
-# The bench net on a port of tile k, which holds rows 2k and 2k+1 of
-# columns 0 and 1. Storage node SNr_c is the cell of row r in column c.
-proc ::crosscheck::read_net {port tile} {
-    set even [expr {2 * $tile}]
-    set odd [expr {$even + 1}]
-    switch -- [string tolower $port] {
-        wwl0 {return WWL$even}
-        wwl1 {return WWL$odd}
-        rwl0 {return [expr {$tile == 0 ? "RWL0A" : "RWL$even"}]}
-        rwl1 {return RWL$odd}
-        x00_sn {return SN${even}_0}
-        x01_sn {return SN${even}_1}
-        x10_sn {return SN${odd}_0}
-        x11_sn {return SN${odd}_1}
+# The deck's net on a port of array k, which holds rows 4k to 4k+3. Tile xRC
+# of an array holds rows 2R and 2R+1 of columns 2C and 2C+1, and cell xrc is
+# row r and column c of its tile. Only column 1 is read. Its storage nodes are
+# row 0 (SN0), row 1 (SN1) and the background (SNB), and every other storage
+# node is at VSS.
+proc ::crosscheck::read_net {port array} {
+    set port [string toupper $port]
+    if {[regexp {^X([01])([01])_X([01])([01])_SN$} $port -> tile_row tile_column cell_row cell_column]} {
+        set row [expr {4 * $array + 2 * $tile_row + $cell_row}]
+        set column [expr {2 * $tile_column + $cell_column}]
+        if {$column != 1} {
+            return VSS
+        }
+        return [expr {$row < 2 ? "SN$row" : "SNB"}]
     }
-    return [string toupper $port]
+    switch -regexp -- $port {
+        {^WWL[0-3]$} {return WWL}
+        {^WBL[0-3]$} {return WBL}
+        {^RWL[0-3]$} {return [expr {$array == 0 && $port eq "RWL0" ? "RWL0" : "RWLH"}]}
+        {^RBL1$} {return RBL1}
+        {^RBL[0-3]$} {return RBLH}
+        {^VDD$|^VSS$} {return $port}
+    }
+    error "gc2t_array port $port has no net in the read column"
 }
 
-proc ::crosscheck::read_tiles {ports} {
-    variable rows
+proc ::crosscheck::read_arrays {ports} {
     set lines {}
-    for {set tile 0} {$tile < $rows / 2} {incr tile} {
-        lappend lines "xa$tile [join [lmap port $ports {read_net $port $tile}]] gc2t_tile"
+    variable arrays
+    for {set array 0} {$array < $arrays} {incr array} {
+        lappend lines "xa$array [join [lmap port $ports {read_net $port $array}]] gc2t_array"
     }
     return [join $lines \n]
-}
-
-# WWL of every row and RWL of rows 1 to 15 idle at VDD.
-proc ::crosscheck::read_rows {vdd} {
-    variable rows
-    set lines {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend lines "Vwwl$row WWL$row 0 $vdd"
-    }
-    for {set row 1} {$row < $rows} {incr row} {
-        lappend lines "Vrwl$row RWL$row 0 $vdd"
-    }
-    return [join $lines \n]
-}
-
-# Level of every storage node by net: the read row and the partner row
-# at their own levels, rows 2 to 15 at the background level of their column.
-proc ::crosscheck::read_levels {inputs} {
-    variable rows
-    set levels [dict create \
-        SN0_0 [dict get $inputs sn1_read_v] SN0_1 [dict get $inputs sn0_read_v] \
-        SN1_0 [dict get $inputs partner0_read_v] SN1_1 [dict get $inputs partner1_read_v]]
-    for {set row 2} {$row < $rows} {incr row} {
-        dict set levels SN${row}_0 [dict get $inputs background1_read_v]
-        dict set levels SN${row}_1 [dict get $inputs background1_col1_read_v]
-    }
-    return $levels
 }
 
 # The subcircuits rbl_precharge and sense_inv of run.sp, and one instance of
-# each on RBL0 and RBL1 with its ports joined by name.
+# each on RBL1 with its ports joined by name.
 proc ::crosscheck::read_periphery {file text} {
     set lines [joined_lines $text]
     set cells {}
@@ -558,71 +567,115 @@ proc ::crosscheck::read_periphery {file text} {
         }
         lappend cells {*}[lrange $lines $start $end]
 
-        set ports [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end]
-        foreach column {0 1} {
-            set nets {}
-            foreach port $ports {
-                switch -- [string toupper $port] {
-                    PRE_N - VDD - VSS {lappend nets [string toupper $port]}
-                    RBL {lappend nets RBL$column}
-                    DOUT {lappend nets DOUT$column}
-                    default {error "[relative $file]: $cell has port $port, which the read column does not drive"}
-                }
+        set nets {}
+        foreach port [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] {
+            switch -- [string toupper $port] {
+                PRE_N - VDD - VSS {lappend nets [string toupper $port]}
+                RBL {lappend nets RBL1}
+                DOUT {lappend nets DOUT1}
+                default {error "[relative $file]: $cell has port $port, which the read column does not drive"}
             }
-            lappend instances "x[dict get {rbl_precharge pre sense_inv sense} $cell]$column [join $nets] $cell"
         }
+        lappend instances "x[dict get {rbl_precharge pre sense_inv sense} $cell]1 [join $nets] $cell"
     }
     return [list [join $cells \n] [join $instances \n]]
 }
 
-# Judgements of the bench's separation, clamp and clamp current against the
-# operating point. A 0 keeps RBL at its precharge level through the window,
-# while at DC its leakage has unlimited time and RBL1 settles about 0.1 V
-# lower, so the hand separation is VDD less the DC clamp.
-proc ::crosscheck::read_judge {inputs point} {
-    set rbl0 [dict get $point rbl0_v]
-    set vdd [dict get $inputs vdd]
-    return [list \
-        [judge sep_ones_mv [dict get $inputs sep_ones_mv] [expr {($vdd - $rbl0) * 1000}]] \
-        [judge vclamp_mv [dict get $inputs vclamp_mv] [expr {$rbl0 * 1000}]] \
-        [judge iclamp_ua [dict get $inputs iclamp_ua] [expr {[dict get $point iclamp_a] * 1e6}]]]
+# Midpoints of equal steps from RBL1 at the sense time up to VDD.
+proc ::crosscheck::read_levels {low high intervals} {
+    if {$low >= $high} {
+        error "RBL1 at $low V is not below VDD $high V"
+    }
+    set step [expr {($high - $low) / $intervals}]
+    set levels {}
+    for {set index 0} {$index < $intervals} {incr index} {
+        lappend levels [format %.6f [expr {$high - ($index + 0.5) * $step}]]
+    }
+    return [list $step $levels]
+}
+
+proc ::crosscheck::read_points {levels} {
+    variable frequency
+    set lines {}
+    set index 0
+    foreach level $levels {
+        incr index
+        lappend lines "alter vrbl1 dc = $level" op \
+            "let level = v(rbl1)" \
+            "let current = -i(vrbl1)" \
+            "echo \"point$index.level_v = \$&level\"" \
+            "echo \"point$index.current_a = \$&current\"" \
+            "ac lin 1 $frequency $frequency" \
+            "let crbl = -imag(i(vrbl1)) / (2 * pi * $frequency)" \
+            "echo \"point$index.crbl_f = \$&crbl\"" \
+            "destroy all" ""
+    }
+    return [join $lines \n]
+}
+
+# Time in ns for RBL1 to fall from VDD to the lowest level, from
+# {level C_RBL current} points, each for one step of width step.
+proc ::crosscheck::read_hand {step points} {
+    set total 0.0
+    foreach point $points {
+        lassign $point level crbl current
+        if {$crbl <= 0} {
+            error "C_RBL is $crbl F at $level V, not positive"
+        }
+        if {$current <= 0} {
+            error "the current out of RBL1 is $current A at $level V, so RBL1 does not fall there"
+        }
+        set total [expr {$total + $crbl * $step / $current}]
+    }
+    return [expr {$total * 1e9}]
 }
 
 # Not named read, which would hide Tcl's own read inside the namespace.
 proc ::crosscheck::read_column {folder out} {
+    variable read_intervals
     set bench [bench $folder]
     set inputs [read_inputs $bench]
+    set t_sense [design_value t_sense_ns]
+    # The bench's RWL resistance, the row driver's scaled to a row of 16 columns
+    set rwl_ohms [expr {16 * [design_value r_rwl_ohm]}]
     set cells [file join [dict get $bench folder] cells.spice]
     lassign [storage_ports $cells [dict get $bench cells.spice]] text ports
     dict set bench cells.spice \
-        "* gc2t_tile of [relative $cells] with its storage nodes as ports, written by sizing/crosscheck.tcl\n$text\n"
+        "* gc2t_array of [relative $cells] with its storage nodes as ports, written by sizing/crosscheck.tcl\n$text\n"
     lassign [read_periphery [file join [dict get $bench folder] run.sp] [dict get $bench run.sp]] periphery instances
-
-    set levels [read_levels $inputs]
-    set sources {}
-    foreach {net level} $levels {
-        lappend sources "V[string tolower $net] $net 0 $level"
-    }
     set vdd [dict get $inputs vdd]
+    lassign [read_levels [dict get $inputs rbl] $vdd $read_intervals] step levels
+
     lassign [simulate [file join $::crosscheck::sizing crosscheck_read.sp] $out $bench \
-        [list PERIPHERY_CELLS $periphery PERIPHERY_INSTANCES $instances ROW_SOURCES [read_rows $vdd] \
-            TILE_INSTANCES [read_tiles $ports] SN_SOURCES [join $sources \n] VDD_LEVEL $vdd]] log figures
-    held $figures $log sn1_v [dict get $inputs sn1_read_v]
-    held $figures $log sn0_v [dict get $inputs sn0_read_v]
-    set point [dict create]
-    foreach name {rbl0_v rbl1_v iclamp_a} {
-        dict set point $name [figure $figures $log $name]
+        [list PERIPHERY_CELLS $periphery PERIPHERY_INSTANCES $instances ARRAY_INSTANCES [read_arrays $ports] \
+            VDD_LEVEL $vdd RWL_OHMS $rwl_ohms RBL_LEVEL $vdd SELECTED_LEVEL [dict get $inputs selected] \
+            PARTNER_LEVEL [dict get $inputs partner] BACKGROUND_LEVEL [dict get $inputs background] \
+            LEVEL_POINTS [read_points $levels]]] log figures
+    foreach name {selected partner background} {
+        held $figures $log ${name}_v [dict get $inputs $name]
     }
+    set points {}
+    set index 0
+    foreach level $levels {
+        incr index
+        held $figures $log point$index.level_v $level
+        lappend points [list $level [figure $figures $log point$index.crbl_f] [figure $figures $log point$index.current_a]]
+    }
+    set hand [read_hand $step $points]
 
     set lines [list "Generated by sizing/crosscheck.tcl from [relative [dict get $bench folder]]." \
-        "storage nodes held at the sense time: selected [dict get $inputs sn1_read_v] V and [dict get $inputs sn0_read_v] V,\
-            partners [dict get $inputs partner0_read_v] V and [dict get $inputs partner1_read_v] V,\
-            background [dict get $inputs background1_read_v] V and [dict get $inputs background1_col1_read_v] V" \
-        "RBL0 [dict get $inputs rbl1_ones_v] V at the sense time, [dict get $inputs rbl1_ones_end_v] V at the end, [dict get $point rbl0_v] V at DC" \
-        "RBL1 [dict get $inputs rbl0_ones_v] V at the sense time, [dict get $inputs rbl0_ones_end_v] V at the end, [dict get $point rbl1_v] V at DC" \
-        "RWL0A current [dict get $inputs iclamp_ua] uA at the end, [show [expr {[dict get $point iclamp_a] * 1e6}]] uA at DC"]
+        "column 1 of four gc2t_array, storage nodes held at the sense time: selected [dict get $inputs selected] V,\
+            partner [dict get $inputs partner] V, background [dict get $inputs background] V" \
+        "columns 0, 2 and 3 held with every storage node at VSS and RBL at VDD" \
+        "RWL0 at VSS through $rwl_ohms ohm, precharge off" \
+        "RBL1 from VDD $vdd V to rbl1_zeros_v [dict get $inputs rbl] V, $read_intervals steps of [show $step] V" \
+        "level_v crbl_f current_a"]
+    foreach point $points {
+        lappend lines [join $point]
+    }
+    lappend lines "t_hand [show $hand] ns, design t_sense_ns $t_sense"
     write_text [file join $out hand.txt] [join $lines \n]\n
-    return [read_judge $inputs $point]
+    return [list [judge t_sense_ns $t_sense $hand]]
 }
 
 # COMMAND

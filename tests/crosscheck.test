@@ -119,7 +119,8 @@ test crosscheck-decks-placeholders {every deck holds every placeholder the scrip
     foreach {deck keys} {
         crosscheck_retention.sp {VDD_LEVEL SN_LEVEL TILE_INSTANCE FREQUENCY}
         crosscheck_write.sp {VDD_LEVEL VNEG_LEVEL SN_LEVEL TILE_INSTANCE LEVEL_POINTS}
-        crosscheck_read.sp {VDD_LEVEL PERIPHERY_CELLS ROW_SOURCES TILE_INSTANCES PERIPHERY_INSTANCES SN_SOURCES}
+        crosscheck_read.sp {VDD_LEVEL RWL_OHMS RBL_LEVEL PERIPHERY_CELLS ARRAY_INSTANCES PERIPHERY_INSTANCES
+            SELECTED_LEVEL PARTNER_LEVEL BACKGROUND_LEVEL LEVEL_POINTS}
     } {
         set text [::crosscheck::read_text [file join $root sizing $deck]]
         foreach key $keys {
@@ -270,126 +271,208 @@ test crosscheck-retention-example {the example retention run against its hand fi
 } -result {0 {} 1 1 1}
 
 # READ
-# The operating point of the judgement tests gives 500 mV of separation
-# below a VDD of 0.9 V, a clamp of 400 mV and 0.5 uA. The bench's figures
-# are these times a factor.
-proc read_passes {factors} {
-    set point {rbl0_v 0.4 rbl1_v 0.9 iclamp_a 5e-7}
-    set passes {}
-    foreach factor $factors {
-        lassign $factor sep clamp current
-        set inputs [dict create vdd 0.9 sep_ones_mv [expr {500 * $sep}] vclamp_mv [expr {400 * $clamp}] \
-            iclamp_ua [expr {0.5 * $current}]]
-        lappend passes [lmap judgement [::crosscheck::read_judge $inputs $point] {lindex $judgement 0}]
-    }
-    return $passes
+# A read run folder: run.sp of the case, the gc2t_array of case read_fs and
+# a run.log with the given text.
+proc make_read_run {name case log} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $case run.sp] [file join $folder run.sp]
+    file copy [file join $::cases read_fs cells.spice] [file join $folder cells.spice]
+    ::crosscheck::write_text [file join $folder run.log] $log
+    return $folder
 }
 
-test crosscheck-read-ratio-inside {each read figure at 1.49 and 1/1.49 of the operating point passes} -body {
-    read_passes [list {1.49 1.49 1.49} [lrepeat 3 [expr {1 / 1.49}]]]
-} -result {{1 1 1} {1 1 1}}
+proc read_inputs_of {log} {
+    set inputs [::crosscheck::read_inputs [::crosscheck::bench [make_read_run read_inputs read_fs $log]]]
+    lmap key {vdd rbl selected partner background} {dict get $inputs $key}
+}
 
-test crosscheck-read-ratio-outside {each read figure at 1.51 and 1/1.51 of the operating point fails} -body {
-    read_passes [list {1.51 1.51 1.51} [lrepeat 3 [expr {1 / 1.51}]]]
-} -result {{0 0 0} {0 0 0}}
+set rbl_line {rbl1_zeros_v        =  4.715401e-01}
 
-test crosscheck-read-ratio-one {one figure outside fails alone} -body {
-    read_passes [list [list 1.0 [expr {1 / 1.51}] 1.0] {1.0 1.0 1.51}]
-} -result {{1 0 1} {1 1 0}}
+test crosscheck-read-inputs {the fs run gives RBL1 and the storage levels of column 1 at the sense time} -body {
+    read_inputs_of [case_text read_fs run.log.txt]
+} -result {0.9 4.715401e-01 5.810180e-01 1.362859e-01 1.224306e-01}
 
-test crosscheck-read-lines {one line for each figure, the operating point in the bench's units} -body {
-    lmap judgement [::crosscheck::read_judge {vdd 0.9 sep_ones_mv 449.27 vclamp_mv 450.12 iclamp_ua 0.57966} \
-        {rbl0_v 0.450149 rbl1_v 0.801164 iclamp_a 6.4119e-7}] {lindex $judgement 1}
-} -result {{crosscheck sep_ones_mv: bench 449.27, hand 449.85, ratio 0.9987} {crosscheck vclamp_mv: bench 450.12, hand 450.15, ratio 0.9999} {crosscheck iclamp_ua: bench 0.57966, hand 0.64119, ratio 0.904}}
+test crosscheck-read-just-fallen {RBL1 just below VDD is taken} -body {
+    lindex [read_inputs_of [edited_log read_fs $rbl_line {rbl1_zeros_v = 0.8999}]] 1
+} -result 0.8999
 
-test crosscheck-read-inputs {the read run gives the separation, the clamp and the levels at the sense time} -body {
-    set inputs [::crosscheck::read_inputs [::crosscheck::bench [make_run read_inputs read_tt [case_text read_tt run.log.txt]]]]
-    lmap key {vdd sep_ones_mv vclamp_mv iclamp_ua sn1_read_v sn0_read_v partner0_read_v partner1_read_v
-        background1_read_v background1_col1_read_v} {dict get $inputs $key}
-} -result {0.9 449.273 450.121 0.579659 5.721117e-01 2.012721e-01 1.296704e-01 1.054939e+00 9.758347e-01 1.059467e+00}
+test crosscheck-read-not-fallen {RBL1 at VDD at the sense time fails} -body {
+    read_inputs_of [edited_log read_fs $rbl_line {rbl1_zeros_v = 0.9}]
+} -returnCodes error -match glob -result {*read_inputs/run.log: rbl1_zeros_v is 0.9, not below VDD 0.9, so RBL1 has not fallen}
 
-test crosscheck-read-levels {rows 0 and 1 at their own levels, rows 2 to 15 at the background of their column} -body {
-    set levels [::crosscheck::read_levels {sn1_read_v 0.57 sn0_read_v 0.2 partner0_read_v 0.13 partner1_read_v 1.05
-        background1_read_v 0.97 background1_col1_read_v 1.06}]
-    list [dict size $levels] [lmap net {SN0_0 SN0_1 SN1_0 SN1_1 SN2_0 SN2_1 SN15_0 SN15_1} {dict get $levels $net}]
-} -result {32 {0.57 0.2 0.13 1.05 0.97 1.06 0.97 1.06}}
+test crosscheck-read-at-vss {RBL1 at VSS at the sense time fails, just above is taken} -body {
+    list [catch {read_inputs_of [edited_log read_fs $rbl_line {rbl1_zeros_v = 0}]} message] \
+        [string match {*rbl1_zeros_v is 0, not above VSS} $message] \
+        [lindex [read_inputs_of [edited_log read_fs $rbl_line {rbl1_zeros_v = 1e-4}]] 1]
+} -result {1 1 1e-4}
 
-test crosscheck-read-tiles {tile k holds rows 2k and 2k+1, tile 0 on RWL0A} -body {
-    set lines [split [::crosscheck::read_tiles {VDD VSS WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 x00_sn x01_sn x10_sn x11_sn}] \n]
-    list [llength $lines] [lindex $lines 0] [lindex $lines end]
-} -result {8 {xa0 VDD VSS WWL0 WWL1 RWL0A RWL1 WBL0 WBL1 RBL0 RBL1 SN0_0 SN0_1 SN1_0 SN1_1 gc2t_tile} {xa7 VDD VSS WWL14 WWL15 RWL14 RWL15 WBL0 WBL1 RBL0 RBL1 SN14_0 SN14_1 SN15_0 SN15_1 gc2t_tile}}
+test crosscheck-read-levels {midpoints of equal steps from RBL1 up to VDD} -body {
+    lassign [::crosscheck::read_levels 0.5 0.9 40] step levels
+    list [format %.6f $step] [llength $levels] [lindex $levels 0] [lindex $levels end]
+} -result {0.010000 40 0.895000 0.505000}
 
-test crosscheck-storage-ports {the storage nodes follow the ports of the tile, continuation and parameters kept} -body {
-    lassign [::crosscheck::storage_ports cells.spice [join {
-        {.subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1}
-        {+ RBL0 RBL1 VDD VSS w=1}
-        {X0 RBL0 x00_sn RWL0 VSS n}
-        {X3 RBL1 x01_sn RWL0 VSS n}
-        {X2 RWL1 x10_sn RBL0 VSS n}
-        {X5 RWL1 x11_sn RBL1 VSS n}
-        {.ends}} \n]] text ports
-    list [lindex [split $text \n] 0] $ports
-} -result {{.subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS x00_sn x01_sn x10_sn x11_sn w=1} {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS x00_sn x01_sn x10_sn x11_sn}}
+test crosscheck-read-levels-inverted {RBL1 at or above VDD has no steps} -body {
+    ::crosscheck::read_levels 0.9 0.9 40
+} -returnCodes error -result {RBL1 at 0.9 V is not below VDD 0.9 V}
 
-test crosscheck-storage-outside {a storage node outside the tile's subcircuit does not count} -body {
-    ::crosscheck::storage_ports cells.spice [join {
-        {.subckt gc2t_tile WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
-        {X0 RBL0 x00_sn RWL0 VSS n}
-        {X3 RBL1 x01_sn RWL0 VSS n}
-        {X5 RWL1 x11_sn RBL1 VSS n}
-        {.ends}
-        {.subckt other x10_sn}
-        {.ends}} \n]
-} -returnCodes error -result {cells.spice: gc2t_tile has no net x10_sn}
+test crosscheck-read-hand {constant C and current give C times the swing over I, in ns} -body {
+    lassign [::crosscheck::read_levels 0.5 0.9 40] step levels
+    set points [lmap level $levels {list $level 17e-15 2e-7}]
+    format %.6f [::crosscheck::read_hand $step $points]
+} -result [format %.6f [expr {17e-15 * 0.4 / 2e-7 * 1e9}]]
 
-test crosscheck-read-periphery {the bench's precharge and sense inverter, one of each on RBL0 and RBL1} -body {
-    lassign [::crosscheck::read_periphery run.sp [case_text read_tt run.sp]] cells instances
+test crosscheck-read-hand-varying {each step uses its own C and current, in either order} -body {
+    list [format %.6f [::crosscheck::read_hand 0.1 {{0.85 2e-14 4e-7} {0.75 1e-14 1e-7}}]] \
+        [format %.6f [::crosscheck::read_hand 0.1 {{0.85 1e-14 1e-7} {0.75 2e-14 4e-7}}]]
+} -result [lrepeat 2 [format %.6f [expr {(2e-14 * 0.1 / 4e-7 + 1e-14 * 0.1 / 1e-7) * 1e9}]]]
+
+test crosscheck-read-hand-no-current {a step without current out of RBL1 fails} -body {
+    ::crosscheck::read_hand 0.1 {{0.85 2e-14 4e-7} {0.75 1e-14 0}}
+} -returnCodes error -result {the current out of RBL1 is 0 A at 0.75 V, so RBL1 does not fall there}
+
+test crosscheck-read-hand-no-load {a step without capacitance fails} -body {
+    ::crosscheck::read_hand 0.1 {{0.85 0 4e-7}}
+} -returnCodes error -result {C_RBL is 0 F at 0.85 V, not positive}
+
+test crosscheck-read-points {every level has an alter of RBL1, an op and an ac, and prints three figures} -body {
+    set text [::crosscheck::read_points {0.85 0.75}]
+    list [regexp -all {alter vrbl1 dc = } $text] [regexp -all -line {^op$} $text] [regexp -all {ac lin 1 } $text] \
+        [regexp -all -inline {point[0-9]+\.[a-z_]+} $text]
+} -result {2 2 2 {point1.level_v point1.current_a point1.crbl_f point2.level_v point2.current_a point2.crbl_f}}
+
+test crosscheck-read-nets {column 1 of array k holds rows 4k to 4k+3, every other storage node at VSS} -body {
+    lmap {port array} {x00_x01_sn 0 x00_x11_sn 0 x10_x01_sn 0 x10_x11_sn 0 x00_x01_sn 1 x10_x11_sn 3
+        x00_x00_sn 0 x01_x01_sn 0 x11_x10_sn 2 RWL0 0 RWL0 1 RWL3 0 RBL1 2 RBL2 0 WWL2 1 WBL1 0} {
+        ::crosscheck::read_net $port $array
+    }
+} -result {SN0 SN1 SNB SNB SNB SNB VSS VSS VSS RWL0 RWLH RWLH RBL1 RBLH WWL WBL}
+
+test crosscheck-read-net-unknown {a port the column does not know fails} -body {
+    ::crosscheck::read_net VPWR 0
+} -returnCodes error -result {gc2t_array port VPWR has no net in the read column}
+
+test crosscheck-read-arrays {four arrays in the port order of the subcircuit, RWL0 of array 0 alone} -body {
+    set ports [concat $::crosscheck::array_ports [::crosscheck::array_storage]]
+    set lines [split [::crosscheck::read_arrays $ports] \n]
+    list [llength $lines] [lrange [lindex $lines 0] 0 18] [lrange [lindex $lines 0] 19 end] [lrange [lindex $lines 3] 0 18]
+} -result {4 {xa0 WWL WWL WWL WWL RWL0 RWLH RWLH RWLH WBL WBL WBL WBL RBLH RBL1 RBLH RBLH VDD VSS} {VSS SN0 VSS SN1 VSS VSS VSS VSS VSS SNB VSS SNB VSS VSS VSS VSS gc2t_array} {xa3 WWL WWL WWL WWL RWLH RWLH RWLH RWLH WBL WBL WBL WBL RBLH RBL1 RBLH RBLH VDD VSS}}
+
+# A gc2t_array of one device on every storage node.
+proc array_text {first last} {
+    set lines [list $first $last]
+    set index 0
+    foreach net [::crosscheck::array_storage] {
+        lappend lines "X[incr index] RBL0 $net RWL0 VSS n"
+    }
+    return [join [concat $lines .ends] \n]
+}
+
+test crosscheck-storage-ports {the 16 storage nodes follow the ports of the array, continuation and parameters kept} -body {
+    lassign [::crosscheck::storage_ports cells.spice [array_text \
+        {.subckt gc2t_array WWL0 WWL1 WWL2 WWL3 RWL0 RWL1 RWL2 RWL3 WBL0 WBL1 WBL2 WBL3} {+ RBL0 RBL1 RBL2 RBL3 VDD VSS w=1}]] text ports
+    set first [lindex [split $text \n] 0]
+    list [llength $ports] [lrange $ports 12 18] [lindex $first end] [lindex $first end-1]
+} -result {34 {RBL0 RBL1 RBL2 RBL3 VDD VSS x00_x00_sn} w=1 x11_x11_sn}
+
+test crosscheck-storage-missing {an array without x10_x01_sn fails} -body {
+    set text [string map {x10_x01_sn x10_x01_node} [case_text read_fs cells.spice]]
+    ::crosscheck::storage_ports cells.spice $text
+} -returnCodes error -result {cells.spice: gc2t_array has no net x10_x01_sn}
+
+test crosscheck-storage-outside {a storage node outside the array's subcircuit does not count} -body {
+    set text [string map {{X16 RBL0 x11_x11_sn RWL0 VSS n} {}} [array_text \
+        {.subckt gc2t_array WWL0 WWL1 WWL2 WWL3 RWL0 RWL1 RWL2 RWL3 WBL0 WBL1 WBL2 WBL3 RBL0 RBL1 RBL2 RBL3 VDD VSS} {}]]
+    ::crosscheck::storage_ports cells.spice "$text\n.subckt other x11_x11_sn\n.ends"
+} -returnCodes error -result {cells.spice: gc2t_array has no net x11_x11_sn}
+
+test crosscheck-storage-tile {cells of tiles without the array fail} -body {
+    ::crosscheck::storage_ports cells.spice [case_text retention_fs cells.spice]
+} -returnCodes error -result {cells.spice: no .subckt gc2t_array}
+
+test crosscheck-storage-array-ports {an array with other ports fails} -body {
+    ::crosscheck::storage_ports cells.spice [array_text {.subckt gc2t_array WWL0 RWL0 WBL0 RBL0 VDD VSS} {}]
+} -returnCodes error -result {cells.spice: gc2t_array has ports 'WWL0 RWL0 WBL0 RBL0 VDD VSS', expected WWL0 WWL1 WWL2 WWL3 RWL0 RWL1 RWL2 RWL3 WBL0 WBL1 WBL2 WBL3 RBL0 RBL1 RBL2 RBL3 VDD VSS}
+
+test crosscheck-read-periphery {the bench's precharge and sense inverter, one of each on RBL1} -body {
+    lassign [::crosscheck::read_periphery run.sp [case_text read_fs run.sp]] cells instances
     list [regexp -all -line {^\.subckt } $cells] [regexp -all -line {^\.ends} $cells] [split $instances \n]
-} -result {2 2 {{xpre0 PRE_N RBL0 VDD rbl_precharge} {xpre1 PRE_N RBL1 VDD rbl_precharge} {xsense0 RBL0 DOUT0 VDD VSS sense_inv} {xsense1 RBL1 DOUT1 VDD VSS sense_inv}}}
+} -result {2 2 {{xpre1 PRE_N RBL1 VDD rbl_precharge} {xsense1 RBL1 DOUT1 VDD VSS sense_inv}}}
 
 test crosscheck-read-no-sense {a read run.sp without sense_inv fails} -body {
-    ::crosscheck::read_periphery run.sp [string map {sense_inv sense_amp} [case_text read_tt run.sp]]
+    ::crosscheck::read_periphery run.sp [string map {sense_inv sense_amp} [case_text read_fs run.sp]]
 } -returnCodes error -result {run.sp: no .subckt sense_inv}
+
+test crosscheck-design-value {a design value the design does not hold fails} -body {
+    ::crosscheck::design_value t_sense_us
+} -returnCodes error -result {design gc2t has no t_sense_us}
 
 test crosscheck-read-missing-folder {a read run folder that does not exist fails with one line} -body {
     run_script read [file join $scratch absent_read] -out [out absent_read]
 } -match glob -result {1 {} {crosscheck: *absent_read: no such run folder}}
 
-test crosscheck-read-missing-figure {a read run.log without background1_col1_read_v fails with one line} -body {
-    set line {background1_col1_read_v=  1.059467e+00}
-    set folder [make_run read_no_figure read_tt [edited_log read_tt $line {}]]
+test crosscheck-read-missing-figure {a read run.log without background0_read_v fails with one line} -body {
+    set folder [make_read_run read_no_figure read_fs [edited_log read_fs {background0_read_v  =  1.224306e-01} {}]]
     run_script read $folder -out [out read_no_figure]
-} -match glob -result {1 {} {crosscheck: *read_no_figure/run.log: no figure background1_col1_read_v}}
+} -match glob -result {1 {} {crosscheck: *read_no_figure/run.log: no figure background0_read_v}}
 
 test crosscheck-read-garbled-figure {a read figure with a garbled number fails with one line} -body {
-    set folder [make_run read_garbled read_tt [edited_log read_tt {iclamp_ua = 0.579659} {iclamp_ua = 0.57.9659}]]
+    set folder [make_read_run read_garbled read_fs [edited_log read_fs $rbl_line {rbl1_zeros_v = 0.47.15401}]]
     run_script read $folder -out [out read_garbled]
-} -match glob -result {1 {} {crosscheck: *read_garbled/run.log: iclamp_ua is '0.57.9659', not a number}}
+} -match glob -result {1 {} {crosscheck: *read_garbled/run.log: rbl1_zeros_v is '0.47.15401', not a number}}
 
-test crosscheck-read-no-storage {a tile without x10_sn fails with one line before any simulation} -body {
-    set folder [make_run read_no_x10 read_tt [case_text read_tt run.log.txt]]
-    ::crosscheck::write_text [file join $folder cells.spice] [string map {x10_sn x10_node} [case_text retention_fs cells.spice]]
-    lassign [run_script read $folder -out [out read_no_x10]] code output errors
-    list $code $output $errors [file exists [out read_no_x10]]
-} -match glob -result {1 {} {crosscheck: *read_no_x10/cells.spice: gc2t_tile has no net x10_sn} 0}
+test crosscheck-read-missing-cells {a read run folder without cells.spice fails with one line} -body {
+    set folder [make_read_run read_no_cells read_fs [case_text read_fs run.log.txt]]
+    file delete [file join $folder cells.spice]
+    run_script read $folder -out [out read_no_cells]
+} -match glob -result {1 {} {crosscheck: *read_no_cells/cells.spice: no such file}}
 
-# Runs ngspice on the example read run at tt, about 0.7 s each.
-test crosscheck-read-example {the example read run against the operating point of its column} -body {
-    set folder [make_run read_example read_tt [case_text read_tt run.log.txt]]
-    lassign [run_script read $folder -out [out read_example]] code output errors
-    set ratios [regexp -all -inline -line {ratio [0-9.]+$} $output]
-    list $code $errors [llength [split $output \n]] [llength $ratios] \
-        [lmap ratio $ratios {expr {[lindex $ratio 1] >= 1 / 1.5 && [lindex $ratio 1] <= 1.5}}] \
-        [file exists [file join [out read_example] hand.txt]] [file exists [file join [out read_example] .spiceinit]]
-} -result {0 {} 3 3 {1 1 1} 1 1}
+test crosscheck-read-no-storage {an array without x00_x01_sn fails with one line before any simulation} -body {
+    set folder [make_read_run read_no_sn read_fs [case_text read_fs run.log.txt]]
+    ::crosscheck::write_text [file join $folder cells.spice] [string map {x00_x01_sn x00_x01_node} [case_text read_fs cells.spice]]
+    lassign [run_script read $folder -out [out read_no_sn]] code output errors
+    list $code $output $errors [file exists [out read_no_sn]]
+} -match glob -result {1 {} {crosscheck: *read_no_sn/cells.spice: gc2t_array has no net x00_x01_sn} 0}
 
-test crosscheck-read-doubled {a separation twice the bench's fails, and every line is printed} -body {
-    set folder [make_run read_doubled read_tt [edited_log read_tt {sep_ones_mv = 449.273} {sep_ones_mv = 898.546}]]
-    lassign [run_script read $folder -out [out read_doubled]] code output errors
-    list $code [llength [split $output \n]] [regexp {sep_ones_mv: bench 898.55, hand 449.8[0-9]*, ratio 1\.99[0-9]*} $output] $errors
-} -result {1 3 1 {crosscheck: sep_ones_mv: bench over hand is outside 1/1.5 to 1.5}}
+test crosscheck-read-ngspice-failure {a read model include that ngspice cannot read fails with one line} -body {
+    set folder [make_read_run read_bad_models read_fs [case_text read_fs run.log.txt]]
+    set text [string map {parameters_fet_fs.spice parameters_fet_nokit.spice} [case_text read_fs run.sp]]
+    ::crosscheck::write_text [file join $folder run.sp] $text
+    lassign [run_script read $folder -out [out read_bad_models]] code output errors
+    list $code $output [llength [split $errors \n]] [string match {crosscheck: ngspice*} $errors]
+} -result {1 {} 1 1}
 
-rename read_passes {}
+# The three runs below each run ngspice on the read column, about 1 s each.
+# The sense time compared is the design's, whatever run.sp says.
+proc read_example {case} {
+    set folder [make_read_run $case $case [case_text $case run.log.txt]]
+    lassign [run_script read $folder -out [out $case]] code output errors
+    if {![regexp {^crosscheck t_sense_ns: bench 30, hand ([0-9.]+), ratio ([0-9.]+)$} $output -> hand ratio]} {
+        return [list $code $output $errors]
+    }
+    set inside [expr {$ratio >= 1 / 1.5 && $ratio <= 1.5}]
+    return [list $code $errors $inside [file exists [file join [out $case] hand.txt]] [file exists [file join [out $case] .spiceinit]]]
+}
+
+test crosscheck-read-example {the fs run against the time of its own column to reach RBL1 at the sense time} -body {
+    read_example read_fs
+} -result {0 {} 1 1 1}
+
+test crosscheck-read-double-load {the fs run with the column load doubled on RBL fails} -body {
+    read_example read_fs_double_load
+} -result {1 {crosscheck: t_sense_ns: bench over hand is outside 1/1.5 to 1.5} 0 1 1}
+
+test crosscheck-read-sense-tripled {the fs run sensed at 90 ns fails against the design's 30 ns} -body {
+    read_example read_fs_sense_tripled
+} -result {1 {crosscheck: t_sense_ns: bench over hand is outside 1/1.5 to 1.5} 0 1 1}
+
+rename make_read_run {}
+rename read_inputs_of {}
+rename array_text {}
+rename read_example {}
+unset rbl_line
+
 
 rename case_text {}
 rename make_run {}
