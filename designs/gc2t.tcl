@@ -12,13 +12,13 @@ design gc2t {
     vneg        -0.8
     t_write_ns  30
     wwl_edge_ns 0.8
-    v1_min      0.85
+    v1_min      0.82
     v0_max      0.35
-    t_sense_ns  30
+    t_sense_ns  60
     t_window_ns 100
     pre_w       0.42
     pre_l       0.15
-    sense_p_w   1.68
+    sense_p_w   3.36
     sense_p_l   0.35
     sense_n_w   0.42
     sense_n_l   1.2
