@@ -166,16 +166,19 @@ tran 1n $&t_stop 0 50n
 
 * ROW 0 FROM THE END OF ITS WRITE
 * The falling RWL0 pulls a stored 1 down during its own read, so the hold
-* window ends where the RWL0 source starts to fall.
+* window ends before the RWL0 source starts to fall. It ends 1 ns early
+* because meas min and max took in a time point past to= when it sat on
+* the RWL0 edge (margin1_mv -81 mV at ff with 0.6 ns WWL edges).
 let t_held = t_s0 - 2*gap
+let t_last = t_r0 - 1n
 meas tran v0_release_v find v(xdut.x00.x00.sn) at=$&t_end
 meas tran v1_release_v find v(xdut.x00.x01.sn) at=$&t_end
 meas tran v0_held_v find v(xdut.x00.x00.sn) at=$&t_held
 meas tran v1_held_v find v(xdut.x00.x01.sn) at=$&t_held
-meas tran v0_col0_v max v(xdut.x00.x00.sn) from=$&t_end to=$&t_r0
-meas tran v0_col2_v max v(xdut.x01.x00.sn) from=$&t_end to=$&t_r0
-meas tran v1_col1_v min v(xdut.x00.x01.sn) from=$&t_end to=$&t_r0
-meas tran v1_col3_v min v(xdut.x01.x01.sn) from=$&t_end to=$&t_r0
+meas tran v0_col0_v max v(xdut.x00.x00.sn) from=$&t_end to=$&t_last
+meas tran v0_col2_v max v(xdut.x01.x00.sn) from=$&t_end to=$&t_last
+meas tran v1_col1_v min v(xdut.x00.x01.sn) from=$&t_end to=$&t_last
+meas tran v1_col3_v min v(xdut.x01.x01.sn) from=$&t_end to=$&t_last
 let v0_max_v = v0_col0_v
 if v0_col2_v > v0_max_v
   let v0_max_v = v0_col2_v
