@@ -437,7 +437,7 @@ test benches-hold-no-reads {reads that never pull RBL leave no margin} -body {
 
 # ROW 0 READ
 # A cell that changes its level at t_r0 leaves the margins alone, because the
-# hold window ends there.
+# hold window ends 1 ns before it.
 test benches-hold-lost-one {a 1 of column 1 at 0.2 V when it is read is one error} -body {
     set row0 [list 0 "[slot_start 2]+50n v0_max-0.05" 1 "[slot_start 1]+50n v1_min+0.08 0.2" \
         2 "[slot_start 4]+50n v0_max-0.09" 3 "[slot_start 3]+50n v1_min+0.12"]
