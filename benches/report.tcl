@@ -14,7 +14,13 @@ namespace eval ::report {
     variable write {t90_ns t90_0_ns t90_1_ns v0_short_v v1_short_v vstress_v}
     variable hold {v0_release_v v1_release_v v0_col0_v v0_col2_v v1_col1_v v1_col3_v v0_max_v v1_min_v
         rbl_read1_v rbl_read0_v reads_seen margin1_mv margin0_mv steps}
-    variable read {sep_mv vclamp_mv iclamp_ua sn1_read_v errors}
+    variable hold_read {errors v1_held_v v0_held_v rbl0_sense_v rbl1_sense_v rbl2_sense_v rbl3_sense_v
+        dout0_sense_v dout1_sense_v dout2_sense_v dout3_sense_v}
+    variable read {sep_mv vclamp_mv rwl0_read_mv rbl0_zeros_low_v iclamp_ua sn1_read_v errors}
+
+    # Read figures shown with the sample that sets them
+    variable picks {sep_mv least vclamp_mv highest rwl0_read_mv highest rbl0_zeros_low_v least}
+
     variable counts {reads_seen steps errors}
 
     # The read bench prints its DOUT levels at the sense time and again at
@@ -471,6 +477,8 @@ and the least at $hot C is [show [lindex $least_hot 0]] us at [lindex $least_hot
 
 # WRITE AND HOLD
 
+# The hold bench must print no figure that its tables leave out, so that a
+# new figure of the bench cannot go unreported.
 proc ::report::nominal_figures {spec bench corners names} {
     set runs [runs $spec $bench $corners nominal]
     set result [dict create]
@@ -479,10 +487,15 @@ proc ::report::nominal_figures {spec bench corners names} {
         dict set result $corner [run_figures $folder $names]
         if {$bench eq "hold"} {
             set log [file join $folder run.log]
-            dict for {name found} [log_figures $log] {
+            set printed [log_figures $log]
+            dict for {name found} $printed {
                 if {$name ni $names} {
-                    error "[relative $log]:[lindex $found 1]: figure $name has no column in the hold table"
+                    error "[relative $log]:[lindex $found 1]: figure $name has no column in the hold tables"
                 }
+            }
+            lassign [dict get $printed errors] count line
+            if {$count > 4} {
+                error "[relative $log]:$line: errors is $count, more than the four columns of row 0"
             }
         }
     }
@@ -503,27 +516,53 @@ proc ::report::write_section {spec corners} {
 
 proc ::report::hold_section {spec corners} {
     variable hold
-    set figures [nominal_figures $spec hold $corners $hold]
+    variable hold_read
+    set figures [nominal_figures $spec hold $corners [concat $hold $hold_read]]
     set rows [lmap corner $corners {
         list $corner {*}[lmap name $hold {show_figure $name [dict get $figures $corner $name]}]
     }]
     lassign [extreme least $figures $corners margin1_mv] one one_corner
     lassign [extreme least $figures $corners margin0_mv] zero zero_corner
-    return [join [list "## Hold" "" [table [list Corner {*}$hold] $rows] "" \
-        "The least margin1_mv is [show $one] mV at $one_corner, and the least margin0_mv is [show $zero] mV at $zero_corner."] \n]
+    set lines [list "## Hold" "" [table [list Corner {*}$hold] $rows] "" \
+        "The least margin1_mv is [show $one] mV at $one_corner, and the least margin0_mv is [show $zero] mV at $zero_corner."]
+
+    # Read of row 0
+    set rows [lmap corner $corners {
+        list $corner {*}[lmap name $hold_read {show_figure $name [dict get $figures $corner $name]}]
+    }]
+    set failed {}
+    foreach corner $corners {
+        set count [format %.0f [dict get $figures $corner errors]]
+        if {$count == 1} {
+            lappend failed "1 column at $corner"
+        } elseif {$count > 1} {
+            lappend failed "$count columns at $corner"
+        }
+    }
+    if {![llength $failed]} {
+        set sentence "After the hold, row 0 reads without errors at every corner."
+    } else {
+        if {[llength $failed] > 1} {
+            set failed [list "[join [lrange $failed 0 end-1] {, }] and [lindex $failed end]"]
+        }
+        set sentence "After the hold, DOUT of row 0 lies on the wrong side of VDD/2 at the sense time in [lindex $failed 0]."
+    }
+    lappend lines "" "### Read of row 0 after the hold" "" [table [list Corner {*}$hold_read] $rows] "" $sentence
+    return [join $lines \n]
 }
 
 # READ
 
-# The nominal run and the samples of every corner. Over the samples: the
-# least sep_mv and the highest vclamp_mv, each with its sample (the lowest
-# sample number on a tie), the ranges of iclamp_ua and sn1_read_v, the sum
-# of errors and the slowest access_ns. The bench prints no access_ns when
-# DOUT of a weak 1 never rose, and such a sample is the slowest. It must
-# then also count errors, since that DOUT stayed low at both checks.
+# The nominal run and the samples of every corner. Over the samples: every
+# figure of picks with its sample (the lowest sample number on a tie), the
+# ranges of iclamp_ua and sn1_read_v, the sum of errors and the slowest
+# access_ns. The bench prints no access_ns when DOUT of a weak 1 never rose,
+# and such a sample is the slowest. It must then also count errors, since
+# that DOUT stayed low at both checks.
 proc ::report::read_runs {spec corners} {
     variable read
     variable repeated
+    variable picks
     set runs [runs $spec read $corners {nominal samples}]
     set result [dict create]
     set temperature ""
@@ -532,8 +571,7 @@ proc ::report::read_runs {spec corners} {
         set nominal [run_figures $folder {sep_mv errors} {} $repeated]
         set temps [list [dict get $nominal temp] [relative [file join $folder run.log]]]
 
-        set least {}
-        set highest {}
+        set best [dict create]
         set slowest {}
         set iclamp {}
         set sn1 {}
@@ -543,13 +581,11 @@ proc ::report::read_runs {spec corners} {
             set folder [dict get $samples $sample]
             set figures [run_figures $folder $read access_ns $repeated]
             lappend temps [dict get $figures temp] [relative [file join $folder run.log]]
-            set value [dict get $figures sep_mv]
-            if {![llength $least] || $value < [lindex $least 0]} {
-                set least [list $value $sample]
-            }
-            set value [dict get $figures vclamp_mv]
-            if {![llength $highest] || $value > [lindex $highest 0]} {
-                set highest [list $value $sample]
+            foreach {name which} $picks {
+                set value [dict get $figures $name]
+                if {![dict exists $best $name] || [beats $which $value [lindex [dict get $best $name] 0]]} {
+                    dict set best $name [list $value $sample]
+                }
             }
             lappend iclamp [dict get $figures iclamp_ua]
             lappend sn1 [dict get $figures sn1_read_v]
@@ -579,11 +615,15 @@ proc ::report::read_runs {spec corners} {
         }
         set iclamp [lsort -real $iclamp]
         set sn1 [lsort -real $sn1]
-        dict set result $corner [dict create nominal $nominal count [dict size $samples] least $least \
-            highest $highest slowest $slowest errors $errors \
+        dict set result $corner [dict create nominal $nominal count [dict size $samples] best $best \
+            slowest $slowest errors $errors \
             iclamp [list [lindex $iclamp 0] [lindex $iclamp end]] sn1 [list [lindex $sn1 0] [lindex $sn1 end]]]
     }
     return [list $temperature $result]
+}
+
+proc ::report::beats {which value best} {
+    return [expr {$which eq "least" ? $value < $best : $value > $best}]
 }
 
 proc ::report::with_sample {value sample} {
@@ -591,19 +631,25 @@ proc ::report::with_sample {value sample} {
 }
 
 proc ::report::read_section {spec corners} {
+    variable picks
     lassign [read_runs $spec $corners] temperature result
     set rows {}
     set counts {}
     set never 0
-    set least {}
-    set highest {}
+    set best [dict create]
     set slowest {}
     set errors 0
     foreach corner $corners {
         set info [dict get $result $corner]
         set nominal [dict get $info nominal]
-        lassign [dict get $info least] sep sep_sample
-        lassign [dict get $info highest] clamp clamp_sample
+        set row [list $corner [show [dict get $nominal sep_mv]] [show_figure errors [dict get $nominal errors]]]
+        foreach {name which} $picks {
+            lassign [dict get $info best $name] value sample
+            lappend row [with_sample $value $sample]
+            if {![dict exists $best $name] || [beats $which $value [lindex [dict get $best $name] 0]]} {
+                dict set best $name [list $value "$corner sample $sample"]
+            }
+        }
         lassign [dict get $info slowest] access access_sample
         if {$access eq "never"} {
             set access_text "never (sample $access_sample)"
@@ -611,19 +657,12 @@ proc ::report::read_section {spec corners} {
         } else {
             set access_text [with_sample $access $access_sample]
         }
-        lappend rows [list $corner [show [dict get $nominal sep_mv]] [show_figure errors [dict get $nominal errors]] \
-            [with_sample $sep $sep_sample] [with_sample $clamp $clamp_sample] \
-            "[show [lindex [dict get $info iclamp] 0]] to [show [lindex [dict get $info iclamp] 1]]" \
+        lappend row "[show [lindex [dict get $info iclamp] 0]] to [show [lindex [dict get $info iclamp] 1]]" \
             "[show [lindex [dict get $info sn1] 0]] to [show [lindex [dict get $info sn1] 1]]" \
-            [dict get $info errors] $access_text]
+            [dict get $info errors] $access_text
+        lappend rows $row
         lappend counts [dict get $info count]
 
-        if {![llength $least] || $sep < [lindex $least 0]} {
-            set least [list $sep "$corner sample $sep_sample"]
-        }
-        if {![llength $highest] || $clamp > [lindex $highest 0]} {
-            set highest [list $clamp "$corner sample $clamp_sample"]
-        }
         if {![llength $slowest] || ([lindex $slowest 0] ne "never"
                 && ($access eq "never" || $access > [lindex $slowest 0]))} {
             set slowest [list $access "$corner sample $access_sample"]
@@ -632,9 +671,13 @@ proc ::report::read_section {spec corners} {
     }
     set counts [lsort -integer -unique $counts]
 
-    set lines [list "## Read" "" [table [list Corner sep_mv errors "least sep_mv of the samples" \
-        "highest vclamp_mv of the samples" "iclamp_ua of the samples" "sn1_read_v of the samples" \
-        "errors of the samples" "slowest access_ns of the samples"] $rows] ""]
+    set header [list Corner sep_mv errors]
+    foreach {name which} $picks {
+        lappend header "$which $name of the samples"
+    }
+    lappend header "iclamp_ua of the samples" "sn1_read_v of the samples" "errors of the samples" \
+        "slowest access_ns of the samples"
+    set lines [list "## Read" "" [table $header $rows] ""]
     lappend lines [samples_sentence $temperature $counts]
     if {$never} {
         lappend lines "" "A sample marked never has a weak 1 whose DOUT stayed below VDD/2 for the whole read window, so the bench printed no access time for it."
@@ -644,9 +687,15 @@ proc ::report::read_section {spec corners} {
     } else {
         set access "the slowest access_ns is [show [lindex $slowest 0]] ns at [lindex $slowest 1]"
     }
-    lappend lines "" "The least sep_mv of the samples is [show [lindex $least 0]] mV at [lindex $least 1],\
-the highest vclamp_mv is [show [lindex $highest 0]] mV at [lindex $highest 1], $access,\
-and the samples count $errors errors in all."
+    set picked [dict map {name pick} $best {
+        lassign $pick value where
+        string cat [show $value] " " [expr {[string match *_mv $name] ? "mV" : "V"}] " at " $where
+    }]
+    lappend lines "" "The least sep_mv of the samples is [dict get $picked sep_mv],\
+the highest vclamp_mv is [dict get $picked vclamp_mv], $access,\
+and the samples count $errors errors in all.\
+The highest rwl0_read_mv of the samples is [dict get $picked rwl0_read_mv],\
+and the least rbl0_zeros_low_v is [dict get $picked rbl0_zeros_low_v]."
     return [join $lines \n]
 }
 
