@@ -72,8 +72,11 @@ sizing: layout netlist
 	$(MAKE) --no-print-directory -C sizing -j3 all
 
 # BENCH FIGURES AGAINST HAND FIGURES
-# Nominal retention at fs, write at ss and the read column at tt of a sign-off run, each
-# against an operating point of the same extracted tile. Every comparison runs when one fails.
+# Nominal retention at fs and write at ss of a sign-off run against operating points of the same
+# extracted tile. The read column at fs nominal compares the design's t_sense_ns with the time for
+# RBL1 to fall to its level at the sense time, from C_RBL and the current of a column built from
+# the same extracted arrays, whose row 0 floats from its levels before the read. Every comparison
+# runs when one fails.
 CROSSCHECK_RETENTION ?= $(BUILD)/signoff/gc2t/spec/retention/fs
 CROSSCHECK_WRITE     ?= $(BUILD)/signoff/gc2t/spec/write/ss
 CROSSCHECK_READ      ?= $(BUILD)/signoff/gc2t/spec/read/fs

@@ -11,6 +11,7 @@ namespace eval ::crosscheck {
     variable ports {WWL0 WWL1 RWL0 RWL1 WBL0 WBL1 RBL0 RBL1 VDD VSS}
     variable array_ports {WWL0 WWL1 WWL2 WWL3 RWL0 RWL1 RWL2 RWL3 WBL0 WBL1 WBL2 WBL3 RBL0 RBL1 RBL2 RBL3 VDD VSS}
     variable arrays 4           ;# gc2t_array instances of a read column
+    variable rwl_intervals 40   ;# steps of the RWL0 edge
     variable read_intervals 40  ;# steps of the read integral
 }
 
@@ -245,12 +246,12 @@ proc ::crosscheck::simulate {template folder bench placeholders} {
     return [list $log [figures $text]]
 }
 
-# The operating point must hold SN where the deck put it, or a failed
+# The operating point must hold a node where the deck put it, or a failed
 # analysis has left an older vector in place.
 proc ::crosscheck::held {figures log name level} {
     set value [figure $figures $log $name]
     if {abs($value - $level) > 1e-4} {
-        error "[relative $log]: $name is $value, the deck held SN at $level"
+        error "[relative $log]: $name is $value, the deck held it at $level"
     }
     return $value
 }
@@ -439,14 +440,17 @@ proc ::crosscheck::write {folder out} {
 # READ
 
 # The figures of the fs read run that the hand figure needs: RBL1 at the
-# sense time and the storage levels of column 1 at that time. A wrong level
-# in the bench would be copied here, but a wrong load or sense time would not.
+# sense time, row 0 of the four columns before the read, and the partner and
+# background of column 1 at the sense time. A wrong level in the bench would
+# be copied here, but a wrong load or sense time would not.
 proc ::crosscheck::read_inputs {bench} {
     set inputs [dict create vdd [param $bench vdd]]
-    foreach {key name} {rbl rbl1_zeros_v selected sn1_zeros_read_v partner partner1_zeros_read_v
-            background background0_read_v} {
+    foreach {key name} {rbl rbl1_zeros_v partner partner1_zeros_read_v background background0_read_v} {
         dict set inputs $key [bench_figure $bench $name]
     }
+    dict set inputs row0 [lmap name {sn1_before_v sn1_zeros_before_v sn0_zeros_before_v sn0_before_v} {
+        bench_figure $bench $name
+    }]
     set log [relative [file join [dict get $bench folder] run.log]]
     if {[dict get $inputs rbl] >= [dict get $inputs vdd]} {
         error "$log: rbl1_zeros_v is [dict get $inputs rbl], not below VDD [dict get $inputs vdd], so RBL1 has not fallen"
@@ -457,9 +461,15 @@ proc ::crosscheck::read_inputs {bench} {
     return $inputs
 }
 
-# Design values through bugram's own loader.
-proc ::crosscheck::design_value {key} {
-    set design [::coupling::design]
+# Design values through bugram's own loader, from the project's design unless
+# a file is given.
+proc ::crosscheck::design_value {file key} {
+    variable root
+    if {[lsearch -exact $::auto_path [file join $root tcl]] < 0} {
+        lappend ::auto_path [file join $root tcl]
+    }
+    package require bugram
+    set design [::bugram::design::load gc2t $file]
     if {![dict exists $design $key]} {
         error "design gc2t has no $key"
     }
@@ -517,18 +527,21 @@ proc ::crosscheck::storage_ports {file text} {
 
 # The deck's net on a port of array k, which holds rows 4k to 4k+3. Tile xRC
 # of an array holds rows 2R and 2R+1 of columns 2C and 2C+1, and cell xrc is
-# row r and column c of its tile. Only column 1 is read. Its storage nodes are
-# row 0 (SN0), row 1 (SN1) and the background (SNB), and every other storage
-# node is at VSS.
+# row r and column c of its tile. Row 0 of column c is ROW0_c. Column 1 is
+# read, with its partner in row 1 and its background in rows 2 to 15, and the
+# other storage nodes of columns 0, 2 and 3 are at VSS.
 proc ::crosscheck::read_net {port array} {
     set port [string toupper $port]
     if {[regexp {^X([01])([01])_X([01])([01])_SN$} $port -> tile_row tile_column cell_row cell_column]} {
         set row [expr {4 * $array + 2 * $tile_row + $cell_row}]
         set column [expr {2 * $tile_column + $cell_column}]
+        if {$row == 0} {
+            return ROW0_$column
+        }
         if {$column != 1} {
             return VSS
         }
-        return [expr {$row < 2 ? "SN$row" : "SNB"}]
+        return [expr {$row == 1 ? "PARTNER" : "BACKGROUND"}]
     }
     switch -regexp -- $port {
         {^WWL[0-3]$} {return WWL}
@@ -581,40 +594,125 @@ proc ::crosscheck::read_periphery {file text} {
     return [list [join $cells \n] [join $instances \n]]
 }
 
-# Midpoints of equal steps from RBL1 at the sense time up to VDD.
-proc ::crosscheck::read_levels {low high intervals} {
+# FLOATING ROW 0
+
+# Equal steps from high down to low. Returns the step, the level at the start
+# of each step and the level at its middle.
+proc ::crosscheck::read_levels {high low intervals} {
     if {$low >= $high} {
-        error "RBL1 at $low V is not below VDD $high V"
+        error "no steps from $high V down to $low V"
     }
     set step [expr {($high - $low) / $intervals}]
-    set levels {}
+    set starts {}
+    set middles {}
     for {set index 0} {$index < $intervals} {incr index} {
-        lappend levels [format %.6f [expr {$high - ($index + 0.5) * $step}]]
+        lappend starts [format %.6f [expr {$high - $index * $step}]]
+        lappend middles [format %.6f [expr {$high - ($index + 0.5) * $step}]]
     }
-    return [list $step $levels]
+    return [list $step $starts $middles]
 }
 
-proc ::crosscheck::read_points {levels} {
+# A floating storage node falls by its coupling ratio times the fall of the
+# line that moves. The midpoint rule takes each step's ratio at its middle,
+# where the levels come from the ratios at its start. levels, first and middle
+# hold one value for each node. Returns the levels at the middle of the step
+# and at its end.
+proc ::crosscheck::read_step {levels step first middle} {
+    set half [lmap level $levels ratio $first {expr {$level - $ratio * $step / 2}}]
+    set next [lmap level $levels ratio $middle {expr {$level - $ratio * $step}}]
+    return [list $half $next]
+}
+
+# ngspice lines for one path: the line's source steps through the levels and
+# row 0 follows by the same midpoint rule, each point with an operating point
+# and an AC analysis. The levels pass from point to point in the variables
+# row0_C_start and row0_C_middle, because destroy all removes every vector.
+proc ::crosscheck::read_points {path source net step starts middles} {
     variable frequency
     set lines {}
     set index 0
-    foreach level $levels {
+    foreach start $starts middle $middles {
         incr index
-        lappend lines "alter vrbl1 dc = $level" op \
-            "let level = v(rbl1)" \
-            "let current = -i(vrbl1)" \
-            "echo \"point$index.level_v = \$&level\"" \
-            "echo \"point$index.current_a = \$&current\"" \
-            "ac lin 1 $frequency $frequency" \
-            "let crbl = -imag(i(vrbl1)) / (2 * pi * $frequency)" \
-            "echo \"point$index.crbl_f = \$&crbl\"" \
-            "destroy all" ""
+        foreach {point level variable fraction} [list $path.start$index $start start 0.5 $path.middle$index $middle middle 1] {
+            lappend lines "alter $source dc = $level"
+            for {set column 0} {$column < 4} {incr column} {
+                lappend lines "alter vrow0_$column dc = \$row0_${column}_$variable"
+            }
+            lappend lines op \
+                "let level = v($net)" \
+                "let current = -i(vrbl1)" \
+                "echo \"$point.level_v = \$&level\"" \
+                "echo \"$point.current_a = \$&current\""
+            for {set column 0} {$column < 4} {incr column} {
+                lappend lines "let row = v(row0_$column)" "echo \"$point.row0_${column}_v = \$&row\""
+            }
+            lappend lines "ac lin 1 $frequency $frequency" \
+                "let crbl = -imag(i(vrbl1)) / (2 * pi * $frequency)" \
+                "echo \"$point.crbl_f = \$&crbl\""
+            set target [expr {$variable eq "start" ? "middle" : "start"}]
+            for {set column 0} {$column < 4} {incr column} {
+                lappend lines "let coupling = real(v(row0_$column))" \
+                    "echo \"$point.row0_${column}_coupling = \$&coupling\"" \
+                    "let next = \$row0_${column}_start - coupling * [expr {$step * $fraction}]" \
+                    "set row0_${column}_$target = \"\$&next\""
+            }
+            lappend lines "destroy all" ""
+        }
     }
     return [join $lines \n]
 }
 
-# Time in ns for RBL1 to fall from VDD to the lowest level, from
-# {level C_RBL current} points, each for one step of width step.
+# The points of one path from the log, a dict for the start and the middle
+# of every step, and row 0 after the last step. A line off its level, a
+# coupling ratio outside 0 to 1 or a row 0 off the midpoint rule means that
+# the deck did not do what the hand figure assumes. ngspice passes a level on
+# with 6 digits, so each step is checked from the levels the deck printed and
+# not from a march of its own.
+proc ::crosscheck::read_path {figures log path levels step starts middles} {
+    set points {}
+    set index 0
+    foreach first $starts middle $middles {
+        incr index
+        set pair {}
+        foreach point [list $path.start$index $path.middle$index] level [list $first $middle] {
+            held $figures $log $point.level_v $level
+            set rows {}
+            set ratios {}
+            for {set column 0} {$column < 4} {incr column} {
+                lappend rows [figure $figures $log $point.row0_${column}_v]
+                set ratio [figure $figures $log $point.row0_${column}_coupling]
+                if {$ratio < 0 || $ratio >= 1} {
+                    error "[relative $log]: $point.row0_${column}_coupling is $ratio, not a coupling ratio"
+                }
+                lappend ratios $ratio
+            }
+            lappend pair [dict create level $level current [figure $figures $log $point.current_a] \
+                crbl [figure $figures $log $point.crbl_f] rows $rows couplings $ratios]
+        }
+        lappend points $pair
+    }
+
+    set index 0
+    foreach pair $points {
+        incr index
+        lassign $pair first middle
+        lassign [read_step [dict get $first rows] $step [dict get $first couplings] [dict get $middle couplings]] half next
+        foreach point [list $first $middle] name [list start$index middle$index] expected [list $levels $half] {
+            foreach column {0 1 2 3} value [dict get $point rows] level $expected {
+                if {abs($value - $level) > 1e-5} {
+                    error "[relative $log]: $path.$name.row0_${column}_v is $value, the midpoint rule gives [format %.6f $level]"
+                }
+            }
+        }
+        set levels $next
+    }
+    return [list $points $levels]
+}
+
+# HAND FIGURE
+
+# Time in ns for RBL1 to fall by the steps, from {level C_RBL current} at the
+# middle of each step of width step.
 proc ::crosscheck::read_hand {step points} {
     set total 0.0
     foreach point $points {
@@ -630,50 +728,73 @@ proc ::crosscheck::read_hand {step points} {
     return [expr {$total * 1e9}]
 }
 
+proc ::crosscheck::read_table {points names} {
+    set lines {}
+    foreach pair $points {
+        foreach point $pair {
+            set values [list [dict get $point level] {*}[dict get $point rows] [lindex [dict get $point couplings] 1]]
+            if {"crbl_f" in $names} {
+                lappend values [dict get $point crbl] [dict get $point current]
+            }
+            lappend lines [join $values]
+        }
+    }
+    return [concat [list [join $names]] $lines]
+}
+
 # Not named read, which would hide Tcl's own read inside the namespace.
-proc ::crosscheck::read_column {folder out} {
+proc ::crosscheck::read_column {folder out design} {
+    variable rwl_intervals
     variable read_intervals
     set bench [bench $folder]
     set inputs [read_inputs $bench]
-    set t_sense [design_value t_sense_ns]
+    set t_sense [design_value $design t_sense_ns]
     # The bench's RWL resistance, the row driver's scaled to a row of 16 columns
-    set rwl_ohms [expr {16 * [design_value r_rwl_ohm]}]
+    set rwl_ohms [expr {16 * [design_value $design r_rwl_ohm]}]
     set cells [file join [dict get $bench folder] cells.spice]
     lassign [storage_ports $cells [dict get $bench cells.spice]] text ports
     dict set bench cells.spice \
         "* gc2t_array of [relative $cells] with its storage nodes as ports, written by sizing/crosscheck.tcl\n$text\n"
     lassign [read_periphery [file join [dict get $bench folder] run.sp] [dict get $bench run.sp]] periphery instances
     set vdd [dict get $inputs vdd]
-    lassign [read_levels [dict get $inputs rbl] $vdd $read_intervals] step levels
+    set row0 [dict get $inputs row0]
+    lassign [read_levels $vdd 0 $rwl_intervals] rwl_step rwl_starts rwl_middles
+    lassign [read_levels $vdd [dict get $inputs rbl] $read_intervals] rbl_step rbl_starts rbl_middles
 
-    lassign [simulate [file join $::crosscheck::sizing crosscheck_read.sp] $out $bench \
-        [list PERIPHERY_CELLS $periphery PERIPHERY_INSTANCES $instances ARRAY_INSTANCES [read_arrays $ports] \
-            VDD_LEVEL $vdd RWL_OHMS $rwl_ohms RBL_LEVEL $vdd SELECTED_LEVEL [dict get $inputs selected] \
-            PARTNER_LEVEL [dict get $inputs partner] BACKGROUND_LEVEL [dict get $inputs background] \
-            LEVEL_POINTS [read_points $levels]]] log figures
-    foreach name {selected partner background} {
+    set placeholders [list PERIPHERY_CELLS $periphery PERIPHERY_INSTANCES $instances \
+        ARRAY_INSTANCES [read_arrays $ports] VDD_LEVEL $vdd RWL_OHMS $rwl_ohms RBL_LEVEL $vdd \
+        PARTNER_LEVEL [dict get $inputs partner] BACKGROUND_LEVEL [dict get $inputs background] \
+        RWL_POINTS [read_points rwl vrwl0 rwl0_drive $rwl_step $rwl_starts $rwl_middles] \
+        RBL_POINTS [read_points rbl vrbl1 rbl1 $rbl_step $rbl_starts $rbl_middles]]
+    for {set column 0} {$column < 4} {incr column} {
+        lappend placeholders ROW0_${column}_LEVEL [lindex $row0 $column]
+    }
+    lassign [simulate [file join $::crosscheck::sizing crosscheck_read.sp] $out $bench $placeholders] log figures
+    for {set column 0} {$column < 4} {incr column} {
+        held $figures $log row0_${column}_v [lindex $row0 $column]
+    }
+    foreach name {partner background} {
         held $figures $log ${name}_v [dict get $inputs $name]
     }
-    set points {}
-    set index 0
-    foreach level $levels {
-        incr index
-        held $figures $log point$index.level_v $level
-        lappend points [list $level [figure $figures $log point$index.crbl_f] [figure $figures $log point$index.current_a]]
-    }
-    set hand [read_hand $step $points]
+    lassign [read_path $figures $log rwl $row0 $rwl_step $rwl_starts $rwl_middles] rwl_points start
+    lassign [read_path $figures $log rbl $start $rbl_step $rbl_starts $rbl_middles] rbl_points sensed
+    set hand [read_hand $rbl_step [lmap pair $rbl_points {
+        set point [lindex $pair 1]
+        list [dict get $point level] [dict get $point crbl] [dict get $point current]
+    }]]
 
     set lines [list "Generated by sizing/crosscheck.tcl from [relative [dict get $bench folder]]." \
-        "column 1 of four gc2t_array, storage nodes held at the sense time: selected [dict get $inputs selected] V,\
-            partner [dict get $inputs partner] V, background [dict get $inputs background] V" \
-        "columns 0, 2 and 3 held with every storage node at VSS and RBL at VDD" \
-        "RWL0 at VSS through $rwl_ohms ohm, precharge off" \
-        "RBL1 from VDD $vdd V to rbl1_zeros_v [dict get $inputs rbl] V, $read_intervals steps of [show $step] V" \
-        "level_v crbl_f current_a"]
-    foreach point $points {
-        lappend lines [join $point]
-    }
-    lappend lines "t_hand [show $hand] ns, design t_sense_ns $t_sense"
+        "four gc2t_array, column 1 read through RWL0 and [show $rwl_ohms] ohm with the precharge off" \
+        "row 0 floating from its levels before the read: [join [lmap level $row0 {show $level}] {, }] V" \
+        "partner [dict get $inputs partner] V and background [dict get $inputs background] V of column 1\
+            held at their levels at the sense time, rows 1 to 15 of columns 0, 2 and 3 at VSS" \
+        "RWL0 from VDD $vdd V to VSS with every RBL at VDD, $rwl_intervals steps of [show $rwl_step] V"]
+    lappend lines {*}[read_table $rwl_points {rwl_v row0_0_v row0_1_v row0_2_v row0_3_v row0_1_coupling}] \
+        "row 0 at [join [lmap level $start {show $level}] {, }] V after the RWL0 edge" \
+        "RBL1 from VDD $vdd V to rbl1_zeros_v [dict get $inputs rbl] V with RWL0 at VSS, $read_intervals steps of [show $rbl_step] V"
+    lappend lines {*}[read_table $rbl_points {rbl_v row0_0_v row0_1_v row0_2_v row0_3_v row0_1_coupling crbl_f current_a}] \
+        "row 0 at [join [lmap level $sensed {show $level}] {, }] V when RBL1 reaches rbl1_zeros_v" \
+        "t_hand [show $hand] ns, design t_sense_ns $t_sense"
     write_text [file join $out hand.txt] [join $lines \n]\n
     return [list [judge t_sense_ns $t_sense $hand]]
 }
@@ -682,24 +803,37 @@ proc ::crosscheck::read_column {folder out} {
 
 proc ::crosscheck::main {arguments} {
     variable limit
-    set usage "usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER?"
-    if {[llength $arguments] ni {2 4}} {
+    set usage "usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER? ?-design FILE?"
+    if {[llength $arguments] < 2 || [llength $arguments] % 2} {
         error $usage
     }
-    lassign $arguments kind folder option out
+    set options [lassign $arguments kind folder]
     set comparisons {retention retention write write read read_column}
     if {![dict exists $comparisons $kind]} {
         error $usage
     }
-    if {$option eq ""} {
-        set out [file join $::crosscheck::runs ${kind}_[file tail [file normalize $folder]]]
-    } elseif {$option ne "-out" || $out eq ""} {
-        error $usage
+    set out [file join $::crosscheck::runs ${kind}_[file tail [file normalize $folder]]]
+    set design ""
+    foreach {option value} $options {
+        switch -- $option {
+            -out {set out $value}
+            -design {set design $value}
+            default {error $usage}
+        }
+        if {$value eq ""} {
+            error $usage
+        }
+    }
+    set arguments [list $folder [file normalize $out]]
+    if {$kind eq "read"} {
+        lappend arguments $design
+    } elseif {$design ne ""} {
+        error "-design is taken by the read comparison only"
     }
 
     # Every line is printed before a failure is raised.
     set failed {}
-    foreach judgement [[dict get $comparisons $kind] $folder [file normalize $out]] {
+    foreach judgement [[dict get $comparisons $kind] {*}$arguments] {
         lassign $judgement pass line
         puts $line
         if {!$pass} {

@@ -120,7 +120,7 @@ test crosscheck-decks-placeholders {every deck holds every placeholder the scrip
         crosscheck_retention.sp {VDD_LEVEL SN_LEVEL TILE_INSTANCE FREQUENCY}
         crosscheck_write.sp {VDD_LEVEL VNEG_LEVEL SN_LEVEL TILE_INSTANCE LEVEL_POINTS}
         crosscheck_read.sp {VDD_LEVEL RWL_OHMS RBL_LEVEL PERIPHERY_CELLS ARRAY_INSTANCES PERIPHERY_INSTANCES
-            SELECTED_LEVEL PARTNER_LEVEL BACKGROUND_LEVEL LEVEL_POINTS}
+            ROW0_0_LEVEL ROW0_1_LEVEL ROW0_2_LEVEL ROW0_3_LEVEL PARTNER_LEVEL BACKGROUND_LEVEL RWL_POINTS RBL_POINTS}
     } {
         set text [::crosscheck::read_text [file join $root sizing $deck]]
         foreach key $keys {
@@ -226,7 +226,7 @@ test crosscheck-missing-figure {a run.log without v0_after_partner_v fails with 
 
 test crosscheck-usage {an unknown comparison fails with one line} -body {
     run_script hold [file join $cases retention_fs]
-} -result {1 {} {crosscheck: usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER?}}
+} -result {1 {} {crosscheck: usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER? ?-design FILE?}}
 
 # WRITE INPUTS
 test crosscheck-write-inputs {the write run gives the swing of x01 and VNEG} -body {
@@ -285,14 +285,15 @@ proc make_read_run {name case log} {
 
 proc read_inputs_of {log} {
     set inputs [::crosscheck::read_inputs [::crosscheck::bench [make_read_run read_inputs read_fs $log]]]
-    lmap key {vdd rbl selected partner background} {dict get $inputs $key}
+    lmap key {vdd rbl row0 partner background} {dict get $inputs $key}
 }
 
-set rbl_line {rbl1_zeros_v        =  4.715401e-01}
+set rbl_line {rbl1_zeros_v        =  4.690505e-01}
+set design [file join $cases read_fs design.tcl]
 
-test crosscheck-read-inputs {the fs run gives RBL1 and the storage levels of column 1 at the sense time} -body {
+test crosscheck-read-inputs {the fs run gives RBL1 at the sense time, row 0 before the read, partner and background} -body {
     read_inputs_of [case_text read_fs run.log.txt]
-} -result {0.9 4.715401e-01 5.810180e-01 1.362859e-01 1.224306e-01}
+} -result {0.9 4.690505e-01 {8.209357e-01 8.082755e-01 3.507388e-01 3.641518e-01} 1.361273e-01 1.222311e-01}
 
 test crosscheck-read-just-fallen {RBL1 just below VDD is taken} -body {
     lindex [read_inputs_of [edited_log read_fs $rbl_line {rbl1_zeros_v = 0.8999}]] 1
@@ -308,18 +309,27 @@ test crosscheck-read-at-vss {RBL1 at VSS at the sense time fails, just above is 
         [lindex [read_inputs_of [edited_log read_fs $rbl_line {rbl1_zeros_v = 1e-4}]] 1]
 } -result {1 1 1e-4}
 
-test crosscheck-read-levels {midpoints of equal steps from RBL1 up to VDD} -body {
-    lassign [::crosscheck::read_levels 0.5 0.9 40] step levels
-    list [format %.6f $step] [llength $levels] [lindex $levels 0] [lindex $levels end]
-} -result {0.010000 40 0.895000 0.505000}
+test crosscheck-read-levels {starts and middles of equal steps from VDD down to RBL1} -body {
+    lassign [::crosscheck::read_levels 0.9 0.5 40] step starts middles
+    list [format %.6f $step] [llength $starts] [lindex $starts 0] [lindex $starts end] \
+        [llength $middles] [lindex $middles 0] [lindex $middles end]
+} -result {0.010000 40 0.900000 0.510000 40 0.895000 0.505000}
 
-test crosscheck-read-levels-inverted {RBL1 at or above VDD has no steps} -body {
+test crosscheck-read-levels-inverted {a low end at or above the high end has no steps} -body {
     ::crosscheck::read_levels 0.9 0.9 40
-} -returnCodes error -result {RBL1 at 0.9 V is not below VDD 0.9 V}
+} -returnCodes error -result {no steps from 0.9 V down to 0.9 V}
+
+test crosscheck-read-step {the ratio at the start sets the middle, the ratio at the middle the end, in either order} -body {
+    lmap pair {{0.1 0.2} {0.2 0.1}} {
+        lassign $pair first middle
+        lassign [::crosscheck::read_step {0.6 0.3} 0.01 [list $first 0] [list $middle 0]] half next
+        lmap level [concat $half $next] {format %.6f $level}
+    }
+} -result {{0.599500 0.300000 0.598000 0.300000} {0.599000 0.300000 0.599000 0.300000}}
 
 test crosscheck-read-hand {constant C and current give C times the swing over I, in ns} -body {
-    lassign [::crosscheck::read_levels 0.5 0.9 40] step levels
-    set points [lmap level $levels {list $level 17e-15 2e-7}]
+    lassign [::crosscheck::read_levels 0.9 0.5 40] step starts middles
+    set points [lmap level $middles {list $level 17e-15 2e-7}]
     format %.6f [::crosscheck::read_hand $step $points]
 } -result [format %.6f [expr {17e-15 * 0.4 / 2e-7 * 1e9}]]
 
@@ -336,28 +346,83 @@ test crosscheck-read-hand-no-load {a step without capacitance fails} -body {
     ::crosscheck::read_hand 0.1 {{0.85 0 4e-7}}
 } -returnCodes error -result {C_RBL is 0 F at 0.85 V, not positive}
 
-test crosscheck-read-points {every level has an alter of RBL1, an op and an ac, and prints three figures} -body {
-    set text [::crosscheck::read_points {0.85 0.75}]
-    list [regexp -all {alter vrbl1 dc = } $text] [regexp -all -line {^op$} $text] [regexp -all {ac lin 1 } $text] \
-        [regexp -all -inline {point[0-9]+\.[a-z_]+} $text]
-} -result {2 2 2 {point1.level_v point1.current_a point1.crbl_f point2.level_v point2.current_a point2.crbl_f}}
+test crosscheck-read-points {every point alters the line and row 0, runs an op and an ac, and prints its figures} -body {
+    set text [::crosscheck::read_points rbl vrbl1 rbl1 0.1 {0.9 0.8} {0.85 0.75}]
+    list [regexp -all {alter vrbl1 dc = } $text] [regexp -all {alter vrow0_[0-3] dc = } $text] \
+        [regexp -all -line {^op$} $text] [regexp -all {ac lin 1 } $text] \
+        [lsort -unique [regexp -all -inline {rbl\.[a-z]+[0-9]+\.[a-z0-9_]+} $text]] \
+        [regexp -all -inline -line {^let next = \$row0_1_start .*$} $text] [regexp -all -inline {set row0_1_[a-z]+} $text]
+} -result {4 16 4 4 {rbl.middle1.crbl_f rbl.middle1.current_a rbl.middle1.level_v rbl.middle1.row0_0_coupling rbl.middle1.row0_0_v rbl.middle1.row0_1_coupling rbl.middle1.row0_1_v rbl.middle1.row0_2_coupling rbl.middle1.row0_2_v rbl.middle1.row0_3_coupling rbl.middle1.row0_3_v rbl.middle2.crbl_f rbl.middle2.current_a rbl.middle2.level_v rbl.middle2.row0_0_coupling rbl.middle2.row0_0_v rbl.middle2.row0_1_coupling rbl.middle2.row0_1_v rbl.middle2.row0_2_coupling rbl.middle2.row0_2_v rbl.middle2.row0_3_coupling rbl.middle2.row0_3_v rbl.start1.crbl_f rbl.start1.current_a rbl.start1.level_v rbl.start1.row0_0_coupling rbl.start1.row0_0_v rbl.start1.row0_1_coupling rbl.start1.row0_1_v rbl.start1.row0_2_coupling rbl.start1.row0_2_v rbl.start1.row0_3_coupling rbl.start1.row0_3_v rbl.start2.crbl_f rbl.start2.current_a rbl.start2.level_v rbl.start2.row0_0_coupling rbl.start2.row0_0_v rbl.start2.row0_1_coupling rbl.start2.row0_1_v rbl.start2.row0_2_coupling rbl.start2.row0_2_v rbl.start2.row0_3_coupling rbl.start2.row0_3_v} {{let next = $row0_1_start - coupling * 0.05} {let next = $row0_1_start - coupling * 0.1} {let next = $row0_1_start - coupling * 0.05} {let next = $row0_1_start - coupling * 0.1}} {{set row0_1_middle} {set row0_1_start} {set row0_1_middle} {set row0_1_start}}}
 
-test crosscheck-read-nets {column 1 of array k holds rows 4k to 4k+3, every other storage node at VSS} -body {
-    lmap {port array} {x00_x01_sn 0 x00_x11_sn 0 x10_x01_sn 0 x10_x11_sn 0 x00_x01_sn 1 x10_x11_sn 3
-        x00_x00_sn 0 x01_x01_sn 0 x11_x10_sn 2 RWL0 0 RWL0 1 RWL3 0 RBL1 2 RBL2 0 WWL2 1 WBL1 0} {
+# The log lines of a path of two steps of 0.1 V from 0.9 V, with row 0 of
+# the four columns following the midpoint rule from the given levels and the
+# ratios of each point: {start1 middle1 start2 middle2}.
+proc path_log {levels ratios} {
+    set lines {}
+    set index 0
+    foreach {first middle} $ratios start {0.9 0.8} half {0.85 0.75} {
+        incr index
+        lassign [::crosscheck::read_step $levels 0.1 [lrepeat 4 $first] [lrepeat 4 $middle]] halves next
+        foreach point [list start$index middle$index] level [list $start $half] rows [list $levels $halves] ratio [list $first $middle] {
+            lappend lines "rbl.$point.level_v = $level" "rbl.$point.current_a = 1e-07" "rbl.$point.crbl_f = 2e-14"
+            foreach column {0 1 2 3} row $rows {
+                lappend lines "rbl.$point.row0_${column}_v = [format %.6f $row]" "rbl.$point.row0_${column}_coupling = $ratio"
+            }
+        }
+        set levels $next
+    }
+    return [join $lines \n]
+}
+
+proc read_path_of {text} {
+    set figures [::crosscheck::figures $text]
+    lassign [::crosscheck::read_path $figures run.log rbl {0.6 0.6 0.2 0.2} 0.1 {0.9 0.8} {0.85 0.75}] points end
+    list [llength $points] [lmap level $end {format %.6f $level}]
+}
+
+test crosscheck-read-path {a path whose row 0 follows the midpoint rule gives its points and the levels after it} -body {
+    read_path_of [path_log {0.6 0.6 0.2 0.2} {0.1 0.1 0.1 0.1}]
+} -result {2 {0.580000 0.580000 0.180000 0.180000}}
+
+test crosscheck-read-path-march {row 0 within 1e-5 V of the midpoint rule passes, just beyond fails} -body {
+    set text [path_log {0.6 0.6 0.2 0.2} {0.1 0.1 0.1 0.1}]
+    set inside [string map {{rbl.middle2.row0_1_v = 0.585000} {rbl.middle2.row0_1_v = 0.585009}} $text]
+    set outside [string map {{rbl.middle2.row0_1_v = 0.585000} {rbl.middle2.row0_1_v = 0.585011}} $text]
+    list [lindex [read_path_of $inside] 0] [catch {read_path_of $outside} message] $message
+} -result {2 1 {run.log: rbl.middle2.row0_1_v is 0.585011, the midpoint rule gives 0.585000}}
+
+test crosscheck-read-path-ratio-bounds {coupling ratios of 0 and 0.999 pass, -1e-6 and 1 fail} -body {
+    list [lindex [read_path_of [path_log {0.6 0.6 0.2 0.2} {0 0 0 0}]] 0] \
+        [lindex [read_path_of [path_log {0.6 0.6 0.2 0.2} {0.999 0 0 0}]] 0] \
+        [catch {read_path_of [path_log {0.6 0.6 0.2 0.2} {0.1 -1e-6 0.1 0.1}]} message] $message \
+        [catch {read_path_of [path_log {0.6 0.6 0.2 0.2} {0.1 0.1 1 0.1}]} message] $message
+} -result {2 2 1 {run.log: rbl.middle1.row0_0_coupling is -1e-6, not a coupling ratio} 1 {run.log: rbl.start2.row0_0_coupling is 1, not a coupling ratio}}
+
+test crosscheck-read-path-level {a line away from the level the deck set fails} -body {
+    read_path_of [string map {{rbl.start2.level_v = 0.8} {rbl.start2.level_v = 0.81}} [path_log {0.6 0.6 0.2 0.2} {0.1 0.1 0.1 0.1}]]
+} -returnCodes error -result {run.log: rbl.start2.level_v is 0.81, the deck held it at 0.8}
+
+test crosscheck-read-path-missing {a path without a coupling ratio fails} -body {
+    read_path_of [string map {{rbl.middle1.row0_3_coupling = 0.1} {}} [path_log {0.6 0.6 0.2 0.2} {0.1 0.1 0.1 0.1}]]
+} -returnCodes error -result {run.log: no figure rbl.middle1.row0_3_coupling}
+
+test crosscheck-read-nets {row 0 of every column floats, column 1 has its partner and background, the rest is at VSS} -body {
+    lmap {port array} {x00_x00_sn 0 x00_x01_sn 0 x01_x00_sn 0 x01_x01_sn 0 x00_x11_sn 0 x10_x01_sn 0 x10_x11_sn 0
+        x00_x01_sn 1 x10_x11_sn 3 x00_x00_sn 1 x00_x10_sn 0 x11_x10_sn 2 RWL0 0 RWL0 1 RWL3 0 RBL1 2 RBL2 0 WWL2 1 WBL1 0} {
         ::crosscheck::read_net $port $array
     }
-} -result {SN0 SN1 SNB SNB SNB SNB VSS VSS VSS RWL0 RWLH RWLH RBL1 RBLH WWL WBL}
+} -result {ROW0_0 ROW0_1 ROW0_2 ROW0_3 PARTNER BACKGROUND BACKGROUND BACKGROUND BACKGROUND VSS VSS VSS RWL0 RWLH RWLH RBL1 RBLH WWL WBL}
 
 test crosscheck-read-net-unknown {a port the column does not know fails} -body {
     ::crosscheck::read_net VPWR 0
 } -returnCodes error -result {gc2t_array port VPWR has no net in the read column}
 
-test crosscheck-read-arrays {four arrays in the port order of the subcircuit, RWL0 of array 0 alone} -body {
+test crosscheck-read-arrays {four arrays in the port order of the subcircuit, RWL0 and row 0 in array 0 alone} -body {
     set ports [concat $::crosscheck::array_ports [::crosscheck::array_storage]]
     set lines [split [::crosscheck::read_arrays $ports] \n]
-    list [llength $lines] [lrange [lindex $lines 0] 0 18] [lrange [lindex $lines 0] 19 end] [lrange [lindex $lines 3] 0 18]
-} -result {4 {xa0 WWL WWL WWL WWL RWL0 RWLH RWLH RWLH WBL WBL WBL WBL RBLH RBL1 RBLH RBLH VDD VSS} {VSS SN0 VSS SN1 VSS VSS VSS VSS VSS SNB VSS SNB VSS VSS VSS VSS gc2t_array} {xa3 WWL WWL WWL WWL RWLH RWLH RWLH RWLH WBL WBL WBL WBL RBLH RBL1 RBLH RBLH VDD VSS}}
+    list [llength $lines] [lrange [lindex $lines 0] 0 18] [lrange [lindex $lines 0] 19 end] \
+        [lrange [lindex $lines 3] 0 18] [lrange [lindex $lines 3] 19 end]
+} -result {4 {xa0 WWL WWL WWL WWL RWL0 RWLH RWLH RWLH WBL WBL WBL WBL RBLH RBL1 RBLH RBLH VDD VSS} {ROW0_0 ROW0_1 VSS PARTNER ROW0_2 ROW0_3 VSS VSS VSS BACKGROUND VSS BACKGROUND VSS VSS VSS VSS gc2t_array} {xa3 WWL WWL WWL WWL RWLH RWLH RWLH RWLH WBL WBL WBL WBL RBLH RBL1 RBLH RBLH VDD VSS} {VSS BACKGROUND VSS BACKGROUND VSS VSS VSS VSS VSS BACKGROUND VSS BACKGROUND VSS VSS VSS VSS gc2t_array}}
 
 # A gc2t_array of one device on every storage node.
 proc array_text {first last} {
@@ -404,34 +469,62 @@ test crosscheck-read-no-sense {a read run.sp without sense_inv fails} -body {
     ::crosscheck::read_periphery run.sp [string map {sense_inv sense_amp} [case_text read_fs run.sp]]
 } -returnCodes error -result {run.sp: no .subckt sense_inv}
 
+# DESIGN FILE
 test crosscheck-design-value {a design value the design does not hold fails} -body {
-    ::crosscheck::design_value t_sense_us
+    ::crosscheck::design_value $design t_sense_us
 } -returnCodes error -result {design gc2t has no t_sense_us}
 
+test crosscheck-design-file {the design values come from the file given, the project's design without one} -body {
+    set file [file join $scratch design_45.tcl]
+    ::crosscheck::write_text $file [string map {{t_sense_ns  60} {t_sense_ns  45}} [case_text read_fs design.tcl]]
+    list [::crosscheck::design_value $design t_sense_ns] [::crosscheck::design_value $file t_sense_ns] \
+        [expr {[::crosscheck::design_value {} t_sense_ns] == [::bugram::param gc2t t_sense_ns]}]
+} -result {60 45 1}
+
+test crosscheck-design-missing {a design file that does not exist fails with one line before any simulation} -body {
+    set folder [make_read_run read_no_design read_fs [case_text read_fs run.log.txt]]
+    lassign [run_script read $folder -out [out read_no_design] -design [file join $scratch absent.tcl]] code output errors
+    list $code $output $errors [file exists [out read_no_design]]
+} -match glob -result {1 {} {crosscheck: no design file *absent.tcl} 0}
+
+test crosscheck-design-not-read {a design file given to another comparison fails} -body {
+    run_script retention [file join $cases retention_fs] -design $design
+} -result {1 {} {crosscheck: -design is taken by the read comparison only}}
+
+test crosscheck-options-odd {an option without its value fails} -body {
+    run_script read [file join $cases read_fs] -design
+} -result {1 {} {crosscheck: usage: crosscheck.tcl retention|write|read RUN_FOLDER ?-out FOLDER? ?-design FILE?}}
+
+# READ RUNS
 test crosscheck-read-missing-folder {a read run folder that does not exist fails with one line} -body {
-    run_script read [file join $scratch absent_read] -out [out absent_read]
+    run_script read [file join $scratch absent_read] -out [out absent_read] -design $design
 } -match glob -result {1 {} {crosscheck: *absent_read: no such run folder}}
 
 test crosscheck-read-missing-figure {a read run.log without background0_read_v fails with one line} -body {
-    set folder [make_read_run read_no_figure read_fs [edited_log read_fs {background0_read_v  =  1.224306e-01} {}]]
-    run_script read $folder -out [out read_no_figure]
+    set folder [make_read_run read_no_figure read_fs [edited_log read_fs {background0_read_v  =  1.222311e-01} {}]]
+    run_script read $folder -out [out read_no_figure] -design $design
 } -match glob -result {1 {} {crosscheck: *read_no_figure/run.log: no figure background0_read_v}}
 
+test crosscheck-read-missing-row0 {a read run.log without the level of column 2 before the read fails with one line} -body {
+    set folder [make_read_run read_no_row0 read_fs [edited_log read_fs {sn0_zeros_before_v  =  3.507388e-01} {}]]
+    run_script read $folder -out [out read_no_row0] -design $design
+} -match glob -result {1 {} {crosscheck: *read_no_row0/run.log: no figure sn0_zeros_before_v}}
+
 test crosscheck-read-garbled-figure {a read figure with a garbled number fails with one line} -body {
-    set folder [make_read_run read_garbled read_fs [edited_log read_fs $rbl_line {rbl1_zeros_v = 0.47.15401}]]
-    run_script read $folder -out [out read_garbled]
-} -match glob -result {1 {} {crosscheck: *read_garbled/run.log: rbl1_zeros_v is '0.47.15401', not a number}}
+    set folder [make_read_run read_garbled read_fs [edited_log read_fs $rbl_line {rbl1_zeros_v = 0.46.90505}]]
+    run_script read $folder -out [out read_garbled] -design $design
+} -match glob -result {1 {} {crosscheck: *read_garbled/run.log: rbl1_zeros_v is '0.46.90505', not a number}}
 
 test crosscheck-read-missing-cells {a read run folder without cells.spice fails with one line} -body {
     set folder [make_read_run read_no_cells read_fs [case_text read_fs run.log.txt]]
     file delete [file join $folder cells.spice]
-    run_script read $folder -out [out read_no_cells]
+    run_script read $folder -out [out read_no_cells] -design $design
 } -match glob -result {1 {} {crosscheck: *read_no_cells/cells.spice: no such file}}
 
 test crosscheck-read-no-storage {an array without x00_x01_sn fails with one line before any simulation} -body {
     set folder [make_read_run read_no_sn read_fs [case_text read_fs run.log.txt]]
     ::crosscheck::write_text [file join $folder cells.spice] [string map {x00_x01_sn x00_x01_node} [case_text read_fs cells.spice]]
-    lassign [run_script read $folder -out [out read_no_sn]] code output errors
+    lassign [run_script read $folder -out [out read_no_sn] -design $design] code output errors
     list $code $output $errors [file exists [out read_no_sn]]
 } -match glob -result {1 {} {crosscheck: *read_no_sn/cells.spice: gc2t_array has no net x00_x01_sn} 0}
 
@@ -439,40 +532,50 @@ test crosscheck-read-ngspice-failure {a read model include that ngspice cannot r
     set folder [make_read_run read_bad_models read_fs [case_text read_fs run.log.txt]]
     set text [string map {parameters_fet_fs.spice parameters_fet_nokit.spice} [case_text read_fs run.sp]]
     ::crosscheck::write_text [file join $folder run.sp] $text
-    lassign [run_script read $folder -out [out read_bad_models]] code output errors
+    lassign [run_script read $folder -out [out read_bad_models] -design $design] code output errors
     list $code $output [llength [split $errors \n]] [string match {crosscheck: ngspice*} $errors]
 } -result {1 {} 1 1}
 
-# The three runs below each run ngspice on the read column, about 1 s each.
-# The sense time compared is the design's, whatever run.sp says.
-proc read_example {case} {
+# The runs below each run ngspice on the read column, about 4 s each. The
+# sense time compared is that of the design file given, whatever run.sp says.
+proc read_example {case {file ""}} {
+    if {$file eq ""} {
+        set file $::design
+    }
     set folder [make_read_run $case $case [case_text $case run.log.txt]]
-    lassign [run_script read $folder -out [out $case]] code output errors
-    if {![regexp {^crosscheck t_sense_ns: bench 30, hand ([0-9.]+), ratio ([0-9.]+)$} $output -> hand ratio]} {
+    lassign [run_script read $folder -out [out $case] -design $file] code output errors
+    if {![regexp {^crosscheck t_sense_ns: bench ([0-9.]+), hand ([0-9.]+), ratio ([0-9.]+)$} $output -> bench hand ratio]} {
         return [list $code $output $errors]
     }
     set inside [expr {$ratio >= 1 / 1.5 && $ratio <= 1.5}]
-    return [list $code $errors $inside [file exists [file join [out $case] hand.txt]] [file exists [file join [out $case] .spiceinit]]]
+    return [list $code $errors $bench $inside [file exists [file join [out $case] hand.txt]] [file exists [file join [out $case] .spiceinit]]]
 }
 
 test crosscheck-read-example {the fs run against the time of its own column to reach RBL1 at the sense time} -body {
     read_example read_fs
-} -result {0 {} 1 1 1}
+} -result {0 {} 60 1 1 1}
+
+test crosscheck-read-design-sense {the fs run judged against the sense time of another design file} -body {
+    set file [file join $scratch design_45.tcl]
+    ::crosscheck::write_text $file [string map {{t_sense_ns  60} {t_sense_ns  45}} [case_text read_fs design.tcl]]
+    read_example read_fs $file
+} -result {0 {} 45 1 1 1}
 
 test crosscheck-read-double-load {the fs run with the column load doubled on RBL fails} -body {
     read_example read_fs_double_load
-} -result {1 {crosscheck: t_sense_ns: bench over hand is outside 1/1.5 to 1.5} 0 1 1}
+} -result {1 {crosscheck: t_sense_ns: bench over hand is outside 1/1.5 to 1.5} 60 0 1 1}
 
-test crosscheck-read-sense-tripled {the fs run sensed at 90 ns fails against the design's 30 ns} -body {
+test crosscheck-read-sense-tripled {the fs run sensed at 180 ns fails against the design's 60 ns} -body {
     read_example read_fs_sense_tripled
-} -result {1 {crosscheck: t_sense_ns: bench over hand is outside 1/1.5 to 1.5} 0 1 1}
+} -result {1 {crosscheck: t_sense_ns: bench over hand is outside 1/1.5 to 1.5} 60 0 1 1}
 
 rename make_read_run {}
 rename read_inputs_of {}
+rename path_log {}
+rename read_path_of {}
 rename array_text {}
 rename read_example {}
-unset rbl_line
-
+unset rbl_line design
 
 rename case_text {}
 rename make_run {}

@@ -58,13 +58,13 @@ Vrwlh RWLH GND {vdd}
 Vrwl0 RWL0_DRIVE GND pwl({0} {vdd} {t_r} {vdd} {(t_r)+((t_r+edge)-(t_r))*1/9} {(vdd)+((0)-(vdd))*1/9} {(t_r)+((t_r+edge)-(t_r))*2/9}  {(vdd)+((0)-(vdd))*2/9} {(t_r)+((t_r+edge)-(t_r))*3/9} {(vdd)+((0)-(vdd))*3/9} {(t_r)+((t_r+edge)-(t_r))*4/9} {(vdd)+((0)-(vdd))*4/9}  {(t_r)+((t_r+edge)-(t_r))*5/9} {(vdd)+((0)-(vdd))*5/9} {(t_r)+((t_r+edge)-(t_r))*6/9} {(vdd)+((0)-(vdd))*6/9} {(t_r)+((t_r+edge)-(t_r))*7/9}  {(vdd)+((0)-(vdd))*7/9} {(t_r)+((t_r+edge)-(t_r))*8/9} {(vdd)+((0)-(vdd))*8/9} {t_r+edge} {0})
 Vpre PRE_N GND pwl({0} {0} {t_pre} {0} {(t_pre)+((t_pre+edge)-(t_pre))*1/9} {(0)+((vdd)-(0))*1/9} {(t_pre)+((t_pre+edge)-(t_pre))*2/9}  {(0)+((vdd)-(0))*2/9} {(t_pre)+((t_pre+edge)-(t_pre))*3/9} {(0)+((vdd)-(0))*3/9} {(t_pre)+((t_pre+edge)-(t_pre))*4/9} {(0)+((vdd)-(0))*4/9}  {(t_pre)+((t_pre+edge)-(t_pre))*5/9} {(0)+((vdd)-(0))*5/9} {(t_pre)+((t_pre+edge)-(t_pre))*6/9} {(0)+((vdd)-(0))*6/9} {(t_pre)+((t_pre+edge)-(t_pre))*7/9}  {(0)+((vdd)-(0))*7/9} {(t_pre)+((t_pre+edge)-(t_pre))*8/9} {(0)+((vdd)-(0))*8/9} {t_pre+edge} {vdd})
 Rrwl0 RWL0_DRIVE RWL0 {16*r_rwl} m=1
-* The crosscheck's own C_RBL of column 1, its mean from rbl1_zeros_v to VDD, on RBL0 and RBL1
-Cload0 RBL0 GND 17.8f
-Cload1 RBL1 GND 17.8f
-.param vneg=-0.8 v1_min=0.85 v0_max=0.35
+.param vneg=-0.8 v1_min=0.82 v0_max=0.35
 .param t_write=30n wwl_edge=0.8n
-.param t_sense=30n t_window=100n
+.param t_sense=60n t_window=100n
 .param r_rwl=100
+* The crosscheck's own C_RBL of column 1, its mean from rbl1_zeros_v to VDD, on RBL0 and RBL1
+Cload0 RBL0 GND 20.2f
+Cload1 RBL1 GND 20.2f
 .option abstol=1e-15 chgtol=1e-18
 .param edge=0.2n gap=5n
 .param slot={t_write+2*wwl_edge+2*gap}
@@ -197,7 +197,7 @@ echo steps = $&steps
 XMpre RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)  * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 .subckt sense_inv RBL DOUT VDD VSS
-XMup DOUT RBL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.68 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)  * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMup DOUT RBL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.36 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)  * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMdown DOUT RBL VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)  * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 .subckt gc2t WWL WBL RWL RBL VDD VSS
