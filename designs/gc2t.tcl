@@ -11,7 +11,7 @@ design gc2t {
     vdd         0.9
     vneg        -0.8
     t_write_ns  30
-    wwl_edge_ns 0.8
+    wwl_edge_ns 1.0
     v1_min      0.82
     v0_max      0.35
     t_sense_ns  60
