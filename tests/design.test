@@ -88,15 +88,13 @@ foreach {name description expected} {
     } -match glob -result $expected
 }
 
-# ROW DRIVER AND SENSE WINDOW
+# ROW DRIVER
 foreach {name description expected} {
     rwl_zero        {r_rwl_ohm 0}                         {design file *: r_rwl_ohm is 0; allowed: above 0 up to 1000}
     rwl_max         {r_rwl_ohm 1000}                      loaded
     rwl_over        {r_rwl_ohm 1000.5}                    {design file *: r_rwl_ohm is 1000.5; allowed: above 0 up to 1000}
-    window_inverted {rbl_zero_min 0.54 under rbl_one_max} {design file *: rbl_one_max 0.55 and rbl_zero_min 0.54; allowed: 0 < rbl_one_max < rbl_zero_min < vdd (0.9)}
-    window_vdd      {rbl_zero_min 0.9, at VDD}            {design file *: rbl_one_max 0.55 and rbl_zero_min 0.9; allowed: 0 < rbl_one_max < rbl_zero_min < vdd (0.9)}
 } {
-    test design-$name "row driver and sense window: $description" -body {
+    test design-$name "row driver: $description" -body {
         load_case design_$name
     } -match glob -result $expected
 }

@@ -1,10 +1,10 @@
 namespace eval ::bugram::design {
     variable keys {
         2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
-            pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm rbl_one_max rbl_zero_min}
+            pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
     }
     variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
-        pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm rbl_one_max rbl_zero_min}
+        pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
 
     # Column periphery: the precharge device and the sense inverter
     variable periphery {pre pfet_01v8 sense_p pfet_01v8_lvt sense_n nfet_01v8}
@@ -93,14 +93,6 @@ proc ::bugram::design::load {block {file ""}} {
         set resistance [dict get $design r_rwl_ohm]
         if {$resistance <= 0 || $resistance > 1000} {
             error "design file $file: r_rwl_ohm is $resistance; allowed: above 0 up to 1000"
-        }
-    }
-    if {[dict exists $design rbl_one_max] && [dict exists $design rbl_zero_min]} {
-        set one [dict get $design rbl_one_max]
-        set zero [dict get $design rbl_zero_min]
-        set vdd [dict get $design vdd]
-        if {$one <= 0 || $one >= $zero || $zero >= $vdd} {
-            error "design file $file: rbl_one_max $one and rbl_zero_min $zero; allowed: 0 < rbl_one_max < rbl_zero_min < vdd ($vdd)"
         }
     }
 

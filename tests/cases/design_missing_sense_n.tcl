@@ -21,6 +21,4 @@ design gc2t {
     sense_p_l   0.35
     sense_n_l   0.15
     r_rwl_ohm   100
-    rbl_one_max 0.55
-    rbl_zero_min 0.82
 }

@@ -22,6 +22,4 @@ design gc2t {
     sense_n_w   0.42
     sense_n_l   0.15
     r_rwl_ohm   100
-    rbl_one_max 0.55
-    rbl_zero_min 0.82
 }
