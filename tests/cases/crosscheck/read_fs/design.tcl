@@ -1,4 +1,4 @@
-# designs/gc2t.tcl of commit 12d09cc, the design that the run of case read_fs was made with
+# designs/gc2t.tcl of commit 12d09cc, the design that the run of case read_fs was made with, less rbl_one_max and rbl_zero_min, which the design no longer holds and which no bench of that run read
 design gc2t {
     topo        2T
     kit         sky130
