@@ -2,6 +2,7 @@ B          := ../build/sizing
 EXTRACTED  := ../build/extracted/gc2t_tile.spice
 DESIGN     := ../designs/gc2t.tcl
 TCLSH      ?= tclsh
+XSCHEM     ?= xschem
 CORNERS    := tt ss ff sf fs
 COMBINED    = $(PDK_ROOT)/sky130A/libs.tech/combined
 CONTINUOUS  = $(COMBINED)/continuous
@@ -11,7 +12,7 @@ RUN  := $(TCLSH) run.tcl
 CALC := $(TCLSH) calc.tcl
 
 TARGETS := libcheck csn cgd mwcap leak leakmc anom write vneg edge hold ion \
-	   retention t90 step crbl read readmc separation window mrss inv sense alt
+	   retention t90 step crbl read readmc separation window mrss inv sense sensemc alt
 
 .PHONY: all check clean FORCE $(TARGETS)
 
@@ -137,6 +138,25 @@ $(foreach c,$(CORNERS),$(eval $(call deck,inv,$(c),inv.sp,$(c))))
 
 # Trip of the design's sense inverter, the one in the read column bench
 $(foreach c,$(CORNERS),$(eval $(call deck,sense,$(c),sense.sp,$(c))))
+
+# Trip of 1000 mismatch instances of the cell sense_inv, netlisted from its
+# schematic. A failed post step removes the figures, so that make reruns it.
+$(B)/sensemc/sense_inv.spice: ../xschem/sense_inv.sch ../xschem/sense_inv.sym $(DESIGN) ../tcl/bugram/design.tcl
+	@mkdir -p $(@D)/xschem/home/.xschem
+	@HOME=$(abspath $(@D)/xschem/home) $(XSCHEM) -n -s -q -x --rcfile ../xschem/xschemrc \
+	    --tcl 'set undo_type memory' -o $(@D)/xschem ../xschem/sense_inv.sch </dev/null >/dev/null
+	@! grep -n '__?\|=?\|^\.param.*?' $(@D)/xschem/sense_inv.spice >&2
+	@sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/xschem/sense_inv.spice > $@
+	@grep -q '^\.subckt sense_inv ' $@ && grep -q '^\.ends' $@ || { echo "sizing: no subckt sense_inv in $@" >&2; rm -f $@; exit 1; }
+
+define sensemc
+sensemc_FIGURES += $(B)/sensemc/$(1)/figures.txt
+$(B)/sensemc/$(1)/figures.txt: sensemc.sp sensemc.tcl Makefile run.tcl figures.tcl $(DESIGN) $(B)/models/$(1)_mm.spice \
+    $(B)/sensemc/sense_inv.spice $(WIRE)
+	@$(RUN) sensemc.sp $$(@D) -models $(1)_mm -seed 31 >/dev/null
+	@$(TCLSH) sensemc.tcl $$(@D) >/dev/null || { rm -f $$@; exit 1; }
+endef
+$(foreach c,$(CORNERS),$(eval $(call sensemc,$(c))))
 
 # ALTERNATIVES AND THE BIT-LINE LOAD
 # V1_min of 0.80 V at fs, read up to 20 ns
