@@ -25,17 +25,20 @@ Run the tests, every layout and netlist from source, and the sign-off:
 ends by printing `signoff/pending`, the list of items not built or not met yet.
 
 The benches of gc2t are xschem schematics in benches/ (write, retention,
-hold and read). `make benches` netlists them into build/benches with the
+hold, read and sense). `make benches` netlists them into build/benches with the
 design values of designs/gc2t.tcl, and `signoff run signoff/gc2t.toml` runs
 them on the extracted tile and array at every corner of the specification,
-retention and the read column with 40 mismatch samples at each. The read
-column carries the column periphery of the macro, the xschem cells
-xschem/rbl_precharge.sch and xschem/sense_inv.sch. The gc2t run takes about
-11 minutes on two cores. After a sign-off run:
+retention and the read column with 40 mismatch samples at each. Every edge of
+every bench source carries breakpoints (`::bugram::pwl`), and
+tests/edges.test fails on a bench edge without them. The read column is four
+extracted gc2t_array instances stacked to 16 rows and carries the column
+periphery of the macro, the xschem cells xschem/rbl_precharge.sch and
+xschem/sense_inv.sch, with the selected RWL driven through the row driver's
+resistance. The gc2t run takes about SIGNOFF_MINUTES minutes on two cores. After a sign-off run:
 
 | command | does |
 |---|---|
-| `make crosscheck` | compares nominal retention at fs and t90 at ss of the run with a hand calculation on an operating point of the same extracted tile, and the read column's separation, clamp and clamp current at tt with an operating point of the same column, and fails outside a ratio of 1.5; CI runs it |
+| `make crosscheck` | compares nominal retention at fs and t90 at ss of the run with a hand calculation on an operating point of the same extracted tile, and the sense time of the read column at fs with the time its weak 1 among 0s takes to pull RBL to the bench's level, integrated from C_RBL(V) and I(V) of the same extracted column, and fails outside a ratio of 1.5; CI runs it |
 | `make report` | writes reports/gc2t/bench.md, every bench figure at every corner and the worst sample, naming the run |
 
 The sizing decks and the layout sweep run outside CI:
@@ -46,7 +49,7 @@ The sizing decks and the layout sweep run outside CI:
 | `make coupling` | extracts the tile, prints the coupling table of SN and runs the partner transient, which fails above 20 mV at any corner; CI runs it |
 | `make grid` | sign-off drc, lvs and lef of the tile and the array at the sixteen corners of the size grid, in a copy of the committed tree under build/grid |
 | `sizing/pulse.sh` | the retention bench at sf with 40 samples for shortest write pulses of 20 ns to 50 ns, in a copy of the committed tree under build/pulse |
-| `sizing/edge.sh` | the read bench at sf with 40 samples and the hold bench at ff and sf for WWL edges of 0.2 ns to 1 ns, in a copy of the committed tree under build/edge |
+| `sizing/sweep.sh "KEY=VALUE ..." ...` | the read bench at sf and fs with 40 samples and the hold bench at ff, sf and fs for each setting of design values given (the WWL edge, V1_min, the sense time), in a copy of the committed tree under build/sweep |
 | `sizing/crossings.sh` | the read and write benches once at ss (27 C) and at ff and fs (85 C), all at 0.7 V, writing reports/gc2t/crossings.md |
 | `make -C sizing sense` | the trip of the sense inverter at the five corners |
 
