@@ -25,8 +25,8 @@ proc read_file {path} {
 # and output b falls through it an eighth of the way from 0.6 V to 0.7 V,
 # at 0.6125 V.
 set inputs {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
-set levels(a) {0.9 0.9 0.8 0.6 0.0 0.0 0.0 0.0 0.0 0.0}
-set levels(b) {0.9 0.9 0.9 0.9 0.9 0.8 0.5 0.1 0.0 0.0}
+set sweep_levels(a) {0.9 0.9 0.8 0.6 0.0 0.0 0.0 0.0 0.0 0.0}
+set sweep_levels(b) {0.9 0.9 0.9 0.9 0.9 0.8 0.5 0.1 0.0 0.0}
 
 # A sweep file with the input and the named columns.
 proc sweep {names} {
@@ -34,7 +34,7 @@ proc sweep {names} {
     foreach input $::inputs index [lsearch -all $::inputs *] {
         set row [list $input]
         foreach name $names {
-            lappend row [lindex $::levels($name) $index]
+            lappend row [lindex $::sweep_levels($name) $index]
         }
         lappend lines [join $row]
     }
@@ -106,27 +106,27 @@ test sensemc-keeps-figures {the figures of the run stay in front of the statisti
 
 # LIMITS
 test sensemc-last-step {an output that reaches 0.4499 V at the last point trips there} -body {
-    set levels(c) {0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.4499}
+    set sweep_levels(c) {0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.4499}
     lindex [statistics [post [case last_step $figures [list sweep0.txt [sweep {a c}]]]]] 3
 } -result 0.89998
 
 test sensemc-never-trips {an output that ends at 0.4501 V never trips and fails} -body {
-    set levels(c) {0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.4501}
+    set sweep_levels(c) {0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.4501}
     lrange [post [case never $figures [list sweep0.txt [sweep {a c}]]]] 0 2
 } -result {failed 1 1}
 
 test sensemc-starts-low {an output that starts at 0.4499 V fails} -body {
-    set levels(c) {0.4499 0.4 0.3 0.2 0.1 0 0 0 0 0}
+    set sweep_levels(c) {0.4499 0.4 0.3 0.2 0.1 0 0 0 0 0}
     lrange [post [case starts_low $figures [list sweep0.txt [sweep {a c}]]]] 0 2
 } -result {failed 1 1}
 
 test sensemc-starts-at-half {an output that starts at exactly 0.45 V trips in the first step} -body {
-    set levels(c) {0.45 0.4 0.3 0.2 0.1 0 0 0 0 0}
+    set sweep_levels(c) {0.45 0.4 0.3 0.2 0.1 0 0 0 0 0}
     lindex [statistics [post [case starts_half $figures [list sweep0.txt [sweep {a c}]]]]] 2
 } -result 0.00000
 
 test sensemc-twice {an output that falls through VDD/2, rises and falls again fails} -body {
-    set levels(c) {0.9 0.3 0.6 0.2 0 0 0 0 0 0}
+    set sweep_levels(c) {0.9 0.3 0.6 0.2 0 0 0 0 0 0}
     lrange [post [case twice $figures [list sweep0.txt [sweep {a c}]]]] 0 2
 } -result {failed 1 1}
 
