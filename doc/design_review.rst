@@ -10,7 +10,8 @@ its covering test. When that part lands, the row names the test or row and the
 run that passed it. A case that fails stays in the table and in
 ``signoff/pending``. The third table holds what the first sizing found, the
 fourth the findings F1 to F3 of the review of the landed tile, with the
-redraw that answers them, and the last one what the first benches found.
+redraw that answers them, the fifth what the first benches found, and the
+last one the findings G1 to G5 of the review of the landed benches.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -374,10 +375,10 @@ redraw that answers them, and the last one what the first benches found.
        Over 16 rows that is about 1.9 fF beside the 11.3 fF of RBL.
      - A read of a 0 beside a read of a 1 may lose separation in the macro.
        The read column bench holds one column and cannot show it.
-     - Listed as ``bugram:gc2t:rbl_neighbour``. The read column bench
-       stacks single tiles, whose extraction has no neighbour across the
-       side, so the access bench of *gc16x16 macro* must read a 0 beside a
-       1 across the tile side.
+     - The read column bench is now built from gc2t_array and reads a high
+       0 among 0s beside a weak 1 among 0s across the tile side (G3), and
+       the listed row ``bugram:gc2t:rbl_neighbour`` is closed. The access
+       bench of *gc16x16 macro* must read the same case.
    * - B3
      - A precharge device that never turns off is not caught by the hold
        bench. RBL of a 1 still falls to 0.35 V, so every read counts.
@@ -394,7 +395,8 @@ redraw that answers them, and the last one what the first benches found.
        fresh 1 of the other cells to about 1.07 V and the clamp at sf to
        457 mV to 514 mV. The lower 1 leaves hold_1 9.8 mV at ff.
      - *macro periphery* (the row driver's edge, listed as
-       ``bugram:gc16x16:wwl_edge``).
+       ``bugram:gc16x16:wwl_edge``). The edge is now 1.0 ns and the sense
+       inverter a new one (G1, G2).
    * - B5
      - The current of an ideal RWL source rings from step to step after its
        edge under trapezoidal integration (0.29 uA and 0.014 uA alternately
@@ -407,6 +409,86 @@ redraw that answers them, and the last one what the first benches found.
        pull DOUT below 0.68 V with RBL at VDD, so every 0 reads as 1
        (reports/gc2t/crossings.md).
      - gc2t has no row at 0.7 V. Listed as
-       ``bugram:gc2t:crossing_fs_85c_0v7``.
+       ``bugram:gc2t:crossing_fs_85c_0v7``. With the sense inverter of G1
+       it still fails there, and a high 0 among 0s also reads as 1 at ff,
+       85 C and 0.7 V (``bugram:gc2t:crossing_ff_85c_0v7``, crossings
+       report of commit 8503405).
      - *macro periphery* (the sense inverter) and the 0.7 V stretch rows of
        *gc16x16 macro*.
+
+.. list-table:: Findings of the review of the landed benches
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Finding (section "Review of the landed gc2t benches" of the design
+       review)
+     - Fix
+     - Covered by
+   * - G1
+     - Mismatch in the sense inverter read a 0 as 1 at fs. Its two series
+       nfet_01v8 0.42/0.15 um had a threshold of 0.887 V mean and 55 mV
+       sigma at fs, and in a fresh draw of 240 samples at fs samples 137
+       and 225 read a 0 as 1. The trip ran from 0.548 V (sf) to 0.823 V
+       (fs) with 25 mV sigma.
+     - The pull-down is one nfet_01v8 0.42/1.2 um under a pfet_01v8_lvt
+       3.36/0.35 um, chosen on a DC Monte Carlo deck of the buffer alone
+       (``make -C sizing sensemc``). Its trip runs from 0.561 V (sf) to
+       0.772 V (fs) with 6.4 mV to 6.5 mV of sigma, inside the RBL window
+       of the read column at every corner. V1_min and the sense time moved with
+       it (see G5).
+     - Rows read_errors and separation (40 samples at every corner) and
+       the sense bench rows sense_window_tt to sense_window_fs in the
+       sign-off run of commit 61234c7. Fresh
+       draws of 240 samples at fs and sf (``signoff sim signoff/gc2t.toml
+       read --samples 240`` on commit cccf1c8): no wrong read, worst
+       separation 227.1 mV at fs (sample 39) and 269.3 mV at sf (sample
+       59), weakest DOUT of a 1 0.818 V (sf) and highest DOUT of a 0
+       0.074 V (fs).
+   * - G2
+     - ``tran 1n`` took the 0.8 ns WWL release in one step, which left a
+       fresh 1 7 mV low and flattered the read at sf.
+     - Every edge of every bench source carries eight breakpoints
+       (``::bugram::pwl``). The edge sweep ran again on the resolved
+       benches and the WWL edge became 1.0 ns.
+     - tests/edges.test (every bench netlist, with planted cases of an edge
+       with seven points and a pulse source that must fail);
+       ``sizing/sweep.sh`` on commit 4127ef5, in the gc2t notes.
+   * - G3
+     - The read bench wrote its 14 background rows in one pulse, so no
+       background 1 saw a later rewrite of its partner, and a stack of
+       single tiles had no tap-row neighbour and no RBL neighbour across
+       the tile side.
+     - The read column is four extracted gc2t_array instances. The even
+       background rows are written before the odd ones, each over the
+       opposite value, and the high 0 among 0s sits across the tile side
+       from the weak 1 among 0s, whose RBL falls to VSS. That 0 droops to
+       0.787 V at sf.
+     - Rows separation and read_errors in the sign-off run of commit
+       61234c7. The tap-row coupling between two stacked arrays (rows 3
+       and 4) is not in the bench.
+   * - G4
+     - An ideal RWL source hid the read driver's budget. 20 mV on the
+       selected RWL dropped fs sample 15 to 195.8 mV of separation.
+     - RWL of the read row goes through 16 times r_rwl_ohm (100 Ohm, a
+       design value that the macro's RWL driver must meet). The highest
+       RWL level at the sense time is 3.3 mV (sf).
+     - Rows separation and read_errors in the sign-off run of commit
+       61234c7. The driver itself is listed as
+       ``bugram:gc16x16:rwl_driver``.
+   * - G5
+     - hold_1 was read about 30 ns after row 0 was written. Read after a
+       100 us hold it was -13.2 mV at ff and -22.5 mV at fs at V1_min =
+       0.85 V (``sizing/sweep.sh`` on commit 4127ef5). The read crosscheck
+       at tt passed a doubled bit-line load and a tripled sense time.
+     - The hold bench holds row 0 for 100 us before rows 1 to 3 are written
+       and read, and then reads row 0 through the sense inverters. V1_min
+       came down to 0.82 V and the sense time went to 60 ns, where the
+       weak 1 among 0s at fs separates by 227 mV. The read crosscheck runs
+       at fs nominal against the time that the weak 1 among 0s needs to
+       pull its RBL to the bench's level, integrated from C_RBL(V) and
+       I(V) of the same extracted column.
+     - Rows hold_1 (7.5 mV at fs) and hold_0 in the sign-off run of
+       commit 61234c7. ``make crosscheck`` (ratio 1.018), with the cases
+       read_fs_double_load (ratio 2.04) and read_fs_sense_tripled (ratio
+       0.34) that must fail in tests/crosscheck.test.

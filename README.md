@@ -34,7 +34,7 @@ tests/edges.test fails on a bench edge without them. The read column is four
 extracted gc2t_array instances stacked to 16 rows and carries the column
 periphery of the macro, the xschem cells xschem/rbl_precharge.sch and
 xschem/sense_inv.sch, with the selected RWL driven through the row driver's
-resistance. The gc2t run takes about SIGNOFF_MINUTES minutes on two cores. After a sign-off run:
+resistance. The gc2t run takes about 8 minutes on two cores. After a sign-off run:
 
 | command | does |
 |---|---|

@@ -4,7 +4,7 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later on the retention bench, and the WWL edge, the sense time and the column periphery on the read column bench. No metal capacitor is placed on SN at this stage.
+The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later on the retention bench, and the WWL edge, V1_min, the sense time and the column periphery on the read column and hold benches. The hand study below still uses V1_min = 0.85 V, the value it chose. No metal capacitor is placed on SN at this stage.
 
 | value | chosen | main reason |
 |---|---|---|
@@ -12,18 +12,19 @@ The cell was sized by hand from the ngspice decks in sizing/, because `bugram si
 | mr_w / mr_l | 0.42 / 0.25 um | a wider MR couples more of the falling RWL into SN and reads a 1 more slowly at fs. Vt mismatch 16.8 mV. The generator refuses MR shorter than 0.22 um, whose SN pad would come too close to the partner (see Layout) |
 | vneg | -0.8 V | t90 of 7.8 ns at ss against the 20 ns row, stress 1.70 V |
 | t_write_ns | 30 | the shortest write pulse. With 0.2 ns WWL edges the worst of 40 samples at sf left a 0 18 mV below V0_max after the partner's step (see Benches) |
-| wwl_edge_ns | 0.8 | the edge of every WWL pulse, which the macro's row driver must give. A slower release lowers a fresh 1 and the read clamp at sf below the sense trip, and a faster one keeps more hold margin of a 1 (see Read column) |
-| v1_min | 0.85 V | worst separation of 40 samples is 230 mV at fs on the bare column. Half of the samples at fs settle below 0.85 V, and the first reaches it after 23 ms |
+| wwl_edge_ns | 1.0 | the edge of every WWL pulse, which the macro's row driver must give. A faster release leaves a fresh 1 higher and lifts the read clamp at sf, and a slower one leaves less hold margin of a 1 at ff (see Trip, clamp and the WWL edge) |
+| v1_min | 0.82 V | a 1 held for 100 us dips by up to 0.18 V while other rows of its column read a 1, and at fs it has decayed to 1.007 V by then, so 0.82 V leaves hold_1 7.5 mV at fs. At 0.85 V hold_1 is -22.5 mV at fs and -13.2 mV at ff (see Hold and the weakest 1) |
 | v0_max | 0.35 V | a 0 stays off during a read, and has 0.17 V to 0.19 V of allowed loss |
-| t_sense_ns | 30 | the slowest read of a 1 is at fs. The worst of 40 samples at fs separates by 262 mV at 30 ns on the read column bench. 10 ns was enough on the bare column of the sizing decks (230 mV at fs), not with the sense buffer's load (191 mV, see Read) |
-| t_window_ns | 100 | RBL reading a 0 at V0_max stays above 0.877 V for 2 us at every corner. On the read column bench no DOUT is wrong at the end of the window |
+| t_sense_ns | 60 | the slowest read is a weak 1 among 0s at fs, which nothing clamps and which the high 0 beside it across the tile side must not follow. At V1_min = 0.82 V the worst of 40 samples at fs separates by 130 mV at 30 ns, 183 mV at 45 ns and 227 mV at 60 ns (see Hold and the weakest 1) |
+| t_window_ns | 100 | RBL reading a 0 at V0_max stays above 0.877 V for 2 us at every corner in the sizing deck. On the read column bench no DOUT is wrong at the end of the window |
 | pre_w / pre_l | 0.42 / 0.15 um | the RBL precharge pfet_01v8, the smallest device, so that its drain adds little to RBL |
-| sense_p_w / sense_p_l | 1.68 / 0.35 um | the sense inverter's pfet_01v8_lvt pull-up (finding R3), wide to raise the trip at sf |
-| sense_n_w / sense_n_l | 0.42 / 0.15 um | each of the sense inverter's two nfet_01v8 pull-down devices in series, which raise the trip at sf |
+| sense_p_w / sense_p_l | 3.36 / 0.35 um | the sense inverter's pfet_01v8_lvt pull-up (finding R3), which sets the trip together with the pull-down (see Sense inverter) |
+| sense_n_w / sense_n_l | 0.42 / 1.2 um | the sense inverter's single nfet_01v8 pull-down, long to raise the trip and cut its mismatch |
+| r_rwl_ohm | 100 | the resistance of the RWL driver and its wiring for a row of 16 columns, which the macro's RWL driver must meet. The read and hold benches drive the selected RWL through 16 times it (read) or 8 times it (hold), so that the few columns of a bench lift RWL as a full row would |
 
 ### Decks
 
-Unless a paragraph says otherwise, every figure in this section comes from `make -C sizing -j3 all`, which ran in 2 min 46 s on three cores. Each figure names its make target, and target TARGET keeps run RUN in build/sizing/TARGET/RUN and prints its figures as `TARGET.RUN.name = value`, also written to build/sizing/TARGET.txt. All runs are at 27 C and 0.9 V. In the kit's combined models sf has the fast NMOS and the slow PMOS, and fs the reverse. The read decks keep the sense time of 10 ns that the design held when they ran (sizing/run.tcl), while the design's t_sense_ns is now 30.
+Unless a paragraph says otherwise, every figure in this section comes from `make -C sizing -j3 all`, which ran in 2 min 46 s on three cores. Each figure names its make target, and target TARGET keeps run RUN in build/sizing/TARGET/RUN and prints its figures as `TARGET.RUN.name = value`, also written to build/sizing/TARGET.txt. All runs are at 27 C and 0.9 V. In the kit's combined models sf has the fast NMOS and the slow PMOS, and fs the reverse. The read decks keep the sense time of 10 ns that the design held when they ran (sizing/run.tcl), while the design's t_sense_ns is now 60.
 
 | target | deck | gives |
 |---|---|---|
@@ -439,18 +440,23 @@ fresh 1 14 mV low at fs.
 
 ## Benches
 
-Four benches check the cell against the specification on the extracted layout. Each is an xschem schematic in benches/, and its netlist is the deck that signoff runs. `make benches` writes the netlists to build/benches, with the design values of designs/gc2t.tcl filled in through `tcleval`. `signoff run signoff/gc2t.toml` extracts the tile and the array and runs every row at the five corners, at 27 C and 0.9 V.
+Five benches check the cell against the specification on the extracted layout. Each is an xschem schematic in benches/, and its netlist is the deck that signoff runs. `make benches` writes the netlists to build/benches, with the design values of designs/gc2t.tcl filled in through `tcleval`. `signoff run signoff/gc2t.toml` extracts the tile and the array and runs every row at the five corners, at 27 C and 0.9 V.
 
 | bench | circuit | what it does | figures | rows |
 |---|---|---|---|---|
 | write | gc2t_tile | writes a 1 over a 0 (x00) and a 0 over a 1 (x01) with a 200 ns pulse, then a 1 over a 1 and a 0 over a 0 in row 1, then the opposite values in row 0 with the shortest pulse | write.t90_ns (the worse of the two), t90_0_ns, t90_1_ns, v0_short_v, v1_short_v, write.vstress_v | write (ss), stress (every corner) |
 | retention | gc2t_tile | writes a 0 into x00 and a 1 into x01 with the shortest pulse over the opposite value, rewrites the partners 0 to 1 and 1 to 0, then parks WBL0 at VDD and WBL1 at VSS for 200 ms | retention.tret_us (the worse of the two), tret0_us, tret1_us, lower_bound, the levels after release and after the partner's step | retention (40 samples at every corner), retention_nominal, retention_tt_1ms and retention_85c (stretch) |
-| hold | gc2t_array | row 0 holds 0 1 0 1 from the shortest pulse while rows 1 to 3 are each written with both data patterns and read for the whole read window, RBL precharged by the cell rbl_precharge in each column | margin1_mv (lowest 1 above V1_min), margin0_mv (highest 0 below V0_max), reads_seen | hold_1, hold_0 (project rows, every corner) |
-| read | 16 gc2t_tile, each column of 16 cells from 8 of them | reads a weak 1 and a high 0 among 1s and among 0s through the precharge and sense inverter cells (see Read column) | read.sep_mv, read.vclamp_mv, read.iclamp_ua, sn1_read_v, read.errors, access_ns | separation (40 samples at every corner), separation_nominal, read_errors (40 samples) and read_errors_nominal (project rows) |
+| hold | gc2t_array with rbl_precharge and sense_inv on every RBL | row 0 holds 0 1 0 1 from the shortest pulse for 100 us, then rows 1 to 3 are each written with both data patterns and read for the whole read window, and row 0 is read last | margin1_mv (lowest 1 above V1_min), margin0_mv (highest 0 below V0_max), reads_seen, errors of the read of row 0 | hold_1, hold_0 (project rows, every corner) |
+| read | four gc2t_array stacked to a column of 16 rows, with rbl_precharge and sense_inv on every RBL | reads a weak 1 and a high 0 among 1s and among 0s (see Read column) | read.sep_mv, read.vclamp_mv, read.iclamp_ua, rwl0_read_mv, sn1_read_v, read.errors, access_ns | separation (40 samples at every corner), separation_nominal, read_errors (40 samples) and read_errors_nominal (project rows) |
+| sense | one sense_inv, and column 0 of a gc2t_tile in hold on its input | sweeps RBL from VSS to 1.25 VDD (see Sense inverter) | sense.trip_v | sense_window_tt to sense_window_fs (project rows, 40 samples, 3 sigma, each at its corner) |
 
-WWL edges take wwl_edge_ns (0.8 ns) in every bench, and the macro's row driver must give that edge. The sizing decks showed that a faster edge raises a fresh 1 (1.28 V with 50 ps against 1.17 V with 0.2 ns at tt) and leaves the stress at 1.70 V even for a 1 written over a 1 with 20 ps edges (target edge). The read column bench showed why the edge is slower now (see Read column). All other edges take 0.2 ns. WBL is an ideal source. Retention and hold start from the levels that the shortest write pulse leaves, and the partner is rewritten after the selected cell is set, as F1 of the design review asks. A 1 is lost below V1_min and a 0 above V0_max. A level that has not crossed its bound by the end of the 200 ms span prints the span with lower_bound = 1, and the deck says so.
+Every edge of every source carries eight breakpoints inside it, because ngspice otherwise took the WWL release in one 1 ns step (finding G2 of the design review). The sources are written through `::bugram::pwl` (tcl/bugram/edges.tcl), and tests/edges.test reads every bench netlist, works out its parameters and fails on an edge with fewer than eight points inside it or on a pulse source. In nominal `signoff sim` runs of the write and retention benches with and without the breakpoints, at 0.8 ns WWL edges, a fresh 1 came out 5 mV to 10 mV higher, t90 at ss went from 9.956 ns to 9.915 ns, and retention moved by less than 0.3 %.
 
-Every bench sets `chgtol=1e-18`. ngspice's default charge tolerance of 10 fC is ten times the charge on SN, and with it a fresh 1 in the hold bench came out 30 mV low at 0.1 ns steps and 1 ns steps alike. With the tolerance lowered, 1 ns steps agree with 0.02 ns steps within 0.3 mV and run about 17 times faster. The hold bench counts the 24 reads of rows 1 to 3 whose RBL shows the written value, and prints its margins only when all 24 did, so a broken read leaves both rows without a figure.
+WWL edges take wwl_edge_ns (1.0 ns) in every bench, and the macro's row driver must give that edge. All other edges take 0.2 ns. WBL and PRE_N are ideal sources, and so is every RWL except the one that a bench reads, which is driven through the row driver's resistance (see Read column). Retention and hold start from the levels that the shortest write pulse leaves, and the partner is rewritten after the selected cell is set, as F1 of the design review asks. A 1 is lost below V1_min and a 0 above V0_max. A level that has not crossed its bound by the end of the 200 ms span prints the span with lower_bound = 1, and the deck says so.
+
+Every bench sets `chgtol=1e-18`. ngspice's default charge tolerance of 10 fC is ten times the charge on SN, and with it a fresh 1 in the hold bench came out 30 mV low at 0.1 ns steps and 1 ns steps alike. The hold bench counts the 24 reads of rows 1 to 3 whose RBL shows the written value, and prints its margins only when all 24 did, so a broken read leaves both rows without a figure.
+
+The hold bench holds row 0 for 100 us with nothing moving, so it runs with a largest step of 50 ns and lets the breakpoints resolve the edges, about 6,000 steps a run. Its signoff run decks at ff and fs, rerun with ngspice and a largest step of 1 ns over the whole span (105,000 steps, at V1_min = 0.85 V and 0.8 ns edges), gave the same margins within 0.23 mV. Its margins end 1 ns before the RWL edge of row 0's own read, because with the window ending on that edge `meas min` took in a time point past it and printed -81 mV at ff with 0.6 ns WWL edges.
 
 ### Shortest write pulse
 
@@ -464,123 +470,162 @@ The shortest write pulse, t_write_ns, is a design value. It is the time that WWL
 | 40 | 0.255 V to 0.318 V | 34.6 ms (sample 18) |
 | 50 | 0.246 V to 0.307 V | 44.2 ms (sample 18) |
 
-The sweep ran on commit 4d476a6, with WWL edges of 0.2 ns.
+The sweep ran on commit 4d476a6, with WWL edges of 0.2 ns and unresolved edges.
 
-At 20 ns two samples at sf already sit above V0_max after the partner's step, so their retention ends at that step, 0.22 us after the write. We chose 30 ns, which left the worst of 40 samples 18 mV below V0_max, with 21.7 ms of retention. With the WWL edge of 0.8 ns chosen later (see Read column), the sign-off run below leaves the worst sample at sf 20 mV below V0_max with 21.4 ms of retention, and the 40 samples have a mean of 0.293 V and a standard deviation of 13.2 mV, so V0_max lies 4.4 sigma above the mean. Longer pulses gain about 12 mV for each further 10 ns, at the cost of a longer write cycle. A pulse of 30 ns is 1.9 times the nominal t90 at sf (15.6 ns with the 0.8 ns edge).
+At 20 ns two samples at sf already sit above V0_max after the partner's step, so their retention ends at that step, 0.22 us after the write. We chose 30 ns, which left the worst of 40 samples 18 mV below V0_max, with 21.7 ms of retention. With the resolved 1.0 ns WWL edges of the sign-off run below, the worst sample at sf sits 20 mV below V0_max with 21.3 ms of retention, and the 40 samples have a mean of 0.292 V and a standard deviation of 13.2 mV, so V0_max lies 4.4 sigma above the mean. Longer pulses gain about 12 mV for each further 10 ns, at the cost of a longer write cycle. A pulse of 30 ns is 1.9 times the nominal t90 at sf (15.8 ns).
 
 ### Read column
 
-The read bench (benches/read.sch) holds four columns of 16 cells. Each column is one column of 8 extracted tiles stacked by their rows, so its RBL carries the wiring of 16 rows and the drain junctions of 16 MR devices exactly as extracted. The tiles abut with no wire between them. Every RBL ends in the column periphery that the macro will reuse, drawn as two xschem cells with sizes from designs/gc2t.tcl:
+The read bench (benches/read.sch) holds four columns of 16 cells, made of four extracted gc2t_array instances stacked by their rows (xa0 holds rows 0 to 3). Each RBL therefore carries the wiring and drain junctions of 16 rows as extracted, the coupling across the tap row between rows 1 and 2 of each array, and the coupling of RBL1 and RBL2 across the side of the tile (0.48 fF per tile). The arrays abut with no wire between them, so the tap-row coupling between rows 3 and 4 of two stacked arrays is missing. Every RBL ends in the column periphery that the macro will reuse, drawn as two xschem cells with sizes from designs/gc2t.tcl:
 
 | cell | devices | design values |
 |---|---|---|
 | rbl_precharge | pfet_01v8 from VDD to RBL, gate PRE_N | pre_w / pre_l = 0.42 / 0.15 um |
-| sense_inv | pfet_01v8_lvt pull-up over two nfet_01v8 in series, input RBL, output DOUT | sense_p_w / sense_p_l = 1.68 / 0.35 um, sense_n_w / sense_n_l = 0.42 / 0.15 um |
+| sense_inv | pfet_01v8_lvt pull-up over one nfet_01v8, input RBL, output DOUT | sense_p_w / sense_p_l = 3.36 / 0.35 um, sense_n_w / sense_n_l = 0.42 / 1.2 um |
 
 DOUT drives a minimum inverter of kit devices as the next gate. The routing from the array edge to the periphery is not in the bench.
 
-Row 0 is read. Its cells start at the weakest readable levels through `.ic`, V1_min in columns 0 and 2 and V0_max in columns 1 and 3. Rows 1 to 15 are then written with the partner's first value, rows 2 to 15 with the background (1s in columns 0 and 1, 0s in columns 2 and 3), and row 1 with the partner's last value, each with the shortest write pulse. So the partner of a weak 1 steps from 1 to 0 and the partner of a high 0 from 0 to 1 just before the read, as F1 of the design review asks. The precharge then turns off and RWL of row 0 falls with a 0.2 ns edge. Times count from the 50 % point of that edge.
+Row 0 is read, and its cells start at the weakest readable levels through `.ic`. The columns are arranged so that the high 0 of column 2 sits across the tile side from the weak 1 of column 1, whose RBL falls to VSS because no background 1 clamps it.
 
 | column | selected cell | other 15 cells | case |
 |---|---|---|---|
 | 0 | weak 1 | 1s, the partner a 0 | the separation row |
-| 1 | high 0 | 1s | the separation row |
-| 2 | weak 1 | 0s | C1 of the second review |
-| 3 | high 0 | 0s, the partner a 1 | C1 of the second review |
+| 1 | weak 1 | 0s | C1 of the second review, the deepest falling neighbour |
+| 2 | high 0 | 0s, the partner a 1 | C1 of the second review, beside column 1 across the tile side |
+| 3 | high 0 | 1s | the separation row |
+
+Rows 1 to 15 are written in five slots of the shortest pulse. Slot a writes all of them with the opposite of their background, slot b the even rows 2 to 14 and slot c the odd rows 3 to 15 with the background, and slots d and e write the partner in row 1 with its first and last values. So every even background row has its partner and, where the extraction holds it, its tap-row neighbour rewritten from the opposite value after it. A background 1 in an even row then sits 11 mV above one in an odd row (1.075 V against 1.064 V at tt), which raises the clamp. Rows that share no coupling are written in the same slot. The lasting steps depend only on the order in which coupled rows are written, so the slots leave the steps of a row-by-row fill in that order, while a slot per row would make the bench three times longer. The brief steps from WBL during the other rows' writes differ, and no run compared the two fills. The partner of a weak 1 steps from 1 to 0 and the partner of a high 0 from 0 to 1 just before the read, as F1 of the design review asks. The precharge then turns off and RWL of row 0 falls with a 0.2 ns edge. Times count from the 50 % point of that edge.
+
+RWL of row 0 is driven through a resistor of 16 times r_rwl_ohm (1.6 kOhm), so that the clamp current of column 0 lifts RWL as far as a row of 16 such columns lifts it through the driver. During the fall of RBL columns 0 and 1 both draw through it, which lifts RWL about twice as far as a row would. The highest RWL level at the sense time is 3.3 mV (sf) over every corner and sample of the sign-off run below. The macro's RWL driver must stay at or below r_rwl_ohm, and `bugram:gc16x16:rwl_driver` stands in signoff/pending until it is drawn.
 
 | figure | meaning |
 |---|---|
 | read.sep_mv | the lowest RBL of a high 0 minus the highest RBL of a weak 1, over both backgrounds, at the sense time. The trip of the sense inverter is fixed, so the figure pairs the worst of either background |
 | sep_ones_mv, sep_zeros_mv | the same within one background (sep_ones_mv is the specification's own case) |
 | read.vclamp_mv | RBL of the weak 1 among 1s at the end of the read window |
-| read.iclamp_ua | current out of RWL of row 0 in columns 0 and 1, the mean of the last 10 ns of the window |
-| sn1_read_v, sn0_read_v | SN of the selected weak 1 and high 0 at the sense time (finding R2) |
+| read.iclamp_ua | current out of RWL of row 0 over the four columns, the mean of the last 10 ns of the window. Column 0 carries the clamp current |
+| rwl0_read_mv | RWL of row 0 at the sense time, behind the driver's resistance |
+| rbl0_zeros_low_v | the lowest RBL of the high 0 among 0s from the RWL edge to the end of the window |
+| sn1_read_v, sn0_read_v | SN of the selected weak 1 and high 0 among 1s at the sense time (finding R2) |
 | read.errors | DOUT on the wrong side of VDD/2 at the sense time and at the end of the read window, over the four columns (eight checks) |
 | access_ns | from the RWL edge until DOUT of a weak 1 rises through VDD/2, the slower background |
 
+The partner of the weak 1 among 0s is printed as partner1_zeros_read_v, the partner of that 1, although it holds a 0 at the read.
+
 signoff/gc2t.toml runs the bench at the five corners with 40 samples each (rows separation and read_errors) and nominal at every corner (rows separation_nominal and read_errors_nominal).
 
-#### Trip, clamp and the WWL edge
+### Sense inverter
 
-A weak 1 reads correctly only when its clamp lies below the trip of the sense inverter, and a high 0 only when RBL stays above it. The trip moves against the clamp across corners. At sf the fast NMOS of the other 15 cells holds RBL up, so the clamp is highest, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest. `make -C sizing sense` (deck sizing/sense.sp, the design's sense inverter alone) gives
+A weak 1 reads correctly only while its RBL lies below the trip of the sense inverter, and a high 0 only while its RBL stays above it. Both ends of that window move with the corner, and the trip moves too. At sf the fast NMOS of the other 15 cells holds the RBL of a weak 1 up, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest, and the lowest 0 is the high 0 among 0s beside the falling weak 1 across the tile side. The window of the read column, over the nominal run and 40 samples at each corner in the sign-off runs of commits cccf1c8 and 61234c7 (the run below), which printed the same read figures, is
 
-| corner | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| trip of sense_inv | 0.684 V | 0.672 V | 0.703 V | 0.548 V | 0.823 V |
+| corner | highest RBL of a weak 1 at the sense time | lowest RBL of a high 0 over the window |
+|---|---|---|
+| tt | 0.498 V | 0.800 V |
+| ss | 0.491 V | 0.802 V |
+| ff | 0.509 V | 0.800 V |
+| sf | 0.517 V | 0.787 V |
+| fs | 0.649 V (the weak 1 among 0s) | 0.825 V |
 
-Sizing the two devices moves the trip only a little, because both sit near threshold at 0.9 V. A plain inverter of a 1.26/0.35 um pull-up over one 0.42/0.15 um nfet_01v8 trips at 0.512 V at sf (target inv). The two series pull-down devices raise the sf trip, and the fs trip stays 77 mV below VDD.
+The inverter of the first read column bench (a pfet_01v8_lvt 1.68/0.35 um over two nfet_01v8 0.42/0.15 um in series) tripped at 0.548 V at sf and 0.823 V at fs with about 25 mV of mismatch sigma, and a fresh draw of 240 samples at fs read a 0 as 1 twice (finding G1 of the design review). The two short series devices sit near their threshold at 0.9 V and their mismatch sets the sigma. Longer devices cut the sigma, but no sizing takes out the move of the trip from sf to fs, because sf weakens the pull-up and strengthens the pull-down at once. Finding G1 puts devices of L = 0.5 um at 0.513 V (sf) and 0.706 V (fs), and the chosen inverter moves by 0.211 V (table below). A regular-Vt pull-up would see less than its threshold at the clamp (finding R3). The window is wide enough for the move only when the trip at sf sits just above the clamp, so we chose a pfet_01v8_lvt 3.36/0.35 um over one nfet_01v8 0.42/1.2 um. `make -C sizing sensemc` on commit 8503405 (deck sizing/sensemc.sp, 1000 instances of the cell sense_inv on one swept input, each with its own mismatch, seed 31) gives
 
-With the WWL edges of 0.2 ns used so far, the clamp at sf sat above that trip. A slower release edge lets more of MW's channel charge flow back to WBL, so the fresh 1 of the other 15 cells is lower and so is the clamp. The same lower 1 leaves less margin to V1_min in the hold bench. sizing/edge.sh runs the read bench at sf with 40 samples and the hold bench at ff and sf for several edges, each in a copy of the committed tree with wwl_edge_ns changed. On commit 063bf6e it gave
-
-| wwl_edge_ns | fresh 1 among the 15, sf | clamp at sf, 40 samples | lowest DOUT of a weak 1 among 1s, sf | samples with read errors, sf | hold_1 at ff | hold_1 at sf |
+| corner | trip, mean | sigma | lowest of 1000 | highest of 1000 | margin to the 1, in sigma | margin to the 0, in sigma |
 |---|---|---|---|---|---|---|
-| 0.2 | 1.152 V to 1.159 V | 537 mV to 593 mV | 0.008 V | 23 of 40 | 84.1 mV | 93.5 mV |
-| 0.5 | 1.086 V to 1.097 V | 481 mV to 539 mV | 0.136 V | 1 of 40 | 36.8 mV | 41.1 mV |
-| 0.7 | 1.070 V to 1.079 V | 460 mV to 519 mV | 0.532 V | 0 of 40 | 17.3 mV | 26.9 mV |
-| 0.8 | 1.064 V to 1.073 V | 457 mV to 514 mV | 0.626 V | 0 of 40 | 9.8 mV | 17.2 mV |
-| 1.0 | 1.056 V to 1.065 V | 446 mV to 506 mV | 0.746 V | 0 of 40 | 1.7 mV | 10.1 mV |
+| tt | 0.664 V | 6.44 mV | 0.645 V | 0.684 V | 25.6 | 21.1 |
+| ss | 0.624 V | 6.48 mV | 0.605 V | 0.644 V | 20.5 | 27.5 |
+| ff | 0.706 V | 6.43 mV | 0.688 V | 0.726 V | 30.5 | 14.6 |
+| sf | 0.561 V | 6.48 mV | 0.542 V | 0.581 V | 6.8 | 34.7 |
+| fs | 0.772 V | 6.44 mV | 0.753 V | 0.792 V | 19.1 | 8.1 |
 
-We chose 0.8 ns. It is the shortest edge tried whose weakest DOUT at sf stays more than 0.15 V above VDD/2, and it keeps hold_1 positive at every corner. The two margins pull in opposite directions, and neither is large. The edge is a requirement on the macro's row driver, listed as `bugram:gc16x16:wwl_edge` in signoff/pending until that driver is drawn. V1_min stays at 0.85 V, because hold_1 has only 9.8 mV left at ff with the 0.8 ns edge, and every millivolt of a higher V1_min comes off it.
+The margins count from the window above. The tightest are the 1 at sf (44 mV) and the 0 at fs (53 mV). The sense bench (benches/sense.sch) sweeps RBL of one sense_inv and prints its trip, and the rows sense_window_tt to sense_window_fs of signoff/gc2t.toml hold the mean less and plus 3 sigma of 40 samples inside the window of their corner. Column 0 of an extracted tile in hold hangs on RBL in that bench, because signoff runs only benches that hold a cell of the block. The fault sense_short_pulldown draws the pull-down at 0.15 um, which widens the sigma of the trip at sf to 36 mV, and must fail the row sense_window_sf.
 
-The sense time is set by fs, where the slow NMOS of the selected cell discharges RBL slowly. We chose 30 ns. In the run below the slowest sample at fs (sample 15) still reads 0.639 V on RBL at 30 ns against its clamp of 0.485 V at the end of the window, and separates by 262 mV. Access through the inverter takes 1.9 ns (ff) to 9.8 ns (ss) nominal and 20.8 ns at most (ss, sample 15), well inside the 40 ns of the macro's access row. The read window stays at 100 ns. With the other 15 cells at 0, RBL of a high 0 falls no lower than 0.884 V by the end of the window (sf, sample 6), far above the trip at every corner.
+The long pull-down adds its 0.50 um2 of gate to RBL while it conducts. That slows the read of a weak 1 among 0s at fs and lowers the droop of a 0 beside it. A fresh draw of 240 samples at fs and sf on commit cccf1c8 (`signoff sim signoff/gc2t.toml read --corner C --samples 240`, samples 41 to 240 never run in CI) read no bit wrong. Its worst separation was 227.1 mV at fs (sample 39) and 269.3 mV at sf (sample 59), the weakest DOUT of a 1 0.818 V (sf) and the highest DOUT of a 0 0.074 V (fs).
+
+### Hold and the weakest 1
+
+The hold bench reads the other rows of the column at the end of a 100 us hold. By then a fresh 1 has fallen from about 1.085 V to 1.007 V at fs and 1.036 V at ff, and each read of a 1 in another row pulls RBL to about 0.2 V, where MR of the held cell conducts from its RWL at VDD and its channel drags SN down by about 0.18 V until RBL is precharged again. At V1_min = 0.85 V this leaves hold_1 at -22.5 mV at fs and -13.2 mV at ff (finding G5 and the table below). A lower V1_min lets the read start from a weaker 1, which reads more slowly at fs, so the sense time rose with it. `sizing/sweep.sh` on commit 4127ef5, with the WWL edge at 1.0 ns, gives
+
+| V1_min | t_sense_ns | least separation of 40, sf | least separation of 40, fs | highest RBL of a weak 1 at fs | hold_1 at ff | hold_1 at sf | hold_1 at fs |
+|---|---|---|---|---|---|---|---|
+| 0.85 V | 30 | 293.6 mV | 206.8 mV | 0.671 V | -13.2 mV | 10.8 mV | -22.5 mV |
+| 0.85 V | 60 | 293.0 mV | 332.8 mV | 0.531 V | -13.2 mV | 10.8 mV | -22.5 mV |
+| 0.82 V | 30 | 276.0 mV | 130.2 mV | 0.757 V | 16.8 mV | 40.8 mV | 7.5 mV |
+| 0.82 V | 45 | 275.7 mV | 182.7 mV | 0.698 V | 16.8 mV | 40.8 mV | 7.5 mV |
+| 0.82 V | 60 | 275.4 mV | 227.1 mV | 0.649 V | 16.8 mV | 40.8 mV | 7.5 mV |
+| 0.80 V | 60 | 263.2 mV | 167.8 mV | 0.715 V | 36.8 mV | 60.8 mV | 27.5 mV |
+
+We chose V1_min = 0.82 V and a sense time of 60 ns. At 0.85 V hold_1 fails at ff and fs whatever the sense time. At 0.82 V the separation at fs needs 60 ns (130 mV at 30 ns, 183 mV at 45 ns), and 0.80 V misses it even at 60 ns (168 mV), because the weaker 1 among 0s reads too slowly at fs. The read of that 1 at fs with 60 ns also takes the longest access through the buffer (28.6 ns, sample 39), and at ss 37.5 ns (sample 39) against 19.2 ns nominal. The retention row is set by the 0 and does not move.
+
+### Trip, clamp and the WWL edge
+
+A slower WWL release lets more of MW's channel charge flow back to WBL, so the fresh 1 of the other 15 cells is lower and so is the clamp at sf. The same lower 1 leaves less hold margin at ff. At fs the 1 has decayed to about the same level after 100 us whatever its start, and the hold margin there grows a little with slower edges. `sizing/sweep.sh` on commit 4127ef5, with V1_min = 0.82 V and the sense time at 60 ns, gives
+
+| wwl_edge_ns | fresh 1 in the hold bench, ff | highest RBL of a weak 1 at sf | least separation of 40, sf | hold_1 at ff | hold_1 at sf | hold_1 at fs |
+|---|---|---|---|---|---|---|
+| 0.5 | 1.116 V | 0.546 V | 246.2 mV | 20.4 mV | 58.6 mV | 4.2 mV |
+| 0.6 | 1.107 V | 0.537 V | 254.7 mV | 20.0 mV | 54.2 mV | 5.3 mV |
+| 0.7 | 1.099 V | 0.530 V | 261.5 mV | 19.4 mV | 50.2 mV | 6.1 mV |
+| 0.8 | 1.093 V | 0.525 V | 266.9 mV | 18.6 mV | 46.6 mV | 6.7 mV |
+| 1.0 | 1.084 V | 0.516 V | 275.4 mV | 16.8 mV | 40.8 mV | 7.5 mV |
+| 1.2 | 1.077 V | 0.510 V | 281.8 mV | 14.9 mV | 36.2 mV | 8.0 mV |
+| 1.5 | 1.069 V | 0.503 V | 289.2 mV | 12.2 mV | 30.8 mV | 8.1 mV |
+
+We chose 1.0 ns. It raises the least hold margin of a 1 (at fs) and the separation at sf over 0.8 ns, the edge chosen on the unresolved benches, and slower edges gain less than 0.5 mV at fs while the margin at ff falls by 2 mV to 3 mV a step. Faster edges also crowd the sense trip at sf: at 0.5 ns the highest weak 1 there (0.546 V) sits only 2.3 sigma below the mean trip of 0.561 V. The edge is a requirement on the macro's row driver, listed as `bugram:gc16x16:wwl_edge` in signoff/pending until that driver is drawn.
 
 ### Results
 
-The figures below come from `signoff run signoff/gc2t.toml` on commit b91f967, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The verdict was SIGNOFF PASS. The sign-off took 656 s, of which 490 s were the specification rows (the read bench about 400 s of it) and 165 s the four faults, and CI as a whole took 741 s.
+The figures below come from `signoff run signoff/gc2t.toml` on commit 61234c7, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The verdict was SIGNOFF PASS. The sign-off took 465 s, of which 356 s were the specification rows and 108 s the six faults, and CI as a whole took 530 s.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | retention | at least 100 us | 16.2 ms | fs, sample 13 |
 | retention_nominal | at least 100 us | 31.0 ms | fs |
-| write | at most 20 ns | 9.96 ns | ss |
-| separation | at least 200 mV | 262 mV | fs, sample 15 |
-| separation_nominal | at least 200 mV | 414 mV | sf |
+| write | at most 20 ns | 10.18 ns | ss |
+| separation | at least 200 mV | 227.1 mV | fs, sample 39 |
+| separation_nominal | at least 200 mV | 301.2 mV | sf |
 | stress | at most 1.95 V | 1.700 V | every corner |
-| hold_1 | at least 0 mV | 9.8 mV | ff |
-| hold_0 | at least 0 mV | 58.7 mV | sf |
+| hold_1 | at least 0 mV | 7.5 mV | fs |
+| hold_0 | at least 0 mV | 64.5 mV | sf |
 | read_errors | at most 0 | 0 | every corner and sample |
 | read_errors_nominal | at most 0 | 0 | every corner |
+| sense_window_sf | trip from 0.517 V to 0.786 V | 0.540 V (mean less 3 sigma) | sf |
+| sense_window_fs | trip from 0.649 V to 0.824 V | 0.793 V (mean plus 3 sigma) | fs |
+| sense_window_tt, _ss, _ff | their windows | met with 50 mV or more to spare | |
 | retention_tt_1ms (stretch) | at least 1 ms | 104 ms | tt |
 | retention_85c (stretch) | at least 20 us | 140 us | fs, 85 C |
 
-Retention is set by the 0 at every corner, nominal and sampled. No stored 1 reached V1_min within 200 ms in the nominal runs or in the samples at tt, ss, ff and sf. At fs, where half of the samples settle below V1_min (see Sizing), 20 of the 40 sampled 1s crossed it, the first after 25.6 ms. The bench figures lie within 20 % of the transient in the Sizing section, which started from the levels of a 200 ns pulse without the partner's step: nominal retention at fs is 31.0 ms against 38.5 ms there. t90 at ss is 9.96 ns against 7.84 ns in the sizing deck, which used 0.2 ns WWL edges and simulated one cell with its wiring split to fixed nets (see Decks). With the 0.8 ns edge a fresh 1 starts near 1.09 V instead of 1.17 V, and the 0 takes longer to reach 90 % of its swing. The same bench with 0.2 ns edges gave 8.26 ns on commit 6f6da3b.
+Retention is set by the 0 at every corner, nominal and sampled, and no stored 1 reached V1_min within 200 ms. t90 at ss is 10.18 ns against 9.92 ns on the resolved benches with the 0.8 ns edge, mostly because t90 counts from the 50 % point of the slower WWL edge. The stress of 1.700 V is VDD - VNEG. At 85 C retention falls to 140 us at fs and 282 us to 487 us elsewhere, so the stretch row of 20 us holds with a factor of 7.
 
-The stress of 1.700 V at every corner is VDD - VNEG, between WWL at VNEG and a WBL or SN at VDD during a write. The step of a 1 at release (to 1.09 V to 1.10 V) stays below it.
+In the hold bench a fresh 1 starts at 1.084 V (ff) to 1.093 V (ss) and has fallen to 1.007 V (fs) to 1.061 V (ss) after the 100 us hold. Each later read of a 1 in another row pulls RBL to 0.20 V to 0.25 V, and the held 1 dips to 0.828 V at fs, 7.5 mV above V1_min. The highest 0 is 0.286 V (sf). Row 0 reads without errors at every corner after the hold.
 
-At 85 C retention falls to 140 us at fs and 280 us to 490 us elsewhere, so the stretch row of 20 us holds with a factor of 7.
-
-In the hold bench the deepest disturbance of a stored 1 is a read of a 1 in another row of its column. Its RBL falls to 0.20 V to 0.24 V, MR of the held cell turns on, and its channel pulls SN down by about 0.2 V until RBL is precharged again. With the lower fresh 1 of the 0.8 ns edge this leaves hold_1 only 9.8 mV at ff. The highest 0 comes from WBL rising to VDD (23.7 mV at tt against 24.9 aF x 0.9 V / 0.961 fF = 23.3 mV from the extracted coupling) and from the partner's 0 to 1 step (13.4 mV against 13.5 mV by the same estimate). Both were compared on one scratch run at tt with 0.2 ns edges.
-
-In the read bench the selected 1 starts at 0.839 V after its partner's step (V1_min less 11 mV) and its SN falls to 0.546 V to 0.611 V at the sense time over every corner and sample, as R2 of the design review expects. The high 0 starts at 0.363 V. The clamp of a weak 1 among 1s ends at 437 mV (fs) to 479 mV (sf) nominal and 515 mV at most (sf, sample 15), against a trip of 0.548 V there. The lowest DOUT of a weak 1 at sf is 0.626 V (sample 15). The clamp current runs from 0.15 uA (fs) to 2.1 uA (sf) nominal.
+In the read bench the selected 1 starts at 0.821 V after its partner's step, and its SN falls to 0.537 V to 0.581 V at the sense time over every corner and sample, as R2 of the design review expects. The clamp of a weak 1 among 1s ends at 456 mV (fs) to 493 mV (sf) nominal and 517 mV at most (sf, sample 13), and the high 0 among 0s droops to 0.787 V at the lowest (sf, sample 21) beside the falling 1 across the tile side. The weakest DOUT of a 1 is 0.857 V (sf). RWL of row 0 rises by 3.3 mV at most through the driver's resistance (sf, sample 27). Access through the sense inverter takes 3.5 ns (ff) to 19.2 ns (ss) nominal and 37.5 ns at most (ss, sample 39, the weak 1 among 0s).
 
 ### Checks of the bench figures
 
-`make crosscheck` compares figures of a sign-off run with a hand calculation on an operating point of the same extracted netlist, using the run's own models and cells (sizing/crosscheck.tcl). CI runs it after the sign-off, and it fails when a ratio lies outside 1/1.5 to 1.5. In the run above it gave
+`make crosscheck` compares figures of a sign-off run with hand calculations on the same extracted netlists, using the run's own models and cells (sizing/crosscheck.tcl). CI runs it after the sign-off, and it fails when a ratio lies outside 1/1.5 to 1.5. In the run above it gave
 
 | figure | run | bench | hand | ratio |
 |---|---|---|---|---|
-| retention.tret_us | retention, fs nominal | 30996 us | 29641 us | 1.046 |
-| write.t90_ns | write, ss | 9.956 ns | 9.582 ns | 1.039 |
-| sep_ones_mv | read, tt nominal | 444.08 mV | 444.64 mV | 0.999 |
-| read.vclamp_mv | read, tt nominal | 455.33 mV | 455.36 mV | 1.000 |
-| read.iclamp_ua | read, tt nominal | 0.6486 uA | 0.6486 uA | 1.000 |
+| retention.tret_us | retention, fs nominal | 31005 us | 29677 us | 1.045 |
+| write.t90_ns | write, ss | 10.184 ns | 9.726 ns | 1.047 |
+| t_sense_ns | read, fs nominal | 60 ns (design) | 58.949 ns | 1.018 |
 
-For retention the hand figure is C_SN x (V0_max - v0_after_partner_v) / I, with the current into x00_sn held at the middle of that swing and C_SN from an AC source on SN at 1 MHz. For t90 it is the sum of C_SN(V) dV / I(V) over 40 steps of the swing, with WWL0 at VNEG and WBL1 at VSS. For the read column the hand figures come from an operating point of columns 0 and 1 of the bench (deck sizing/crosscheck_read.sp), with RWL of row 0 at 0, the precharge off and every storage node held by a source at its level at the sense time. The clamp is RBL0 of that point and the separation is VDD less the clamp, because a 0 keeps RBL at its precharge level through the window (0.899 V in the bench), while at DC its leakage has unlimited time and RBL1 settles at 0.806 V. All of these start from the levels that the bench printed, so a wrong starting level in a bench would not show here. At fs the clamp current of an ideal RWL source rings from step to step after its edge, which is why the bench takes its mean over the last 10 ns of the window.
+For retention the hand figure is C_SN x (V0_max - v0_after_partner_v) / I, with the current into x00_sn held at the middle of that swing and C_SN from an AC source on SN at 1 MHz. For t90 it is the sum of C_SN(V) dV / I(V) over 40 steps of the swing, with WWL0 at VNEG and WBL1 at VSS. For the read it is the time that the weak 1 among 0s at fs, nominal, needs to pull RBL1 from VDD to the level that the bench printed at the sense time, t = sum of C_RBL(V) dV / I(V) over 40 steps (deck sizing/crosscheck_read.sp). The column is built from the run's extracted arrays and its periphery cells, not from the bench's top level, so a load or a sense time that the bench adds on its own does not reach the hand figure, and the ratio is the design's sense time over that time. The storage nodes of row 0 float: they follow the RWL edge from the levels that the bench printed before the read and then the fall of RBL1, each by its own coupling ratio from AC runs of the same column. Holding the selected node at its level at the sense time instead made the hand figure 1.47 times too slow, because MR at fs draws about 2.3 times as much at the start of the fall. tests/crosscheck.test runs the comparison on a committed fs run, which passes at 1.018, on the same run with a second C_RBL added to RBL0 and RBL1 (ratio 2.04) and on one sensed at 180 ns (ratio 0.34), both of which must fail.
 
 ### Fault mw_regular_vt
 
-The fault tests/faults/mw_regular_vt.patch turns MW into a pfet_01v8 in designs/gc2t.tcl, and its build remakes the layout, the netlists and the benches. DRC and LVS still pass, and the extracted MW becomes a pfet_01v8. At fs a 0 at 0.25 V then takes 1.19 pA through MW instead of 4.09 fA. In the run above the fault failed the retention row at 36.3 us (fs, sample 15), with 25 of the 200 samples below 100 us.
+The fault tests/faults/mw_regular_vt.patch turns MW into a pfet_01v8 in designs/gc2t.tcl, and its build remakes the layout, the netlists and the benches. DRC and LVS still pass, and the extracted MW becomes a pfet_01v8. At fs a 0 at 0.25 V then takes 1.19 pA through MW instead of 4.09 fA, and the fault failed the retention row in the sign-off run above.
 
 ### Fault sense_regular_vt
 
-The fault tests/faults/sense_regular_vt.patch turns the pull-up of the sense inverter into a regular-Vt pfet_01v8, as in finding R3. It must fail the row read_errors_nominal, which keeps the fault to five nominal runs, because the sampled row would cost about 400 s more. `signoff sim signoff/gc2t.toml read --samples 0` on a copy of commit b91f967 with the patch applied printed 2 or 3 read errors at every corner, where the committed inverter prints none.
+The fault tests/faults/sense_regular_vt.patch turns the pull-up of the sense inverter into a regular-Vt pfet_01v8, as in finding R3. It must fail the row read_errors_nominal, which keeps the fault to five nominal runs. `signoff sim signoff/gc2t.toml read --samples 0` on a copy of commit 4567549 with the patch applied printed 2 read errors at tt and sf and 4 at fs, where the committed inverter prints none.
 
 ### What the benches leave out
 
-- Only 27 C and 0.9 V are run in sign-off, apart from retention at 85 C. sizing/crossings.sh runs the read and write benches once, nominal, at ss (27 C) and at ff and fs (85 C), all at 0.7 V, and writes reports/gc2t/crossings.md. On commit b91f967 every figure met its limit except the read at fs, 85 C and 0.7 V, where the sense inverter's series NMOS cannot pull DOUT below 0.68 V with RBL at VDD and every 0 reads as 1 (4 errors). gc2t has no row at 0.7 V, and the case stands in signoff/pending as `bugram:gc2t:crossing_fs_85c_0v7`.
-- The WWL edge is a design value that the row driver is not drawn to yet, and WBL, RWL and PRE_N are ideal sources.
-- The hold bench runs nominal devices only, on a column of four rows. With so few rows RBL falls to 0.2 V during a read of a 1, lower than the clamp of a 16-row column, so its dip of a held 1 is larger than in the macro.
+- Only 27 C and 0.9 V are run in sign-off, apart from retention at 85 C. sizing/crossings.sh runs the read and write benches once, nominal, at ss (27 C) and at ff and fs (85 C), all at 0.7 V, and writes reports/gc2t/crossings.md. On commit 8503405 the read at ss and every write met their limits. At fs, 85 C and 0.7 V the long pull-down holds DOUT of a high 0 only down to 0.68 V, so every 0 reads as 1 (4 errors), and at ff, 85 C and 0.7 V the high 0 among 0s droops beside the falling 1 until DOUT stands at 0.43 V to 0.45 V (2 errors). gc2t has no row at 0.7 V, and the two cases stand in signoff/pending as `bugram:gc2t:crossing_fs_85c_0v7` and `bugram:gc2t:crossing_ff_85c_0v7`.
+- The WWL edge and the RWL driver's resistance are design values that the row drivers are not drawn to yet, and WBL, PRE_N and the unselected RWLs are ideal sources.
+- The hold bench runs nominal devices only, on a column of four rows. Its reads of a 1 in another row pull RBL to about 0.2 V, which a 16-row column of 0s would do as well.
+- The read column stacks four arrays, so the tap-row coupling between rows 3 and 4 of two arrays is missing, and it has no routing from the array edge to the periphery. The 14 background rows are written in two slots (even rows, then odd rows), not one row at a time.
 - A precharge device that never turns off is not caught by the hold bench (finding B3). The read bench would count it as read errors, but no such fault is run, because the precharge cell has no VSS port that a patch could tie its gate to. The fault sense_regular_vt stands for the read column instead.
-- The read column has no routing from the array edge to the periphery, and its tiles carry no neighbour across their side. In gc2t_array the bit lines RBL1 and RBL2 couple by 0.48 fF across that side, against 10 aF between RBL0 and RBL1 inside a tile. In the hold bench a column reading a 0 next to a falling 1 across that side droops to 0.80 V to 0.83 V, while the others stay near 0.93 V. Over 16 rows this is about 1.9 fF beside an RBL of 11.3 fF. This stands as an open item in signoff/pending for the macro's access bench.
-- read.sep_mv is a difference of RBL levels and does not show how close a clamp lies to the sense trip. Only read.errors sees that, at two instants, and the printed DOUT levels (0.626 V for the weakest 1 at sf) show the margin.
-- The read bench starts its selected cells at V1_min and V0_max through `.ic` and its other cells from writes, so the levels of a real hold time come only from the retention bench.
+- read.sep_mv is a difference of RBL levels and does not show how close a level lies to the sense trip. The sense window rows and read.errors see that, and the printed DOUT levels show the margin.
+- The read bench starts its selected cells at V1_min and V0_max through `.ic` and its other cells from writes, so the levels of a real hold time come only from the retention and hold benches.
+- The sense window rows hold the trip of the buffer alone against a window taken from 40 samples of the read column, so a column and a buffer both in their tails at once are only seen by the fresh draws of 240 samples above.
