@@ -372,20 +372,28 @@ proc ::crosscheck::write_levels {from final intervals} {
     return [list $step $levels]
 }
 
-# t90 in ns from {level C_SN current} points, each for one step of width step.
-proc ::crosscheck::write_hand {step points} {
+# Time in ns to cover the steps of a swing, from {level C current} points at
+# the middle of each step of width step. capacitance and node name the two
+# for the error messages, and stalls says what a current that does not push
+# the node along means.
+proc ::crosscheck::charge_time {step points capacitance node stalls} {
     set total 0.0
     foreach point $points {
-        lassign $point level csn current
-        if {$csn <= 0} {
-            error "C_SN is $csn F at $level V, not positive"
+        lassign $point level c current
+        if {$c <= 0} {
+            error "$capacitance is $c F at $level V, not positive"
         }
         if {$current <= 0} {
-            error "the current out of SN is $current A at $level V, so the 0 is not written"
+            error "the current out of $node is $current A at $level V, so $stalls"
         }
-        set total [expr {$total + $csn * $step / $current}]
+        set total [expr {$total + $c * $step / $current}]
     }
     return [expr {$total * 1e9}]
+}
+
+# t90 in ns from {level C_SN current} points, each for one step of width step.
+proc ::crosscheck::write_hand {step points} {
+    return [charge_time $step $points C_SN SN "the 0 is not written"]
 }
 
 proc ::crosscheck::write_points {levels} {
@@ -714,18 +722,7 @@ proc ::crosscheck::read_path {figures log path levels step starts middles} {
 # Time in ns for RBL1 to fall by the steps, from {level C_RBL current} at the
 # middle of each step of width step.
 proc ::crosscheck::read_hand {step points} {
-    set total 0.0
-    foreach point $points {
-        lassign $point level crbl current
-        if {$crbl <= 0} {
-            error "C_RBL is $crbl F at $level V, not positive"
-        }
-        if {$current <= 0} {
-            error "the current out of RBL1 is $current A at $level V, so RBL1 does not fall there"
-        }
-        set total [expr {$total + $crbl * $step / $current}]
-    }
-    return [expr {$total * 1e9}]
+    return [charge_time $step $points C_RBL RBL1 "RBL1 does not fall there"]
 }
 
 proc ::crosscheck::read_table {points names} {
