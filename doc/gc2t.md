@@ -4,7 +4,7 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later on the retention bench, and the WWL edge, V1_min, the sense time and the column periphery on the read column and hold benches. The hand study below still uses V1_min = 0.85 V, the value it chose. No metal capacitor is placed on SN at this stage.
+The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later on the retention bench, and the WWL edge, V1_min, the sense time and the column periphery on the read column and hold benches. The hand study below ran with V1_min = 0.85 V and the first sense inverter, the values of its own commit, while `make sizing` now runs its decks at the current design values. No metal capacitor is placed on SN at this stage.
 
 | value | chosen | main reason |
 |---|---|---|
