@@ -530,11 +530,11 @@ The inverter of the first read column bench (a pfet_01v8_lvt 1.68/0.35 um over t
 
 | corner | trip, mean | sigma | lowest of 1000 | highest of 1000 | margin to the 1, in sigma | margin to the 0, in sigma |
 |---|---|---|---|---|---|---|
-| tt | 0.664 V | 6.44 mV | 0.645 V | 0.684 V | 25.6 | 21.1 |
-| ss | 0.624 V | 6.48 mV | 0.605 V | 0.644 V | 20.5 | 27.5 |
-| ff | 0.706 V | 6.43 mV | 0.688 V | 0.726 V | 30.5 | 14.6 |
-| sf | 0.561 V | 6.48 mV | 0.542 V | 0.581 V | 6.8 | 34.7 |
-| fs | 0.772 V | 6.44 mV | 0.753 V | 0.792 V | 19.1 | 8.1 |
+| tt | 0.664 V | 6.44 mV | 0.645 V | 0.684 V | 25.8 | 21.2 |
+| ss | 0.624 V | 6.48 mV | 0.605 V | 0.644 V | 20.6 | 27.5 |
+| ff | 0.706 V | 6.43 mV | 0.688 V | 0.726 V | 30.7 | 14.6 |
+| sf | 0.561 V | 6.48 mV | 0.542 V | 0.581 V | 6.8 | 34.9 |
+| fs | 0.772 V | 6.44 mV | 0.753 V | 0.792 V | 19.1 | 8.3 |
 
 The margins count from the window above. The tightest are the 1 at sf (44 mV) and the 0 at fs (53 mV). The sense bench (benches/sense.sch) sweeps RBL of one sense_inv and prints its trip, and the rows sense_window_tt to sense_window_fs of signoff/gc2t.toml hold the mean less and plus 3 sigma of 40 samples inside the window of their corner. Column 0 of an extracted tile in hold hangs on RBL in that bench, because signoff runs only benches that hold a cell of the block. The fault sense_short_pulldown draws the pull-down at 0.15 um, which widens the sigma of the trip at sf to 36 mV, and must fail the row sense_window_sf.
 
