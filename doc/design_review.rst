@@ -489,6 +489,8 @@ last one the findings G1 to G5 of the review of the landed benches.
        pull its RBL to the bench's level, integrated from C_RBL(V) and
        I(V) of the same extracted column.
      - Rows hold_1 (7.5 mV at fs) and hold_0 in the sign-off run of
-       commit 61234c7. ``make crosscheck`` (ratio 1.018), with the cases
-       read_fs_double_load (ratio 2.04) and read_fs_sense_tripled (ratio
-       0.34) that must fail in tests/crosscheck.test.
+       commit 61234c7. Under mismatch 21 of 40 samples at fs dip below
+       V1_min (row hold_1_samples, open in ``signoff/pending``). ``make
+       crosscheck`` (ratio 1.018), with the cases read_fs_double_load
+       (ratio 2.04) and read_fs_sense_tripled (ratio 0.34) that must fail
+       in tests/crosscheck.test.
