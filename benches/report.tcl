@@ -150,7 +150,8 @@ proc ::report::runs {spec bench corners kinds} {
         foreach corner $corners {
             if {$name eq $corner && "nominal" in $kinds} {
                 dict set runs $corner nominal $path
-            } elseif {[regexp "^${corner}_sample_(\[0-9\]+)\$" $name -> sample] && "samples" in $kinds} {
+            } elseif {[regexp "^${corner}_sample_(\[0-9\]+)\$" $name -> sample]
+                    && ("samples" in $kinds || "some samples" in $kinds)} {
                 dict set runs $corner samples [scan $sample %d] $path
             } elseif {$name eq "${corner}_temp_$hot" && "hot" in $kinds} {
                 dict set runs $corner hot $path
@@ -169,6 +170,9 @@ proc ::report::runs {spec bench corners kinds} {
             error "[relative $folder]: no run at $corner"
         }
         foreach kind $kinds {
+            if {$kind eq "some samples"} {
+                continue
+            }
             if {![dict exists $runs $corner $kind]} {
                 set missing [dict get [list nominal {} samples _sample_1 hot _temp_$hot] $kind]
                 error "[relative [file join $folder $corner$missing]]: no such run folder"
@@ -480,7 +484,11 @@ and the least at $hot C is [show [lindex $least_hot 0]] us at [lindex $least_hot
 # The hold bench must print no figure that its tables leave out, so that a
 # new figure of the bench cannot go unreported.
 proc ::report::nominal_figures {spec bench corners names} {
-    set runs [runs $spec $bench $corners nominal]
+    set kinds nominal
+    if {$bench eq "hold"} {
+        lappend kinds "some samples"
+    }
+    set runs [runs $spec $bench $corners $kinds]
     set result [dict create]
     foreach corner $corners {
         set folder [dict get $runs $corner nominal]
@@ -514,6 +522,17 @@ proc ::report::write_section {spec corners} {
         "The greatest t90_ns is [show $t90] ns at $t90_corner, and the greatest vstress_v is [show $stress] V at $stress_corner."] \n]
 }
 
+# margin1_mv of every hold sample at one corner, by sample number.
+proc ::report::hold_samples {spec corner} {
+    set samples [dict create]
+    foreach path [glob -nocomplain -types d -directory [file join $spec hold] ${corner}_sample_*] {
+        regexp {_sample_([0-9]+)$} $path -> sample
+        set figures [run_figures $path margin1_mv]
+        dict set samples [scan $sample %d] [dict get $figures margin1_mv]
+    }
+    return $samples
+}
+
 proc ::report::hold_section {spec corners} {
     variable hold
     variable hold_read
@@ -525,6 +544,31 @@ proc ::report::hold_section {spec corners} {
     lassign [extreme least $figures $corners margin0_mv] zero zero_corner
     set lines [list "## Hold" "" [table [list Corner {*}$hold] $rows] "" \
         "The least margin1_mv is [show $one] mV at $one_corner, and the least margin0_mv is [show $zero] mV at $zero_corner."]
+
+    # Samples of margin1_mv, at the corners that have them
+    set rows {}
+    foreach corner $corners {
+        set samples [hold_samples $spec $corner]
+        if {![dict size $samples]} {
+            continue
+        }
+        set least {}
+        set below 0
+        foreach sample [lsort -integer [dict keys $samples]] {
+            set value [dict get $samples $sample]
+            if {![llength $least] || $value < [lindex $least 0]} {
+                set least [list $value $sample]
+            }
+            if {$value < 0} {
+                incr below
+            }
+        }
+        lappend rows [list $corner [dict size $samples] [with_sample {*}$least] $below]
+    }
+    if {[llength $rows]} {
+        lappend lines "" "### margin1_mv of the samples" "" \
+            [table {Corner samples "least margin1_mv" "samples below 0"} $rows]
+    }
 
     # Read of row 0
     set rows [lmap corner $corners {

@@ -516,7 +516,7 @@ signoff/gc2t.toml runs the bench at the five corners with 40 samples each (rows 
 
 ### Sense inverter
 
-A weak 1 reads correctly only while its RBL lies below the trip of the sense inverter, and a high 0 only while its RBL stays above it. Both ends of that window move with the corner, and the trip moves too. At sf the fast NMOS of the other 15 cells holds the RBL of a weak 1 up, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest, and the lowest 0 is the high 0 among 0s beside the falling weak 1 across the tile side. The window of the read column, over the nominal run and 40 samples at each corner in the sign-off runs of commits cccf1c8 and 61234c7 (the run below), which printed the same read figures, is
+A weak 1 reads correctly only while its RBL lies below the trip of the sense inverter, and a high 0 only while its RBL stays above it. Both ends of that window move with the corner, and the trip moves too. At sf the fast NMOS of the other 15 cells holds the RBL of a weak 1 up, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest, and the lowest 0 is the high 0 among 0s beside the falling weak 1 across the tile side. The window of the read column, over the nominal run and 40 samples at each corner in the sign-off runs of commits cccf1c8, 61234c7 and d18214b (the run below), which printed the same read figures, is
 
 | corner | highest RBL of a weak 1 at the sense time | lowest RBL of a high 0 over the window |
 |---|---|---|
@@ -555,7 +555,7 @@ The hold bench reads the other rows of the column at the end of a 100 us hold. B
 
 We chose V1_min = 0.82 V and a sense time of 60 ns. At 0.85 V hold_1 fails at ff and fs whatever the sense time. At 0.82 V the separation at fs needs 60 ns (130 mV at 30 ns, 183 mV at 45 ns), and 0.80 V misses it even at 60 ns (168 mV), because the weaker 1 among 0s reads too slowly at fs. The read of that 1 at fs with 60 ns also takes the longest access through the buffer (28.6 ns, sample 39), and at ss 37.5 ns (sample 39) against 19.2 ns nominal. The retention row is set by the 0 and does not move.
 
-The hold rows run nominal devices. With 40 mismatch samples (row hold_1_samples, at ff and fs) the held 1 at fs spreads from 0.984 V to 1.029 V after the hold, because MW's leakage spreads, and 21 of the 40 samples dip below V1_min, the worst by 16.9 mV (sample 2, `signoff sim signoff/gc2t.toml hold --corner fs --samples 40` on commit 148eb93). At ff every sample holds, with 1.9 mV at least. The row stands open in signoff/pending. A scratch copy with MW at 0.42/0.35 um and a 50 ns write pulse held every sample at fs with 29.7 mV at least and passed DRC and LVS, but its fresh 1s at 1.13 V lifted the clamp at sf to 0.568 V, above the sense trip, and two samples at sf read a 1 as 0. A larger C_SN from a metal capacitor on SN would lower the fresh 1, the RWL step of a read and this dip together, and is the next lever.
+The hold rows run nominal devices. With 40 mismatch samples (row hold_1_samples, at ff and fs) the held 1 at fs spreads from 0.984 V to 1.029 V after the hold, because MW's leakage spreads, and 21 of the 40 samples dip below V1_min, the worst by 16.9 mV (sample 2, `signoff sim signoff/gc2t.toml hold --corner fs --samples 40` on commit 148eb93, and the same in the sign-off run below). At ff every sample holds, with 1.9 mV at least. The row stands open in signoff/pending. A scratch copy with MW at 0.42/0.35 um and a 50 ns write pulse held every sample at fs with 29.7 mV at least and passed DRC and LVS, but its fresh 1s at 1.13 V lifted the clamp at sf to 0.568 V, above the sense trip, and two samples at sf read a 1 as 0. A larger C_SN from a metal capacitor on SN would lower the fresh 1, the RWL step of a read and this dip together, and is the next lever.
 
 ### Trip, clamp and the WWL edge
 
@@ -575,7 +575,7 @@ We chose 1.0 ns. It raises the least hold margin of a 1 (at fs) and the separati
 
 ### Results
 
-The figures below come from `signoff run signoff/gc2t.toml` on commit 61234c7, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The verdict was SIGNOFF PASS. The sign-off took 465 s, of which 356 s were the specification rows and 108 s the six faults, and CI as a whole took 530 s.
+The figures below come from `signoff run signoff/gc2t.toml` on commit d18214b, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The verdict was SIGNOFF OPEN: every item passed except the row hold_1_samples, which stands in signoff/pending. The sign-off took 432 s, of which 368 s were the specification rows and 64 s the six faults, and CI as a whole took 501 s. The run of commit 61234c7, before hold_1_samples was added, printed the same figures and ended in SIGNOFF PASS after 465 s.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -587,7 +587,7 @@ The figures below come from `signoff run signoff/gc2t.toml` on commit 61234c7, r
 | stress | at most 1.95 V | 1.700 V | every corner |
 | hold_1 | at least 0 mV | 7.5 mV | fs |
 | hold_0 | at least 0 mV | 64.5 mV | sf |
-| hold_1_samples | at least 0 mV | -16.9 mV, open | fs, sample 2 (not in that run; see Hold and the weakest 1) |
+| hold_1_samples | at least 0 mV | -16.9 mV, open (21 of 40 samples below 0) | fs, sample 2 |
 | read_errors | at most 0 | 0 | every corner and sample |
 | read_errors_nominal | at most 0 | 0 | every corner |
 | sense_window_sf | trip from 0.517 V to 0.786 V | 0.540 V (mean less 3 sigma) | sf |
