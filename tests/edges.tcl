@@ -1,6 +1,7 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing crosscheck.tcl]
+
 namespace eval ::edgecheck {
     variable inner 8
-    variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
     variable functions {abs sqrt exp log min max pow floor ceil}
     variable shapes {pwl pulse sin exp sffm am trnoise trrandom pat}
 }
@@ -79,19 +80,12 @@ proc ::edgecheck::params {cards {given {}}} {
     return $expressions
 }
 
-# A number with its SPICE suffix (30n, 200m, 1meg), or an error.
+# A number with its SPICE suffix (30n, 200m, 1meg), or an error. The reading
+# is the crosscheck's own.
 proc ::edgecheck::number {text} {
-    variable scale
-    if {![regexp -nocase {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+    set value [::crosscheck::spice_number $text]
+    if {$value eq ""} {
         error "cannot read number '$text'"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set suffix [string tolower $suffix]
-        if {![dict exists $scale $suffix]} {
-            error "cannot read number '$text'"
-        }
-        set value [expr {$value * [dict get $scale $suffix]}]
     }
     return $value
 }
