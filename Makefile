@@ -13,7 +13,7 @@ LOAD_DESIGN = echo 'lappend auto_path tcl; package require bugram; \
 	if {[catch {::bugram::design::load gc2t} message]} {puts stderr "design: $$message"; exit 1}' | $(TCLSH)
 NO_MARK = ! grep -n '__?\|=?\|^\.param.*?' $@
 
-.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid test pending clean
+.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid size test pending clean
 
 all: layout netlist benches
 
@@ -93,6 +93,12 @@ crosscheck:
 report:
 	$(TCLSH) benches/report.tcl
 
+# SIZING FROM THE DEVICE TABLES
+# The user's size call, which makes build/tables on first use, must write designs/gc2t.tcl as
+# committed; the calls it must refuse are refused.
+size:
+	tests/size_call.sh
+
 # LAYOUT AT THE CORNERS OF THE SIZE GRID
 grid:
 	tests/grid_layout.sh
@@ -104,6 +110,7 @@ pending:
 test:
 	@$(STEP) layout bin/bugram layout gc2t
 	@$(STEP) netlist $(MAKE) --no-print-directory netlist benches
+	@$(STEP) size tests/size_call.sh
 	@$(STEP) unit $(TCLSH) tests/all.tcl
 	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
 	@$(STEP) crosscheck $(MAKE) --no-print-directory crosscheck

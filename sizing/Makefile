@@ -12,7 +12,7 @@ RUN  := $(TCLSH) run.tcl
 CALC := $(TCLSH) calc.tcl
 
 TARGETS := libcheck csn cgd mwcap leak leakmc anom write vneg edge hold ion \
-	   retention t90 step crbl read readmc separation window mrss inv sense sensemc alt
+	   retention t90 step crbl read readmc separation window mrss inv sense senseload sensemc alt
 
 .PHONY: all check clean FORCE $(TARGETS)
 
@@ -138,6 +138,9 @@ $(foreach c,$(CORNERS),$(eval $(call deck,inv,$(c),inv.sp,$(c))))
 
 # Trip of the design's sense inverter, the one in the read column bench
 $(foreach c,$(CORNERS),$(eval $(call deck,sense,$(c),sense.sp,$(c))))
+
+# Load of the precharge device and the sense inverter on RBL, for bugram size
+$(foreach c,$(CORNERS),$(eval $(call deck,senseload,$(c),senseload.sp,$(c))))
 
 # Trip of 1000 mismatch instances of the cell sense_inv, netlisted from its
 # schematic. A failed post step removes the figures, so that make reruns it.

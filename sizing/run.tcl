@@ -20,7 +20,7 @@ foreach {role model} {mw pfet_01v8_hvt mr nfet_01v8_lvt} {
     }
 }
 set params {}
-foreach key {mw_w mw_l mr_w mr_l vdd vneg v1_min v0_max sense_p_w sense_p_l sense_n_w sense_n_l} {
+foreach key {mw_w mw_l mr_w mr_l vdd vneg v1_min v0_max pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l} {
     dict set params $key [dict get $design $key]
 }
 # The read decks repeat the hand study, which read the bare column at 10 ns.

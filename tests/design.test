@@ -22,10 +22,14 @@ proc load_case {name} {
 }
 
 # COMMITTED DESIGN
-test design-committed {designs/gc2t.tcl loads with every key of a 2T design} -body {
+test design-committed {designs/gc2t.tcl loads with every key of a 2T design and the predicted figures} -body {
     set design [::bugram::design::load gc2t]
     lsort [dict keys $design]
-} -result [lsort [dict get $::bugram::design::keys 2T]]
+} -result [lsort [concat [dict get $::bugram::design::keys 2T] $::bugram::design::optional]]
+
+test design-predicted-garbled {predicted figures that are not key and value pairs} -body {
+    ::bugram::design::load gc2t [file join $cases design_predicted_odd.tcl]
+} -returnCodes error -match glob -result {design file *design_predicted_odd.tcl: predicted is not a list of key and value pairs}
 
 test design-param {param reads one value of the committed design} -body {
     ::bugram::param gc2t mw_w

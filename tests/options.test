@@ -66,7 +66,9 @@ set rows [list \
     pex-no-block     {pex -out OUT}                 "pex: name a block; allowed: $blocks" \
     pex-block        {pex nokit -out OUT}           "pex: unknown block 'nokit'; allowed: $blocks" \
     pex-option       {pex gc2t -out OUT}            "pex: unknown option '-out'*" \
-    size             {size gc2t -out OUT}           "size: not built yet; see signoff/pending" \
+    size-option      {size -nokit 1 -write OUT}     "size: unknown option '-nokit'; allowed: -topo, *" \
+    size-value       {size -write OUT -tret}        "size: option -tret needs a value" \
+    size-kit         {size -mw pfet_nokit -write OUT} "size: -mw: kit sky130 has no device pfet_nokit; allowed: *" \
     bench            {bench gc2t -out OUT}          "bench: not built yet; see signoff/pending" \
     views            {views gc2t -out OUT}          "views: not built yet; see signoff/pending" \
 ]

@@ -10,7 +10,7 @@ namespace eval ::bugram {
 
 foreach file {kit/sky130.tcl geometry.tcl design.tcl magic.tcl options.tcl
               cells/gc2t.tcl cells/gc2t_tile.tcl cells/gc2t_array.tcl
-              edges.tcl layout.tcl check.tcl pex.tcl size.tcl bench.tcl views.tcl} {
+              edges.tcl layout.tcl check.tcl pex.tcl tables.tcl size.tcl bench.tcl views.tcl} {
     source [file join $::bugram::library $file]
 }
 unset file

@@ -8,6 +8,9 @@ namespace eval ::bugram::design {
 
     # Column periphery: the precharge device and the sense inverter
     variable periphery {pre pfet_01v8 sense_p pfet_01v8_lvt sense_n nfet_01v8}
+
+    # Written by bugram size beside the values: its predicted figures
+    variable optional {predicted}
 }
 
 proc ::bugram::design::path {block} {
@@ -19,6 +22,7 @@ proc ::bugram::design::path {block} {
 proc ::bugram::design::load {block {file ""}} {
     variable keys
     variable numeric
+    variable optional
     if {$file eq ""} {
         set file [path $block]
     }
@@ -42,6 +46,9 @@ proc ::bugram::design::load {block {file ""}} {
     if {$design eq {}} {
         error "design file $file: no design $block in it"
     }
+    if {[dict exists $design predicted] && [catch {dict size [dict get $design predicted]}]} {
+        error "design file $file: predicted is not a list of key and value pairs"
+    }
 
     if {![dict exists $design topo]} {
         error "design file $file: no topo; allowed: [join [dict keys $keys] {, }]"
@@ -56,7 +63,7 @@ proc ::bugram::design::load {block {file ""}} {
         }
     }
     dict for {key value} $design {
-        if {$key ni [dict get $keys $topo]} {
+        if {$key ni [dict get $keys $topo] && $key ni $optional} {
             error "design file $file: unknown key $key; allowed: [join [dict get $keys $topo] {, }]"
         }
         if {$key in $numeric && ![::bugram::design::is_number $value]} {

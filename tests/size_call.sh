@@ -1,0 +1,39 @@
+#!/bin/sh
+# The user's size call on the full tables, which it makes on first use, and
+# the calls it must refuse. designs/gc2t.tcl must be what the call writes.
+cd "$(dirname "$0")/.."
+out=build/size
+rm -rf "$out"
+mkdir -p "$out"
+call="-topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u"
+status=0
+
+# FIRST USE
+start=$(date +%s)
+bin/bugram size $call -write "$out/gc2t.tcl" >"$out/first.txt" || { echo "size_call: the first call failed" >&2; exit 1; }
+echo "size_call: first call, tables included, took $(( $(date +%s) - start )) s"
+
+# ANSWER ON EXISTING TABLES
+start=$(date +%s)
+bin/bugram size $call -write "$out/gc2t.tcl" >"$out/answer.txt" || { echo "size_call: the second call failed" >&2; exit 1; }
+echo "size_call: answer on existing tables took $(( $(date +%s) - start )) s"
+cat "$out/answer.txt"
+if ! diff -u designs/gc2t.tcl "$out/gc2t.tcl"; then
+    echo "size_call: designs/gc2t.tcl is not what the call writes" >&2
+    status=1
+fi
+
+# REFUSED CALLS
+for bad in "-mw pfet_nokit" "-bogus 1" "-tret" "-tret 1"; do
+    rm -f "$out/refused.tcl"
+    bin/bugram size $call -write "$out/refused.tcl" $bad >"$out/refused.out" 2>"$out/refused.err"
+    code=$?
+    lines=$(wc -l <"$out/refused.err")
+    if [ "$code" -ne 1 ] || [ "$lines" -ne 1 ] || [ -e "$out/refused.tcl" ]; then
+        echo "size_call: 'size ... $bad' gave exit $code, $lines lines of error, file written: $([ -e "$out/refused.tcl" ] && echo yes || echo no)" >&2
+        status=1
+    else
+        echo "size_call: refused '$bad': $(cat "$out/refused.err")"
+    fi
+done
+exit $status
