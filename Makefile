@@ -115,6 +115,7 @@ test:
 	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
 	@$(STEP) crosscheck $(MAKE) --no-print-directory crosscheck
 	@$(STEP) coupling $(MAKE) --no-print-directory coupling
+	@$(STEP) sizecheck $(MAKE) --no-print-directory -C sizing sizecheck
 	@$(MAKE) --no-print-directory pending
 
 clean:

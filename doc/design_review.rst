@@ -41,10 +41,13 @@ last one the findings G1 to G5 of the review of the landed benches.
        ``signoff run signoff/gc2t.toml`` (the run named in the gc2t notes,
        section Benches). The worst is 16.1 ms at fs, sample 13. tret at fs
        against C_SN x loss / I from an operating point of the same extracted
-       tile (``make crosscheck``, ratio 1.066). Still to come: tret by hand
-       at one table point in the size tests (*device tables and size -topo
-       2T*) and ``compare`` (*bench through CACE and ngspice, and
-       compare*).
+       tile (``make crosscheck``, ratio 1.066). On the sizing side
+       ``bugram size`` integrates from the level after release with MW's
+       biases from the device tables, and tests/size.test holds that
+       integral against C x 0.01 V / I read by hand from one point of a
+       committed table slice (size-travel-hand, within 0.01 %, and
+       size-travel-double, which must be 2 times off). Still to come:
+       ``compare`` (*bench through CACE and ngspice, and compare*).
    * - R2
      - The falling RWL (MR's source) pulls SN down while MR conducts. A 1 at
        1.19 V reads with its gate at 0.87 V (MR 0.42 um) or 0.73 V (MR
@@ -59,9 +62,15 @@ last one the findings G1 to G5 of the review of the landed benches.
        corner and sample of the run named in the gc2t notes (section Read
        column), against V1_min of 0.85 V before the read. ``make crosscheck``
        holds the clamp and clamp current at tt against an operating point of
-       the column with every SN held at its level during the read. Still to
-       come: the RWL step in ``size`` (*device tables and size -topo 2T*)
-       and ``compare`` (*bench through CACE and ngspice, and compare*).
+       the column with every SN held at its level during the read.
+       ``bugram size`` integrates the RWL step over the fall of RWL with
+       Cgs(MR) from the tables and lets the selected SN follow RBL.
+       ``make -C sizing sizecheck`` (run by CI) holds its access, clamp,
+       clamp current and RBL at the sense time at fs against read.sp with
+       the same inputs (ratios 0.77 to 1.17 in the committed case),
+       and tests/sizecheck.test fails a deck 1.51 times off and a halved
+       clamp current. Still to come: ``compare`` (*bench through CACE and
+       ngspice, and compare*).
    * - R3
      - The sense inverter runs below threshold at the clamp level. RBL clamps
        at 0.37 V to 0.46 V, so a pfet_01v8 pull-up sees 0.49 V to 0.53 V
@@ -70,7 +79,10 @@ last one the findings G1 to G5 of the review of the landed benches.
      - high
      - The pull-up is a pfet_01v8_lvt: 12 ns at ss and 2.5 ns at sf at
        1.26/0.35 um in a review deck. ``size`` takes the buffer delay from the
-       tables at each corner's clamp level.
+       tables at each corner's clamp level. The sense inverter as drawn
+       (3.36/0.35 um over 0.42/1.2 um) lies off the table grid, so
+       ``size`` takes its trip from ``make -C sizing sensemc`` and its
+       access ends at the trip, without the inverter's own delay.
      - Row read_access at ss and the nominal access at every corner
        (*gc16x16 macro*, with the buffer drawn in *macro periphery*).
    * - R4
@@ -115,9 +127,12 @@ last one the findings G1 to G5 of the review of the landed benches.
        corner, and the expected worst against the worst sample. Both size
        faults run on a fixed case in ``tests/cases`` with MW at 0.42 um: no
        flag without the patch, a flag with it.
-     - The two predictions (*device tables and size -topo 2T*). The own tests
-       of size_drops_w and size_min_max (*bench through CACE and ngspice, and
-       compare*).
+     - ``bugram size`` prints and writes a nominal prediction and the
+       expected worst of ``-samples`` (40 by default), with Vt moved by the
+       expected largest of that many normal draws, 2.16 sigma for 40
+       (tests/size.test, size-expected-2 and size-expected-40). Still to
+       come: the own tests of size_drops_w and size_min_max (*bench through
+       CACE and ngspice, and compare*).
    * - R7
      - The macro benches would exceed CI's 60 minutes. 256 cells and 80
        driver transistors ran at 0.32 s per simulated ns before parasitics.
@@ -140,9 +155,9 @@ last one the findings G1 to G5 of the review of the landed benches.
      - Stress row of gc2t on the write bench (benches/write.sch), which
        covers every terminal pair of the eight devices of the tile and
        writes a 1 over a 1: 1.700 V at every corner at VNEG = -0.8 V, in the
-       run named in the gc2t notes. Still to come: the search bound
-       (*device tables and size -topo 2T*) and the stress row of gc16x16
-       (*gc16x16 macro*).
+       run named in the gc2t notes. The VNEG search of ``bugram size``
+       runs from -0.30 V to -0.95 V (tests/size.test, size-vneg-range). Still
+       to come: the stress row of gc16x16 (*gc16x16 macro*).
    * - R9
      - Liberty's slow view is not the slowest read. The slowest read is at fs,
        30 % to 110 % slower than at ss.

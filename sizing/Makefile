@@ -142,6 +142,12 @@ $(foreach c,$(CORNERS),$(eval $(call deck,sense,$(c),sense.sp,$(c))))
 # Load of the precharge device and the sense inverter on RBL, for bugram size
 $(foreach c,$(CORNERS),$(eval $(call deck,senseload,$(c),senseload.sp,$(c))))
 
+# The read figures of bugram size at fs against read.sp with the same inputs
+# (needs the device tables and the extracted tile)
+.PHONY: sizecheck
+sizecheck:
+	@$(TCLSH) sizecheck.tcl $(B)/sizecheck/fs
+
 # Trip of 1000 mismatch instances of the cell sense_inv, netlisted from its
 # schematic. A failed post step removes the figures, so that make reruns it.
 $(B)/sensemc/sense_inv.spice: ../xschem/sense_inv.sch ../xschem/sense_inv.sym $(DESIGN) ../tcl/bugram/design.tcl

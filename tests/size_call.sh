@@ -1,4 +1,4 @@
-#!/bin/sh
+#!/usr/bin/env bash
 # The user's size call on the full tables, which it makes on first use, and
 # the calls it must refuse. designs/gc2t.tcl must be what the call writes.
 cd "$(dirname "$0")/.."
@@ -10,14 +10,14 @@ status=0
 
 # FIRST USE
 start=$(date +%s)
-bin/bugram size $call -write "$out/gc2t.tcl" >"$out/first.txt" || { echo "size_call: the first call failed" >&2; exit 1; }
+bin/bugram size $call -write "$out/gc2t.tcl" | tee "$out/first.txt"
+[ "${PIPESTATUS[0]}" -eq 0 ] || { echo "size_call: the first call failed" >&2; exit 1; }
 echo "size_call: first call, tables included, took $(( $(date +%s) - start )) s"
 
 # ANSWER ON EXISTING TABLES
 start=$(date +%s)
 bin/bugram size $call -write "$out/gc2t.tcl" >"$out/answer.txt" || { echo "size_call: the second call failed" >&2; exit 1; }
 echo "size_call: answer on existing tables took $(( $(date +%s) - start )) s"
-cat "$out/answer.txt"
 if ! diff -u designs/gc2t.tcl "$out/gc2t.tcl"; then
     echo "size_call: designs/gc2t.tcl is not what the call writes" >&2
     status=1

@@ -85,7 +85,8 @@ proc ::bugram::size::Options {arguments} {
             error "size: $option: $message"
         }
         if {[dict get [::bugram::kit::${kit}::device $model] type] ne $type} {
-            error "size: $option $model is not a $type-type device; $role of 2T is $type-type"
+            set article [expr {$type eq "n" ? "an" : "a"}]
+            error "size: $option $model is not $article $type-type device; $role of 2T is $type-type"
         }
     }
     foreach {option low high} {-vdd 0.5 1.8 -v1min 0 1.8 -v0max 0 1.8} {
@@ -107,10 +108,17 @@ proc ::bugram::size::Options {arguments} {
     foreach option {-tret -tsense} {
         dict set options $option [Seconds $option [dict get $options $option]]
     }
+    variable carried
+    set window [dict get $carried t_window_ns]
+    if {[dict get $options -tsense] > $window * 1e-9 + 1e-15} {
+        error "size: -tsense is [dict get $options -tsense] s; allowed: up to the read window of $window ns"
+    }
     if {[dict get $options -objective] ni $objectives} {
         error "size: unknown -objective '[dict get $options -objective]'; allowed: [join $objectives {, }]"
     }
-    set chosen [dict get $options -corners]
+    # -corners takes a list or names joined by commas, as the written command line has them
+    set chosen [lsearch -all -inline -not -exact [split [string map {, " "} [dict get $options -corners]] " "] ""]
+    dict set options -corners $chosen
     if {![llength $chosen]} {
         error "size: -corners is empty; allowed: [join $corners {, }]"
     }
@@ -118,6 +126,9 @@ proc ::bugram::size::Options {arguments} {
         if {$corner ni $corners} {
             error "size: unknown corner '$corner'; allowed: [join $corners {, }]"
         }
+    }
+    if {[llength [lsort -unique $chosen]] != [llength $chosen]} {
+        error "size: -corners names a corner twice; allowed: each of [join $corners {, }] once"
     }
     if {![string is integer -strict [dict get $options -jobs]] || [dict get $options -jobs] < 0} {
         error "size: -jobs is '[dict get $options -jobs]'; allowed: a whole number, 0 for every core"
@@ -140,8 +151,8 @@ proc ::bugram::size::Seconds {option text} {
         error "size: $option is '$text'; allowed: a time such as 100u, 60n or 1m"
     }
     set value [expr {$number * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12} $unit]}]
-    if {$value <= 0} {
-        error "size: $option is '$text'; allowed: a time above 0"
+    if {$value <= 0 || $value > 1e3} {
+        error "size: $option is '$text'; allowed: a time above 0 up to 1000 s"
     }
     return $value
 }
@@ -150,14 +161,22 @@ proc ::bugram::size::Seconds {option text} {
 # The worst of a figure over corners or samples: the least of one that must
 # be large, the greatest of one that must be small.
 proc ::bugram::size::worst {sense values} {
-    if {$sense eq "large"} {
-        return [tcl::mathfunc::min {*}$values]
+    if {![llength $values]} {
+        error "size: no values to pick the worst of"
     }
-    return [tcl::mathfunc::max {*}$values]
+    switch -- $sense {
+        large {
+            return [tcl::mathfunc::min {*}$values]
+        }
+        small {
+            return [tcl::mathfunc::max {*}$values]
+        }
+    }
+    error "size: unknown sense '$sense'; allowed: large, small"
 }
 
 # Expected largest of n standard normal draws, the shift of Vt that the worst
-# of the bench's samples sees (2.25 for 40).
+# of the bench's samples sees (2.16 for 40).
 proc ::bugram::size::expected_worst {n} {
     set total 0.0
     set step 0.01
@@ -445,7 +464,8 @@ proc ::bugram::size::ReadLevel {cell level} {
 }
 
 # RBL after the sense time while the selected cell reads a gate level and the
-# other rows hold fresh 1s with RWL at VDD. Returns RBL at t_sense, the time
+# other rows hold fresh 1s with RWL at VDD. The selected gate starts at the
+# read level and follows RBL. Returns RBL at t_sense, the time
 # to the sense trip (inf when RBL stops above it), the clamp level and the
 # selected cell's current there.
 proc ::bugram::size::Column {cell gate fresh t_sense shift} {
@@ -463,6 +483,9 @@ proc ::bugram::size::Column {cell gate fresh t_sense shift} {
     set clamp ""
     while {$rbl > $width} {
         set next [expr {$rbl - $width}]
+        # the selected SN follows RBL down through MR's gate-drain capacitance
+        set coupling [expr {[Cap $mr_table n $mr_w $mr_l gd $gate $rbl 0.0 0] + [dict get $wiring c_rbl_sn]}]
+        set gate [expr {$gate - $coupling / [Csn $cell $gate $vdd 0.0 0.0 $rbl] * $width}]
         lassign [Device $mr_table n $mr_w $mr_l $gate $next 0.0 0.0 $shift] selected
         lassign [Device $mr_table n $mr_w $mr_l $fresh $next $vdd 0.0] unselected
         set down [expr {$selected + $others * $unselected}]
@@ -695,6 +718,15 @@ proc ::bugram::size::Format {value} {
 # then by less metal. The candidates of one area are then tried from the
 # strongest retention down, so the first to meet every limit is the pick.
 proc ::bugram::size::search {options} {
+    set saved $::bugram::tables::location
+    try {
+        return [Search $options]
+    } finally {
+        set ::bugram::tables::location $saved
+    }
+}
+
+proc ::bugram::size::Search {options} {
     variable metal_ff
     variable state
     set kit [dict get $options -kit]
@@ -943,9 +975,12 @@ proc ::bugram::size::command_line {options} {
         if {$option in {-tret -tsense}} {
             set value [Time $value]
         }
+        if {$option eq "-corners"} {
+            set value [join $value ,]
+        }
         lappend words $option $value
     }
-    return [join $words " "]
+    return $words
 }
 
 proc ::bugram::size::Time {seconds} {

@@ -98,6 +98,9 @@ proc ::bugram::tables::models {kit corner} {
 # capacitance reads -Im(I)/w whatever the polarity.
 proc ::bugram::tables::devices {kit device} {
     variable side
+    if {$kit ni [::bugram::kits]} {
+        error "tables: unknown kit $kit; allowed: [join [::bugram::kits] {, }]"
+    }
     set info [::bugram::kit::${kit}::device $device]
     set model [::bugram::kit::${kit}::model_name $device]
     set n [expr {[dict get $info type] eq "n"}]
@@ -133,6 +136,7 @@ proc ::bugram::tables::Source {n name plus minus {ac 0}} {
 }
 
 proc ::bugram::tables::deck {kit corner device} {
+    Known $kit $corner $device
     variable vds
     variable vbs
     variable vgs_first
@@ -173,7 +177,7 @@ proc ::bugram::tables::make {kit corners devices {jobs 0}} {
     set queue {}
     foreach corner $corners {
         foreach device $devices {
-            ::bugram::kit::${kit}::device $device
+            Known $kit $corner $device
             if {![file exists [path $kit $corner $device]]} {
                 lappend queue [list $corner $device]
             }
@@ -307,7 +311,7 @@ proc ::bugram::tables::Finish {kit corner device dir} {
     append text "[join $rows \n]\n"
     Write $table.tmp $text
     file rename -force $table.tmp $table
-    load_file $kit/$corner/$device $table
+    load_file [file normalize $table] $table
 }
 
 proc ::bugram::tables::widths_of {geometries} {
@@ -351,17 +355,31 @@ proc ::bugram::tables::Numbers {path rows width} {
 # KIT/CORNER/DEVICE.
 proc ::bugram::tables::open_table {kit corner device {jobs 0}} {
     variable loaded
-    set handle $kit/$corner/$device
+    Known $kit $corner $device
+    set file [path $kit $corner $device]
+    set handle [file normalize $file]
     if {[info exists loaded($handle)]} {
         return $handle
     }
-    ::bugram::kit::${kit}::device $device
-    set file [path $kit $corner $device]
     if {![file exists $file] && [made_here]} {
         make $kit [list $corner] [list $device] $jobs
     }
     load_file $handle $file
     return $handle
+}
+
+# Kit, corner and device, each refused with what is allowed.
+proc ::bugram::tables::Known {kit corner device} {
+    variable corners
+    if {$kit ni [::bugram::kits]} {
+        error "tables: unknown kit $kit; allowed: [join [::bugram::kits] {, }]"
+    }
+    if {$corner ni $corners} {
+        error "tables: unknown corner $corner; allowed: [join $corners {, }]"
+    }
+    if {[catch {::bugram::kit::${kit}::device $device} message]} {
+        error "tables: $message"
+    }
 }
 
 proc ::bugram::tables::load_file {handle file} {
@@ -390,8 +408,10 @@ proc ::bugram::tables::load_file {handle file} {
     set axis {}
     foreach name {w l vgs vds vbs} line [lrange $head 1 5] number {2 3 4 5 6} {
         set words [split $line " "]
-        if {[lrange $words 0 1] ne [list # $name] || [llength $words] < 4} {
-            error "tables: $file line $number is not the axis '# $name' with two values or more"
+        set least [expr {$name in {w l} ? 3 : 4}]
+        if {[lrange $words 0 1] ne [list # $name] || [llength $words] < $least} {
+            set count [expr {$name in {w l} ? "one value" : "two values"}]
+            error "tables: $file line $number is not the axis '# $name' with $count or more"
         }
         set values [lrange $words 2 end]
         foreach value $values {
@@ -419,8 +439,8 @@ proc ::bugram::tables::load_file {handle file} {
     set width [llength $columns]
 
     # A table that was read whole once is kept as a flat list under
-    # build/tables/values, valid while the table keeps its size and time.
-    set stamp "# values of $file: [file size $file] [file mtime $file]"
+    # build/tables/values, valid while the table keeps its length and CRC.
+    set stamp "# values of $file: [string length $text] [zlib crc32 $text]"
     set cache [file join $::bugram::root build tables values [string map {/ _} [file normalize $file]].values]
     set flat ""
     if {[file readable $cache]} {
@@ -465,6 +485,7 @@ proc ::bugram::tables::load_file {handle file} {
         if {[llength $flat] != $rows * $width} {
             error "tables: $file holds [llength $flat] values, not [expr {$rows * $width}]"
         }
+        Grid $file $flat $axis $geometries
         Offsets $handle $file $flat $axis $geometries
         file mkdir [file dirname $cache]
         Write $cache.tmp "$stamp\n$flat"
@@ -487,7 +508,31 @@ proc ::bugram::tables::load_file {handle file} {
     set loaded($handle) $file
 }
 
-# The grid is checked at the first and last row of every geometry.
+# Every row must sit at its own point of the grid. This runs once, before a
+# table is cached.
+proc ::bugram::tables::Grid {file flat axis geometries} {
+    variable columns
+    set width [llength $columns]
+    set index 0
+    set number 8
+    foreach {w l} $geometries {
+        foreach b [dict get $axis vbs] {
+            foreach d [dict get $axis vds] {
+                foreach g [dict get $axis vgs] {
+                    lassign [lrange $flat $index [expr {$index + 4}]] fw fl fg fd fb
+                    if {$fw != $w || $fl != $l || abs($fg - $g) > 1e-6 || abs($fd - $d) > 1e-6 || abs($fb - $b) > 1e-6} {
+                        error "tables: $file line $number is at W $fw L $fl VGS $fg VDS $fd VBS $fb, not W $w L $l VGS $g VDS $d VBS $b"
+                    }
+                    incr index $width
+                    incr number
+                }
+            }
+        }
+    }
+}
+
+# Offsets of the geometries, with the first and last row of each checked
+# against the grid again.
 proc ::bugram::tables::Offsets {handle file flat axis geometries} {
     variable offsets
     variable columns
@@ -505,7 +550,7 @@ proc ::bugram::tables::Offsets {handle file flat axis geometries} {
                 error "tables: $file line [expr {$row + 8}] is at W $fw L $fl VGS $fg VDS $fd VBS $fb, not W $w L $l VGS $g VDS $d VBS $b"
             }
         }
-        set offsets($handle,$w,$l) [expr {$k * $per_geometry * $width}]
+        set offsets($handle,[format %g $w],[format %g $l]) [expr {$k * $per_geometry * $width}]
         incr k
     }
 }
@@ -535,6 +580,10 @@ proc ::bugram::tables::value {handle w l name vgs vds vbs} {
     variable offsets
     variable columns
     variable axes
+    if {[string is double -strict $w] && [string is double -strict $l]} {
+        set w [format %g $w]
+        set l [format %g $l]
+    }
     if {![info exists offsets($handle,$w,$l)]} {
         if {![info exists data($handle)]} {
             error "tables: no table $handle is open"

@@ -1,0 +1,272 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require bugram
+
+set slices [file join $root tests cases tables]
+set scratch [file join $root build tests size]
+file delete -force $scratch
+file mkdir $scratch [file join $scratch empty]
+set bugram_script [file join $root bin bugram]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# Table handles carry no location, so a table of the same kit, corner and
+# device opened earlier in this interpreter would stand in for the slice.
+# The handles and the curves cached on them are dropped before and after.
+proc forget_tables {} {
+    array unset ::bugram::tables::loaded *sky130/fs/*
+    array unset ::bugram::size::state curve,*
+    set ::bugram::tables::location ""
+}
+
+# One row of a slice as a dict of its columns.
+proc slice_row {device w l vgs vds vbs} {
+    set channel [open [file join $::slices sky130 fs $device.tsv]]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    foreach line [lrange $lines 7 end] {
+        set fields [split $line \t]
+        lassign $fields fw fl fg fd fb
+        if {$fw == $w && $fl == $l && $fg == $vgs && $fd == $vds && $fb == $vbs} {
+            set row {}
+            foreach name $::bugram::tables::columns value $fields {
+                dict set row $name $value
+            }
+            return $row
+        }
+    }
+    error "$device slice has no row at W $w L $l VGS $vgs VDS $vds VBS $vbs"
+}
+
+# WORST PICK
+foreach {name sense values expected} {
+    large_rising   large {1.25 3.5}      1.25
+    large_falling  large {3.5 1.25}      1.25
+    large_middle   large {3.5 -2 7}      -2
+    small_rising   small {1.25 3.5}      3.5
+    small_falling  small {3.5 1.25}      3.5
+    small_middle   small {-2 7 3.5}      7
+} {
+    test size-worst-$name "worst $sense of $values" -body {
+        ::bugram::size::worst $sense $values
+    } -result $expected
+}
+
+foreach {name values} {
+    empty   {}
+    letter  {1.25 3.5x}
+} {
+    test size-worst-$name "worst of a bad list fails: '$values'" -body {
+        ::bugram::size::worst large $values
+    } -returnCodes error -match glob -result *
+}
+
+# EXPECTED WORST SAMPLE
+test size-expected-2 {the larger of two normal draws has mean 1/sqrt(pi)} -body {
+    near [::bugram::size::expected_worst 2] [expr {1 / sqrt(acos(-1))}] 1e-4
+} -result 1
+
+test size-expected-40 {the largest of 40 draws lies between 2.1 and 2.3 sigma} -body {
+    set z [::bugram::size::expected_worst 40]
+    expr {$z > 2.1 && $z < 2.3}
+} -result 1
+
+test size-expected-1 {one draw has mean 0} -body {
+    expr {abs([::bugram::size::expected_worst 1]) < 1e-4}
+} -result 1
+
+test size-expected-garbled {a count that is not a number fails} -body {
+    ::bugram::size::expected_worst x
+} -returnCodes error -match glob -result *
+
+# HAND RETENTION
+# A stored 0 at SN 0.3 V in hold at fs: MW at VGS 0, VDS 0.6 V, VBS 0 and MR
+# at VGS -0.6 V, VDS 0, VBS -0.9 V, both 0.42/0.25 um.
+set mw_row [slice_row pfet_01v8_hvt 0.42 0.25 0 0.6 0]
+set mr_row [slice_row nfet_01v8_lvt 0.42 0.25 -0.6 0 -0.9]
+set hand_c [expr {[dict get $mw_row cdd] + [dict get $mr_row cgg] + [dict get $::bugram::size::wiring c_wire]}]
+set hand_i [dict get $mw_row id]
+set hand_time [expr {$hand_c * 1e-15 * 0.01 / $hand_i}]
+
+proc slice_cell {c_metal} {
+    set options [::bugram::size::Options {-corners fs}]
+    set ::bugram::tables::location $::slices
+    set tables [dict create fs [dict create \
+        mw [::bugram::tables::open_table sky130 fs pfet_01v8_hvt] \
+        mr [::bugram::tables::open_table sky130 fs nfet_01v8_lvt]]]
+    return [::bugram::size::Cell $options $tables fs 0.42 0.25 0.42 0.25 -0.8 $c_metal]
+}
+
+test size-slice-opened {with the location set, the fs tables are the slices} -setup {
+    forget_tables
+} -body {
+    set cell [slice_cell 0]
+    list $::bugram::tables::loaded([dict get $cell mw_table]) $::bugram::tables::loaded([dict get $cell mr_table])
+} -cleanup {
+    forget_tables
+} -result [list [file join $slices sky130 fs pfet_01v8_hvt.tsv] [file join $slices sky130 fs nfet_01v8_lvt.tsv]]
+
+test size-csn-hand {Csn at SN 0.3 V is cdd of MW, cgg of MR and c_wire} -setup {
+    forget_tables
+} -body {
+    near [::bugram::size::Csn [slice_cell 0] 0.3 0.9 0.9 0.9 0.9] $hand_c 1e-9
+} -cleanup {
+    forget_tables
+} -result 1
+
+test size-imw-hand {Imw at SN 0.3 V is id of MW} -setup {
+    forget_tables
+} -body {
+    near [::bugram::size::Imw [slice_cell 0] 0.3 0.9 0.9 0] $hand_i 1e-9
+} -cleanup {
+    forget_tables
+} -result 1
+
+test size-travel-hand {Travel over 0.295 V to 0.305 V is C dV / I at 0.3 V within 1 %} -setup {
+    forget_tables
+} -body {
+    set travel [::bugram::size::Travel [slice_cell 0] 0.295 0.305 0.9 0.9 0]
+    near $travel $hand_time 0.01
+} -cleanup {
+    forget_tables
+} -result 1
+
+test size-travel-double {the same hand figure misses Travel with C_SN doubled by c_metal} -setup {
+    forget_tables
+} -body {
+    set travel [::bugram::size::Travel [slice_cell $hand_c] 0.295 0.305 0.9 0.9 0]
+    list [near $travel $hand_time 0.01] [near $travel [expr {2 * $hand_time}] 0.01]
+} -cleanup {
+    forget_tables
+} -result {0 1}
+
+test size-travel-off-slice {Travel to a level whose bias the slice lacks fails} -setup {
+    forget_tables
+} -body {
+    ::bugram::size::Travel [slice_cell 0] 0.295 0.45 0.9 0.9 0
+} -cleanup {
+    forget_tables
+} -returnCodes error -match glob -result {tables: SN * V needs a bias past the grid}
+
+# OPTIONS
+# Every case names a -write file and an empty -tables folder first, so that
+# an option taken by mistake ends the search at its first table.
+proc size_error {args} {
+    set file [file join $::scratch written.tcl]
+    file delete $file
+    set failed [catch {::bugram::size::run -write $file -tables [file join $::scratch empty] {*}$args} message]
+    set ::bugram::tables::location ""
+    if {!$failed} {
+        return "ran: $message"
+    }
+    if {[llength [split $message \n]] != 1} {
+        return "not one line: $message"
+    }
+    if {[file exists $file]} {
+        return "wrote $file: $message"
+    }
+    return $message
+}
+
+foreach {name arguments pattern} {
+    unknown       {-foo 1}                {size: unknown option '-foo'; allowed: -topo, -mw, *}
+    missing_value {-tret}                 {size: option -tret needs a value}
+    no_device     {-mw pfet_nokit}        {size: -mw: kit sky130 has no device pfet_nokit; allowed: *}
+    n_type_mw     {-mw nfet_01v8}         {size: -mw nfet_01v8 is not a p-type device; MW of 2T is p-type}
+    topo_3t       {-topo 3T}              {size: -topo 3T is not built yet; allowed: 2T}
+    tret_zero     {-tret 0}               {size: -tret is '0'; allowed: a time above 0 up to 1000 s}
+    tret_letter   {-tret x}               {size: -tret is 'x'; allowed: a time such as 100u, 60n or 1m}
+    corner        {-corners {fs xx}}      {size: unknown corner 'xx'; allowed: tt, ss, ff, sf, fs}
+    v0max_over    {-v0max 0.83}           {size: -v0max 0.83 and -v1min 0.82 must lie in that order below -vdd 0.9}
+    v0max_equal   {-v0max 0.82}           {size: -v0max 0.82 and -v1min 0.82 must lie in that order below -vdd 0.9}
+    samples_low   {-samples 1}            {size: -samples is '1'; allowed: a whole number from 2 to 1024}
+    samples_high  {-samples 1025}         {size: -samples is '1025'; allowed: a whole number from 2 to 1024}
+} {
+    test size-option-$name "option refused: $arguments" -body {
+        size_error {*}$arguments
+    } -match glob -result $pattern
+}
+
+# just inside the limits above
+foreach {name arguments} {
+    v0max_under   {-v0max 0.81}
+    tret_small    {-tret 1p}
+    samples_low   {-samples 2}
+    samples_high  {-samples 1024}
+    corner        {-corners {fs sf}}
+} {
+    test size-option-inside-$name "option taken: $arguments" -body {
+        if {[catch {::bugram::size::Options $arguments} message]} {
+            return $message
+        }
+        return taken
+    } -result taken
+}
+
+test size-option-shell {bin/bugram gives exit status 1 and one line for an unknown option} -body {
+    set status 0
+    if {[catch {exec $bugram_script size -foo 1 >[file join $scratch stdout] 2>[file join $scratch stderr] </dev/null} message options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set channel [open [file join $scratch stderr]]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    list $status [file size [file join $scratch stdout]] [llength $lines] [string match "bugram: size: unknown option '-foo'*" [lindex $lines 0]]
+} -result {1 0 1 1}
+
+# WRITE
+set result [dict create \
+    candidate {0.42 0.25 0.42 0.25 -0.80 0} area 3.8951 tried 12 unpredicted 0 metal {} z 2.16 \
+    figures {
+        ss {zero_v 0.2072 one_v 1.051 stress_v 1.7 retention_us {nominal 129600 worst 115700}}
+        fs {zero_v 0.1568 one_v 1.031 stress_v 1.7 retention_us {nominal 42800 worst inf}}
+    }]
+
+test size-write-load {a written design loads with its predicted figures} -setup {
+    set file [file join $scratch design.tcl]
+    file delete $file
+} -body {
+    set options [::bugram::size::Options {-corners {ss fs}}]
+    ::bugram::size::write $file $options $result
+    set channel [open $file]
+    set first [lindex [split [read $channel] \n] 0]
+    close $channel
+    set design [::bugram::design::load gc2t $file]
+    set predicted [dict get $design predicted]
+    list [string match "# Written by bugram size *" $first] \
+        [dict get $design vneg] [dict get $design mw_w] [dict get $design t_sense_ns] \
+        [dict get $predicted samples] [dict get $predicted area_um2] \
+        [dict get $predicted ss retention_us] [dict get $predicted fs retention_us] [dict get $predicted fs zero_v]
+} -result {1 -0.80 0.42 60 40 3.8951 {1.296e+05 1.157e+05} {4.28e+04 never} 0.1568}
+
+forget_tables
+rename size_error {}
+
+
+# VNEG SEARCH
+test size-vneg-range {VNEG runs from -0.3 V to -0.95 V in 50 mV steps and stops short of the stress bound} -body {
+    set values [::bugram::size::vneg_values]
+    list [llength $values] [lindex $values 0] [lindex $values end] \
+        [expr {[dict get $::bugram::size::defaults -vdd] - [lindex $values end] < [dict get $::bugram::size::limits stress_v]}]
+} -result {14 -0.3 -0.95 1}
+
+# FOUND AND MENDED
+source [file join $root tests size_found.tcl]
+foreach name {one_geometry location_ignored search_location worst_sense tret_inf tsense_write
+              corners_repeat command_line stale_cache row_off_grid nokit_message} {
+    test size-found-$name "a weakness found by $name stays mended" -setup {
+        forget_tables
+    } -body {
+        $name
+    } -cleanup {
+        forget_tables
+        set ::bugram::tables::location ""
+    } -result ""
+}
+
+cleanupTests

@@ -52,6 +52,8 @@ The sizing decks and the layout sweep run outside CI:
 | `sizing/sweep.sh "KEY=VALUE ..." ...` | the read bench at sf and fs with 40 samples and the hold bench at ff, sf and fs for each setting of design values given (the WWL edge, V1_min, the sense time), in a copy of the committed tree under build/sweep |
 | `sizing/crossings.sh` | the read and write benches once at ss (27 C) and at ff and fs (85 C), all at 0.7 V, writing reports/gc2t/crossings.md |
 | `make -C sizing sense` | the trip of the sense inverter at the five corners |
+| `make -C sizing senseload` | the load of the precharge device and the sense inverter on RBL at the five corners, which `bugram size` uses |
+| `make -C sizing sizecheck` | the access, clamp, clamp current and RBL at the sense time of `bugram size` at fs against the hand column deck read.sp with the same inputs, failing outside a ratio of 1.5; needs the device tables and the extracted tile, and CI runs it |
 
 ## Tools
 
@@ -60,7 +62,7 @@ The sizing decks and the layout sweep run outside CI:
 | tclsh 8.6 with tcllib | the package and its tests |
 | Magic | layout generators, GDS and LEF |
 | xschem | schematics and their netlists |
-| ngspice | sizing decks, coupling table, partner transient and cross-checks in sizing/, and the benches through signoff |
+| ngspice | device tables, sizing decks, coupling table, partner transient and cross-checks in sizing/, and the benches through signoff |
 | Netgen, KLayout | through signoff |
 | sky130A under `$PDK_ROOT` | models, Magic and xschem set-up |
 | `signoff` | DRC, LVS, extraction, LEF, specification rows, goals and faults |
@@ -78,7 +80,15 @@ stands in `signoff/pending`.
 | `bugram layout gc2t` | draws gc2t, gc2t_tile and gc2t_array into build/mag, build/gds and build/lef, inside a running Magic or through `magic -dnull` |
 | `bugram check gc2t` | `signoff run signoff/gc2t.toml --only drc,lvs` |
 | `bugram pex gc2t` | `signoff extract signoff/gc2t.toml` |
-| `bugram size`, `bench`, `views` | not built yet, listed in signoff/pending |
+| `bugram size -topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u` | sizes gc2t from device tables and prints the smallest cell that meets the limits with its predicted figures at every corner; `-write designs/gc2t.tcl` stores them with the call in the first line. Options `-objective area|retention|access`, `-corners`, `-samples`, `-v1min`, `-v0max`, `-tsense`, `-jobs` |
+| `bugram bench`, `views` | not built yet, listed in signoff/pending |
+
+The device tables are made on first use under build/tables, one ngspice run
+per device and corner, as many at once as there are cores, with one progress
+line per finished table (about 70 s a table on one core). After that the size
+call answers in a few seconds. `make size` runs the call, fails when
+designs/gc2t.tcl is not what it writes, and checks that the calls it must
+refuse are refused. CI runs it.
 
 A bad block or option, or an unset `PDK_ROOT`, gives a one-line error and exit
 status 1. In tclsh, `lappend auto_path tcl` and `package require bugram` give
@@ -94,7 +104,8 @@ whose device sizes come from designs/gc2t.tcl.
 | tcl/bugram/ | the package, one file per command |
 | tcl/bugram/kit/sky130.tcl | devices and logic rules under the kit's rule names |
 | tcl/bugram/cells/ | Magic generators, one cell per file |
-| designs/ | sizes and design values of each block |
+| designs/ | sizes and design values of each block, written by `bugram size` |
+| tables/ | the ngspice control script of the device tables |
 | xschem/ | schematics and symbols |
 | benches/ | xschem benches, which are the signoff decks, and the report script |
 | signoff/ | configurations, locked limits, pending list |

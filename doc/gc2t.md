@@ -4,7 +4,7 @@ gc2t is a hybrid two-transistor gain cell for sky130A at 0.9 V, in which a pfet_
 
 ## Sizing
 
-The cell was sized by hand from the ngspice decks in sizing/, because `bugram size` does not exist yet. The values below are the ones in designs/gc2t.tcl. The shortest write pulse was chosen later on the retention bench, and the WWL edge, V1_min, the sense time and the column periphery on the read column and hold benches. The hand study below ran with V1_min = 0.85 V and the first sense inverter, the values of its own commit, while `make sizing` now runs its decks at the current design values. No metal capacitor is placed on SN at this stage.
+designs/gc2t.tcl is written by `bugram size` from device tables (section bugram size below), and its first line holds the call that wrote it. The search picks the sizes and VNEG that the hand study of this section had chosen from the ngspice decks in sizing/. V1_min, V0_max, the sense time and the values of the column periphery are inputs of size, chosen on the read column and hold benches, and the shortest write pulse on the retention bench. The hand study below ran with V1_min = 0.85 V and the first sense inverter, the values of its own commit, while `make sizing` now runs its decks at the current design values. No metal capacitor is placed on SN.
 
 | value | chosen | main reason |
 |---|---|---|
@@ -21,6 +21,57 @@ The cell was sized by hand from the ngspice decks in sizing/, because `bugram si
 | sense_p_w / sense_p_l | 3.36 / 0.35 um | the sense inverter's pfet_01v8_lvt pull-up (finding R3), which sets the trip together with the pull-down (see Sense inverter) |
 | sense_n_w / sense_n_l | 0.42 / 1.2 um | the sense inverter's single nfet_01v8 pull-down, long to raise the trip and cut its mismatch |
 | r_rwl_ohm | 100 | the resistance of the RWL driver and its wiring for a row of 16 columns, which the macro's RWL driver must meet. The read and hold benches drive the selected RWL through 16 times it (read) or 8 times it (hold), so that the few columns of a bench lift RWL as a full row would |
+
+### bugram size
+
+    bugram size -topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u
+
+Device tables are made on first use by one ngspice run per device and corner (tables/gen.spice, filled in by tcl/bugram/tables.tcl), one thread each and as many at once as there are cores. Each run holds every W (0.42, 0.84, 1.26 um) and L (0.15, 0.18, 0.25, 0.35, 0.5 um) at once, with the drawn diffusion of the tile (0.265 um beside each gate), and sweeps VGS from -0.9 V to 2.2 V in 0.1 V steps, VDS over 12 points from 0 V to 1.3 V and VBS over 11 points from -0.9 V to 0.4 V, in the voltages of an n-type device. A p-type device is driven with every source reversed. Each point holds the drain and source currents from a DC sweep and nine capacitances from 1 V of AC at 1 MHz on the gate, drain or source of its own copy of the device (cgg, cgd, cgs, cdg, csg, cdd, css, cdb, csb, with cXY the charge on X per volt on Y). gmin is 1e-15 and the models are the FET part of the combined library. The tables go to build/tables/sky130/CORNER/DEVICE.tsv with their axes in the header.
+
+Currents are interpolated in log |I| between the eight grid points around a bias, capacitances linearly, and a bias past the grid is refused. A size is only ever a grid point of W and L, because the model bins move Vt by hundreds of millivolts between them. Every MW and MR current is W times the density of its own width.
+
+For each candidate, size works out at each corner
+
+- C_SN from MR's Cgg in hold, the self capacitance of MW's SN terminal at its biases, the wiring on SN and the metal capacitor,
+- the level after a write pulse of t_write_ns (30 ns) from the sum of C_SN dV / I_MW(V), and the step at release (Cdg(MW) in hold plus the wiring to WWL) x (VDD - VNEG) / C_SN,
+- retention from those levels moved by the partner's rewrite (c_partner x VDD / C_SN) to V0_max with WBL at VDD and to V1_min with WBL at VSS, as the sum of C_SN dV / I_MW(V),
+- t90 of both data over the level after 200 ns, plus half the WWL edge,
+- the read level of V1_min and V0_max after the partner's step and the RWL step, integrated over the fall of RWL with Cgs(MR) and the wiring to RWL,
+- RBL at the sense time, the clamp, the clamp current and the time to the sense trip for a column whose other 15 rows hold the fresh 1, from C_RBL dV / I(V), with the selected SN following RBL through Cgd(MR),
+- the hold margins of rows hold_1 and hold_0 after a hold of -tret, with the partner rewritten and, for the 1, RBL pulled by another row's read to where the held 1 alone holds it up,
+- the stress, VDD - VNEG.
+
+Each figure has a nominal value and the expected worst of the bench's sample count, with MW's or MR's Vt moved by the expected largest of 40 standard normal draws (2.16) times the Pelgrom sigma from the kit's sw_mm_vth0. The plan's figure of about 2.25 sigma was an estimate. The wiring is that of the extracted tile at MW and MR 0.42/0.25 um (c_wire 0.362 fF, 53.6 aF to WWL, 64.0 aF to RWL, 10.1 aF to RBL, 13.8 aF to the partner, 0.345 fF of RBL wiring a cell, section Wiring on SN) and is held at other sizes. The precharge device and the sense inverter lie off the table grid (W 3.36 um, L 1.2 um), so their load on RBL (6.5 fF at ss to 8.7 fF at ff, `make -C sizing senseload`) and the inverter's trip (mean of `make -C sizing sensemc`) are measured at the committed sizes.
+
+The search takes every pair of MW and MR sizes that the tile generator can draw, in rising order of area, the metal capacitor at 0, 0.5, 1 and 2 fF and VNEG from -0.30 V to -0.95 V in 50 mV steps. Retention at every corner and t90 at ss are worked out first, and the candidates of one size are then tried from the longest worst-corner retention down against retention (expected worst), separation (nominal and expected worst), t90 at ss, stress and the hold margins (nominal). The first that meets them all is the pick. The generator draws no metal capacitor, so a size that needs one is only printed beside the pick (pending row bugram:size:metal_capacitor). With `-objective retention` or `access` every candidate is tried and the longest worst-corner retention or the shortest worst access wins.
+
+The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a bit, the committed design. Of the smaller cells, MW at L = 0.15 um and 0.18 um fails the hold margin of a 1 at fs. With 1 fF of metal on SN, MW 0.42/0.15 um would meet every limit at 3.70 um2. Its prediction (nominal / expected worst of 40):
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| retention, us | 1.50e5 / 1.05e5 | 1.30e5 / 1.16e5 | 1.10e5 / 5.33e4 | 9.63e4 / 9.31e4 | 4.28e4 / 1.60e4 | >= 100 |
+| t90, ns | 4.67 / 6.87 | 8.57 / 14.6 | 2.23 / 3.65 | 17.6 / 19.5 | 1.21 / 1.71 | <= 20 at ss |
+| separation, mV | 386 / 362 | 382 / 345 | 364 / 342 | 365 / 343 | 379 / 223 | >= 200 |
+| hold_1 margin, mV | 44.8 / 41.9 | 74.8 / 73.3 | 34.4 / 21.8 | 34.1 / 33.9 | 29.4 / 6.6 | >= 0 |
+| hold_0 margin, mV | 166 | 129 | 167 | 92.2 | 180 | >= 0 |
+| access to the trip, ns | 6.87 / 14.4 | 16.6 / 37.3 | 3.04 / 5.82 | 3.96 / 8.17 | 12.8 / 30.1 | |
+| clamp, mV | 514 / 537 | 518 / 542 | 535 / 556 | 534 / 553 | 520 / 670 | |
+| clamp current, uA | 0.35 / 0.18 | 0.17 / 0.08 | 0.74 / 0.39 | 1.21 / 0.69 | 0.087 / 0.055 | |
+| 0 after release, V | 0.171 | 0.207 | 0.169 | 0.245 | 0.157 | |
+| 1 after release, V | 1.025 | 1.051 | 1.029 | 1.021 | 1.031 | |
+
+Against the sign-off run of d18214b (reports/gc2t/bench.md) these are the gaps we know of. `bugram compare` will list them all.
+
+- A fresh 1 comes out 55 mV to 70 mV below the bench's 1.083 V to 1.092 V, because the step leaves out the part of MW's channel charge that a 1 ns edge still puts on SN.
+- Retention is the 0 at every corner. Nominal retention is 1.4 times the bench at fs and 1.7 times at sf, where the bench's 0 after the partner's step sits at 0.29 V against 0.28 V here.
+- t90 at ss is 8.6 ns against the bench's 10.2 ns.
+- The hold margin of a 1 at fs is 29.4 mV against the bench's 7.5 mV, and the expected worst of 40 is 6.6 mV against the bench's -16.9 mV (row hold_1_samples, open). The dip leaves out the coupling of the other rows' RWL and the reads that follow each other.
+- The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (223 mV) lies near the bench's worst of 40 (227.1 mV), which is the weak 1 among 0s.
+- Access is the time for RBL to reach the inverter's trip. The inverter's own delay and the RWL driver's resistance are not in it.
+
+The read figures that no bench prints are held against the hand column deck. `make -C sizing sizecheck` runs read.sp at fs with size's fresh 1, its load on RBL and its trip, the selected cell at V1_min, and compares the access, the clamp swing from VDD, the clamp current and the swing of RBL at the sense time. It fails outside a ratio of 1.5 either way. On the committed case (tests/cases/sizecheck) the ratios of deck over size are 0.77 (access 7.66 ns against 9.96 ns), 1.17, 1.11 and 1.16. Before the selected SN followed RBL, size gave twice the deck's clamp current and the check failed.
+
+After the tables exist the call answers in about 6 s on one core of this machine. reports/gc2t/size.md gives the times of the CI run on two cores.
 
 ### Decks
 
