@@ -448,19 +448,31 @@ proc ::bugram::size::T90 {cell zero one shift} {
 }
 
 # READ
-# Level of SN after the selected RWL falls from VDD to VSS, which pulls SN
-# down through MR's gate-source capacitance and the wiring to RWL.
-proc ::bugram::size::ReadLevel {cell level} {
+# SN while RWL (read) or RBL (the reads of other rows) falls from VDD to low
+# with the other line at VDD: SN follows through MR's capacitance to that
+# line and the wiring to it.
+proc ::bugram::size::Follow {cell level line low} {
     dict with cell {}
     set steps 9
-    set width [expr {$vdd / $steps}]
+    set width [expr {($vdd - $low) / $steps}]
     set sn $level
     for {set k 0} {$k < $steps} {incr k} {
-        set rwl [expr {$vdd - ($k + 0.5) * $width}]
-        set coupling [expr {[Cap $mr_table n $mr_w $mr_l gs $sn $vdd $rwl 0] + [dict get $wiring c_rwl]}]
-        set sn [expr {$sn - $coupling / [Csn $cell $sn $vdd 0.0 $rwl $vdd] * $width}]
+        set moving [expr {$vdd - ($k + 0.5) * $width}]
+        if {$line eq "rwl"} {
+            set coupling [expr {[Cap $mr_table n $mr_w $mr_l gs $sn $vdd $moving 0] + [dict get $wiring c_rwl]}]
+            set c [Csn $cell $sn $vdd 0.0 $moving $vdd]
+        } else {
+            set coupling [expr {[Cap $mr_table n $mr_w $mr_l gd $sn $moving $vdd 0] + [dict get $wiring c_rbl_sn]}]
+            set c [Csn $cell $sn $vdd 0.0 $vdd $moving]
+        }
+        set sn [expr {$sn - $coupling / $c * $width}]
     }
     return $sn
+}
+
+# Level of SN after the selected RWL falls from VDD to VSS.
+proc ::bugram::size::ReadLevel {cell level} {
+    return [Follow $cell $level rwl 0.0]
 }
 
 # RBL after the sense time while the selected cell reads a gate level and the
@@ -490,20 +502,7 @@ proc ::bugram::size::Column {cell gate fresh t_sense shift} {
         lassign [Device $mr_table n $mr_w $mr_l $fresh $next $vdd 0.0] unselected
         set down [expr {$selected + $others * $unselected}]
         if {$down <= 0} {
-            # the clamp lies inside this step, found by halving it
-            set high $rbl
-            set low $next
-            for {set k 0} {$k < 12} {incr k} {
-                set middle [expr {0.5 * ($high + $low)}]
-                lassign [Device $mr_table n $mr_w $mr_l $gate $middle 0.0 0.0 $shift] selected
-                lassign [Device $mr_table n $mr_w $mr_l $fresh $middle $vdd 0.0] unselected
-                if {$selected + $others * $unselected > 0} {
-                    set high $middle
-                } else {
-                    set low $middle
-                }
-            }
-            set clamp [expr {0.5 * ($high + $low)}]
+            set clamp [Balance $cell $gate $fresh $others $shift]
             break
         }
         set step [expr {$c_rbl * $width / $down}]
@@ -544,20 +543,10 @@ proc ::bugram::size::Read {cell one_fresh v1_min v0_max t_sense shift_one shift_
 }
 
 # HOLD
-# SN of a cell in hold while other rows of its column read a 1: RBL falls
-# from VDD to the clamp with this cell's RWL at VDD, and SN follows through
-# MR's gate and the wiring to RBL.
+# SN of a cell in hold while other rows of its column read a 1 and RBL falls
+# to the clamp.
 proc ::bugram::size::Dip {cell level clamp} {
-    dict with cell {}
-    set steps 8
-    set width [expr {($vdd - $clamp) / $steps}]
-    set sn $level
-    for {set k 0} {$k < $steps} {incr k} {
-        set rbl [expr {$vdd - ($k + 0.5) * $width}]
-        set coupling [expr {[Cap $mr_table n $mr_w $mr_l gd $sn $rbl $vdd 0] + [dict get $wiring c_rbl_sn]}]
-        set sn [expr {$sn - $coupling / [Csn $cell $sn $vdd 0.0 $vdd $rbl] * $width}]
-    }
-    return $sn
+    return [Follow $cell $level rbl $clamp]
 }
 
 # RBL where a cell reading a gate level sinks what a number of cells with

@@ -86,7 +86,8 @@ stands in `signoff/pending`.
 The device tables are made on first use under build/tables, one ngspice run
 per device and corner, as many at once as there are cores, with one progress
 line per finished table (about 70 s a table on one core). After that the size
-call answers in a few seconds. `make size` runs the call, fails when
+call answers in a few seconds (reports/gc2t/size.md). `-objective retention`
+and `-objective access` try every candidate and take minutes. `make size` runs the call, fails when
 designs/gc2t.tcl is not what it writes, and checks that the calls it must
 refuse are refused. CI runs it.
 

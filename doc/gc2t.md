@@ -52,7 +52,7 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 | retention, us | 1.50e5 / 1.05e5 | 1.30e5 / 1.16e5 | 1.10e5 / 5.33e4 | 9.63e4 / 9.31e4 | 4.28e4 / 1.60e4 | >= 100 |
 | t90, ns | 4.67 / 6.87 | 8.57 / 14.6 | 2.23 / 3.65 | 17.6 / 19.5 | 1.21 / 1.71 | <= 20 at ss |
 | separation, mV | 386 / 362 | 382 / 345 | 364 / 342 | 365 / 343 | 379 / 223 | >= 200 |
-| hold_1 margin, mV | 44.8 / 41.9 | 74.8 / 73.3 | 34.4 / 21.8 | 34.1 / 33.9 | 29.4 / 6.6 | >= 0 |
+| hold_1 margin, mV | 45.1 / 42.3 | 75.1 / 73.6 | 34.7 / 22.2 | 34.5 / 34.3 | 29.7 / 6.9 | >= 0 |
 | hold_0 margin, mV | 166 | 129 | 167 | 92.2 | 180 | >= 0 |
 | access to the trip, ns | 6.87 / 14.4 | 16.6 / 37.3 | 3.04 / 5.82 | 3.96 / 8.17 | 12.8 / 30.1 | |
 | clamp, mV | 514 / 537 | 518 / 542 | 535 / 556 | 534 / 553 | 520 / 670 | |
@@ -65,7 +65,7 @@ Against the sign-off run of d18214b (reports/gc2t/bench.md) these are the gaps w
 - A fresh 1 comes out 55 mV to 70 mV below the bench's 1.083 V to 1.092 V, because the step leaves out the part of MW's channel charge that a 1 ns edge still puts on SN.
 - Retention is the 0 at every corner. Nominal retention is 1.4 times the bench at fs and 1.7 times at sf, where the bench's 0 after the partner's step sits at 0.29 V against 0.28 V here.
 - t90 at ss is 8.6 ns against the bench's 10.2 ns.
-- The hold margin of a 1 at fs is 29.4 mV against the bench's 7.5 mV, and the expected worst of 40 is 6.6 mV against the bench's -16.9 mV (row hold_1_samples, open). The dip leaves out the coupling of the other rows' RWL and the reads that follow each other.
+- The hold margin of a 1 at fs is 29.7 mV against the bench's 7.5 mV, and the expected worst of 40 is 6.9 mV against the bench's -16.9 mV (row hold_1_samples, open). The dip leaves out the coupling of the other rows' RWL and the reads that follow each other.
 - The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (223 mV) lies near the bench's worst of 40 (227.1 mV), which is the weak 1 among 0s.
 - Access is the time for RBL to reach the inverter's trip. The inverter's own delay and the RWL driver's resistance are not in it.
 
