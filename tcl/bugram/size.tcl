@@ -287,8 +287,8 @@ proc ::bugram::size::Imw {cell sn wwl wbl shift} {
 
 # CURVES
 # C_SN in hold and MW's current into SN against the SN level, on a grid of
-# 20 mV, kept for the session. A point past the table's grid is left empty and
-# refused only when a level needs it.
+# 20 mV, kept while the interpreter runs. A point past the table's grid is
+# left empty and refused only when a level needs it.
 proc ::bugram::size::Curve {key before after} {
     variable state
     if {![info exists state(curve,$key)]} {
@@ -359,8 +359,9 @@ proc ::bugram::size::Travel {cell from to wwl wbl shift {steps 40} {limit ""}} {
         set c [expr {[At $capacitance $v] * 1e-15}]
         set i [expr {$direction * [At $current $v 1]}]
         if {$i <= 0} {
+            # the level settles between the last two steps, or stays where it starts
             if {$limit ne ""} {
-                return [list $limit [expr {$v - $direction * $width}]]
+                return [list $limit [expr {$k == 0 ? $from : $v - $direction * $width}]]
             }
             return inf
         }
@@ -620,8 +621,8 @@ proc ::bugram::size::Cell {options tables corner mw_w mw_l mr_w mr_l vneg c_meta
         load [dict get $periphery $corner load] trip [dict get $periphery $corner trip]]
 }
 
-# Figures of one candidate at one corner. With full 0 only what the
-# limits need is worked out: retention, separation and, at the t90 corner, t90.
+# Figures of one candidate at one corner. With full 0, t90 is worked out
+# only at the corner of its limit.
 proc ::bugram::size::evaluate {options tables corner candidate {full 0}} {
     variable limits
     variable carried

@@ -351,8 +351,8 @@ proc ::bugram::tables::Numbers {path rows width} {
 }
 
 # LOOKUP
-# A table is made on first use and read once per session. Its handle is
-# KIT/CORNER/DEVICE.
+# A table is made on first use and read once while the interpreter runs.
+# Its handle is the table's full path, so that tables of two folders never mix.
 proc ::bugram::tables::open_table {kit corner device {jobs 0}} {
     variable loaded
     Known $kit $corner $device
