@@ -23,7 +23,7 @@ namespace eval ::bugram::size {
 
     # WIRING ON SN (fF), every capacitor on x00_sn of the extracted tile at MW
     # and MR 0.42/0.25 um (sizing/wire.tcl). It is held at other sizes.
-    variable wiring {c_wire 0.3622 c_wwl 0.0536 c_rwl 0.0640 c_rbl_sn 0.0101 c_partner 0.0138 c_rbl_cell 0.345}
+    variable wiring {c_wire 0.3622 c_wwl 0.0536 c_wbl 0.0249 c_rwl 0.0640 c_rbl_sn 0.0101 c_partner 0.0138 c_rbl_cell 0.345}
 
     # COLUMN PERIPHERY at the committed sizes: load of the precharge device
     # and the sense inverter on RBL in fF (make -C sizing senseload, mean of
@@ -252,7 +252,8 @@ proc ::bugram::size::Density {table w l name vgs vds vbs} {
 
 # A capacitance between terminals of a device as connected (fF): gg, dd and ss
 # on their own, gd the gate's charge per drain volt, dg the drain's per gate
-# volt, and so on.
+# volt, and so on. ds and sd come from the charge balance of the drain's or
+# source's own AC run.
 proc ::bugram::size::Cap {table type w l which g d s b} {
     set polarity [expr {$type eq "n" ? 1.0 : -1.0}]
     set g [expr {$polarity * $g}]
@@ -263,7 +264,20 @@ proc ::bugram::size::Cap {table type w l which g d s b} {
         lassign [list $d $s] s d
         set which [string map {d s s d} $which]
     }
-    return [::bugram::tables::value $table $w $l c$which [expr {$g - $s}] [expr {$d - $s}] [expr {$b - $s}]]
+    set bias [list [expr {$g - $s}] [expr {$d - $s}] [expr {$b - $s}]]
+    switch -- $which {
+        ds {
+            set parts {css cgs csb}
+        }
+        sd {
+            set parts {cdd cgd cdb}
+        }
+        default {
+            return [::bugram::tables::value $table $w $l c$which {*}$bias]
+        }
+    }
+    lassign [lmap name $parts {::bugram::tables::value $table $w $l $name {*}$bias}] self gate bulk
+    return [expr {$self - $gate - $bulk}]
 }
 
 # CELL
@@ -403,6 +417,20 @@ proc ::bugram::size::Release {cell data level} {
     return [expr {$level + $coupling * ($vdd - $vneg) / [Csn $cell $level $vdd $wbl $vdd $vdd]}]
 }
 
+# Step of SN when WBL rises from VSS to VDD with MW off: MW's drain-source
+# capacitance and the wiring to WBL.
+proc ::bugram::size::WblStep {cell level} {
+    dict with cell {}
+    set steps 9
+    set width [expr {$vdd / $steps}]
+    set charge [expr {[dict get $wiring c_wbl] * $vdd}]
+    for {set k 0} {$k < $steps} {incr k} {
+        set wbl [expr {($k + 0.5) * $width}]
+        set charge [expr {$charge + [Cap $mw_table p $mw_w $mw_l ds $vdd $level $wbl $vdd] * $width}]
+    }
+    return [expr {$charge / [Csn $cell $level $vdd $vdd $vdd $vdd]}]
+}
+
 # Levels after release of a 0 written over a 1 and a 1 written over a 0.
 proc ::bugram::size::Levels {cell t_write} {
     dict with cell {}
@@ -413,12 +441,12 @@ proc ::bugram::size::Levels {cell t_write} {
 
 # Retention (s): a 0 rising to V0_max with WBL at VDD and a 1 falling to
 # V1_min with WBL at VSS, from the levels after release moved by the
-# partner's rewrite to the opposite value; inf where the level settles inside
-# its bound.
+# partner's rewrite to the opposite value and, for the 0, by WBL rising to
+# VDD; inf where the level settles inside its bound.
 proc ::bugram::size::Retention {cell zero one v0_max v1_min shift} {
     dict with cell {}
     set partner [dict get $wiring c_partner]
-    set zero [expr {$zero + $partner * $vdd / [Csn $cell $zero $vdd $vdd $vdd $vdd]}]
+    set zero [expr {$zero + $partner * $vdd / [Csn $cell $zero $vdd $vdd $vdd $vdd] + [WblStep $cell $zero]}]
     set one [expr {$one - $partner * $vdd / [Csn $cell $one $vdd 0.0 $vdd $vdd]}]
     if {$zero >= $v0_max} {
         set t0 0.0
@@ -570,16 +598,16 @@ proc ::bugram::size::Balance {cell gate source_gate sources shift} {
 }
 
 # Margins (V) of a held 1 above V1_min and a held 0 below V0_max after a hold
-# of t with WBL at VSS, the partner rewritten to the opposite value and, for
-# the 1, another row of the column read as a fresh 1 among 0s, when the held
-# 1 alone holds RBL up.
+# of t with WBL at VSS, the partner rewritten to the opposite value, for the
+# 0 WBL at VDD while another row is written a 1, and for the 1 another row of
+# the column read as a fresh 1 among 0s, when the held 1 alone holds RBL up.
 proc ::bugram::size::Hold {cell zero one v0_max v1_min t shift} {
     dict with cell {}
     lassign [Travel $cell $one 0.3 $vdd 0.0 $shift 40 $t] time held_one
     lassign [Travel $cell $zero $v0_max $vdd 0.0 $shift 40 $t] time held_zero
     set partner [dict get $wiring c_partner]
     set held_one [expr {$held_one - $partner * $vdd / [Csn $cell $held_one $vdd 0.0 $vdd $vdd]}]
-    set held_zero [expr {$held_zero + $partner * $vdd / [Csn $cell $held_zero $vdd 0.0 $vdd $vdd]}]
+    set held_zero [expr {$held_zero + $partner * $vdd / [Csn $cell $held_zero $vdd 0.0 $vdd $vdd] + [WblStep $cell $held_zero]}]
     set clamp [Balance $cell [ReadLevel $cell $one] $held_one 1 0.0]
     set lowest [Dip $cell $held_one $clamp]
     return [list [expr {$lowest - $v1_min}] [expr {$v0_max - $held_zero}]]

@@ -34,14 +34,14 @@ For each candidate, size works out at each corner
 
 - C_SN from MR's Cgg in hold, the self capacitance of MW's SN terminal at its biases, the wiring on SN and the metal capacitor,
 - the level after a write pulse of t_write_ns (30 ns) from the sum of C_SN dV / I_MW(V), and the step at release (Cdg(MW) in hold plus the wiring to WWL) x (VDD - VNEG) / C_SN,
-- retention from those levels moved by the partner's rewrite (c_partner x VDD / C_SN) to V0_max with WBL at VDD and to V1_min with WBL at VSS, as the sum of C_SN dV / I_MW(V),
+- retention from those levels moved by the partner's rewrite (c_partner x VDD / C_SN) and, for a 0, by WBL rising to VDD (MW's drain-source capacitance and 24.9 aF of wiring to WBL, 24 mV), to V0_max with WBL at VDD and to V1_min with WBL at VSS, as the sum of C_SN dV / I_MW(V),
 - t90 of both data over the level after 200 ns, plus half the WWL edge,
 - the read level of V1_min and V0_max after the partner's step and the RWL step, integrated over the fall of RWL with Cgs(MR) and the wiring to RWL,
 - RBL at the sense time, the clamp, the clamp current and the time to the sense trip for a column whose other 15 rows hold the fresh 1, from C_RBL dV / I(V), with the selected SN following RBL through Cgd(MR),
-- the hold margins of rows hold_1 and hold_0 after a hold of -tret, with the partner rewritten and, for the 1, RBL pulled by another row's read to where the held 1 alone holds it up,
+- the hold margins of rows hold_1 and hold_0 after a hold of -tret, with the partner rewritten, for the 0 WBL at VDD while another row is written, and for the 1 RBL pulled by another row's read to where the held 1 alone holds it up,
 - the stress, VDD - VNEG.
 
-Each figure has a nominal value and the expected worst of the bench's sample count, with MW's or MR's Vt moved by the expected largest of 40 standard normal draws (2.16) times the Pelgrom sigma from the kit's sw_mm_vth0. The plan's figure of about 2.25 sigma was an estimate. The wiring is that of the extracted tile at MW and MR 0.42/0.25 um (c_wire 0.362 fF, 53.6 aF to WWL, 64.0 aF to RWL, 10.1 aF to RBL, 13.8 aF to the partner, 0.345 fF of RBL wiring a cell, section Wiring on SN) and is held at other sizes. The precharge device and the sense inverter lie off the table grid (W 3.36 um, L 1.2 um), so their load on RBL (6.5 fF at ss to 8.7 fF at ff, `make -C sizing senseload`) and the inverter's trip (mean of `make -C sizing sensemc`) are measured at the committed sizes.
+Each figure has a nominal value and the expected worst of the bench's sample count, with MW's or MR's Vt moved by the expected largest of 40 standard normal draws (2.16) times the Pelgrom sigma from the kit's sw_mm_vth0. The plan's figure of about 2.25 sigma was an estimate. The wiring is that of the extracted tile at MW and MR 0.42/0.25 um (c_wire 0.362 fF, 53.6 aF to WWL, 24.9 aF to WBL, 64.0 aF to RWL, 10.1 aF to RBL, 13.8 aF to the partner, 0.345 fF of RBL wiring a cell, section Wiring on SN) and is held at other sizes. The precharge device and the sense inverter lie off the table grid (W 3.36 um, L 1.2 um), so their load on RBL (6.5 fF at ss to 8.7 fF at ff, `make -C sizing senseload`) and the inverter's trip (mean of `make -C sizing sensemc`) are measured at the committed sizes.
 
 The search takes every pair of MW and MR sizes that the tile generator can draw, in rising order of area, the metal capacitor at 0, 0.5, 1 and 2 fF and VNEG from -0.30 V to -0.95 V in 50 mV steps. Retention at every corner and t90 at ss are worked out first, and the candidates of one size are then tried from the longest worst-corner retention down against retention (expected worst), separation (nominal and expected worst), t90 at ss, stress and the hold margins (nominal). The first that meets them all is the pick. The generator draws no metal capacitor, so a size that needs one is only printed beside the pick (pending row bugram:size:metal_capacitor). With `-objective retention` or `access` every candidate is tried and the longest worst-corner retention or the shortest worst access wins.
 
@@ -49,11 +49,11 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| retention, us | 1.50e5 / 1.05e5 | 1.30e5 / 1.16e5 | 1.10e5 / 5.33e4 | 9.63e4 / 9.31e4 | 4.28e4 / 1.60e4 | >= 100 |
+| retention, us | 1.30e5 / 9.10e4 | 1.07e5 / 9.54e4 | 9.53e4 / 4.60e4 | 7.23e4 / 6.99e4 | 3.73e4 / 1.39e4 | >= 100 |
 | t90, ns | 4.67 / 6.87 | 8.57 / 14.6 | 2.23 / 3.65 | 17.6 / 19.5 | 1.21 / 1.71 | <= 20 at ss |
 | separation, mV | 386 / 362 | 382 / 345 | 364 / 342 | 365 / 343 | 379 / 223 | >= 200 |
 | hold_1 margin, mV | 45.1 / 42.3 | 75.1 / 73.6 | 34.7 / 22.2 | 34.5 / 34.3 | 29.7 / 6.9 | >= 0 |
-| hold_0 margin, mV | 166 | 129 | 167 | 92.2 | 180 | >= 0 |
+| hold_0 margin, mV | 142 | 105 | 143 | 68.3 | 155 | >= 0 |
 | access to the trip, ns | 6.87 / 14.4 | 16.6 / 37.3 | 3.04 / 5.82 | 3.96 / 8.17 | 12.8 / 30.1 | |
 | clamp, mV | 514 / 537 | 518 / 542 | 535 / 556 | 534 / 553 | 520 / 670 | |
 | clamp current, uA | 0.35 / 0.18 | 0.17 / 0.08 | 0.74 / 0.39 | 1.21 / 0.69 | 0.087 / 0.055 | |
@@ -63,7 +63,7 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 Against the sign-off run of d18214b (reports/gc2t/bench.md) these are the gaps we know of. `bugram compare` will list them all.
 
 - A fresh 1 comes out 55 mV to 70 mV below the bench's 1.083 V to 1.092 V, because the step leaves out the part of MW's channel charge that a 1 ns edge still puts on SN.
-- Retention is the 0 at every corner. Nominal retention is 1.4 times the bench at fs and 1.7 times at sf, where the bench's 0 after the partner's step sits at 0.29 V against 0.28 V here.
+- Retention is the 0 at every corner. Nominal retention is 1.15 (ff) to 1.28 (sf) times the bench's.
 - t90 at ss is 8.6 ns against the bench's 10.2 ns.
 - The hold margin of a 1 at fs is 29.7 mV against the bench's 7.5 mV, and the expected worst of 40 is 6.9 mV against the bench's -16.9 mV (row hold_1_samples, open). The dip leaves out the coupling of the other rows' RWL and the reads that follow each other.
 - The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (223 mV) lies near the bench's worst of 40 (227.1 mV), which is the weak 1 among 0s.
