@@ -21,7 +21,6 @@ proc ::sizecheck::size_figures {} {
     lappend ::auto_path [file join $::crosscheck::root tcl]
     package require bugram
     set design [::bugram::design::load gc2t]
-    namespace eval ::bugram::size {}
     set options [::bugram::size::Options {}]
     dict set options -z 0
     foreach key {mw mr} option {-mw -mr} {

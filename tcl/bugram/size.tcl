@@ -746,7 +746,6 @@ proc ::bugram::size::search {options} {
 
 proc ::bugram::size::Search {options} {
     variable metal_ff
-    variable state
     set kit [dict get $options -kit]
     set chosen [dict get $options -corners]
     dict set options -z [expected_worst [dict get $options -samples]]
@@ -1086,8 +1085,6 @@ proc ::bugram::size::write {file options result} {
         append text [format "        %-8s {%s}\n" $key $value]
     }
     append text "    }\n}\n"
-    set channel [open $file.tmp w]
-    puts -nonewline $channel $text
-    close $channel
+    ::bugram::tables::Write $file.tmp $text
     file rename -force $file.tmp $file
 }

@@ -93,9 +93,8 @@ proc ::bugram::tables::models {kit corner} {
 # DECK
 # Every geometry has three copies on the common nodes, with 1 V AC on its
 # gate, drain or source. The DC currents are read from the ammeters of the
-# first. The ammeters and AC
-# sources of a p-type device are reversed with its supplies, so that every
-# capacitance reads -Im(I)/w whatever the polarity.
+# first. The ammeters and AC sources of a p-type device are reversed with its
+# supplies, so that every capacitance reads -Im(I)/w whatever the polarity.
 proc ::bugram::tables::devices {kit device} {
     variable side
     if {$kit ni [::bugram::kits]} {
@@ -244,6 +243,8 @@ proc ::bugram::tables::Write {path text} {
 # The two sweeps come back in the order of the loops in gen.spice, VBS
 # outermost, and are joined here into one row a bias point.
 proc ::bugram::tables::Finish {kit corner device dir} {
+    variable widths
+    variable lengths
     variable vds
     variable vbs
     variable columns
@@ -305,21 +306,13 @@ proc ::bugram::tables::Finish {kit corner device dir} {
     }
     set model [::bugram::kit::${kit}::model_name $device]
     set text "$first_line: $kit $corner $device ($model), 27 C, gmin 1e-15, currents in A, capacitances in fF\n"
-    append text "# w [::bugram::tables::widths_of $geometries]\n# l [lengths_of $geometries]\n"
+    append text "# w $widths\n# l $lengths\n"
     append text "# vgs $vgs\n# vds $vds\n# vbs $vbs\n"
     append text "[join $columns \t]\n"
     append text "[join $rows \n]\n"
     Write $table.tmp $text
     file rename -force $table.tmp $table
     load_file [file normalize $table] $table
-}
-
-proc ::bugram::tables::widths_of {geometries} {
-    return [lsort -real -unique [dict keys $geometries]]
-}
-
-proc ::bugram::tables::lengths_of {geometries} {
-    return [lsort -real -unique [lmap {w l} $geometries {set l}]]
 }
 
 proc ::bugram::tables::Read {path} {
@@ -531,26 +524,14 @@ proc ::bugram::tables::Grid {file flat axis geometries} {
     }
 }
 
-# Offsets of the geometries, with the first and last row of each checked
-# against the grid again.
+# Offset of each geometry in the flat list of values.
 proc ::bugram::tables::Offsets {handle file flat axis geometries} {
     variable offsets
     variable columns
-    set width [llength $columns]
-    set vgs [dict get $axis vgs]
-    set vds [dict get $axis vds]
-    set vbs [dict get $axis vbs]
-    set per_geometry [expr {[llength $vbs] * [llength $vds] * [llength $vgs]}]
+    set per_geometry [expr {[llength [dict get $axis vbs]] * [llength [dict get $axis vds]] * [llength [dict get $axis vgs]]}]
     set k 0
     foreach {w l} $geometries {
-        foreach {row g d b} [list [expr {$k * $per_geometry}] [lindex $vgs 0] [lindex $vds 0] [lindex $vbs 0] \
-                [expr {($k + 1) * $per_geometry - 1}] [lindex $vgs end] [lindex $vds end] [lindex $vbs end]] {
-            lassign [lrange $flat [expr {$row * $width}] [expr {$row * $width + 4}]] fw fl fg fd fb
-            if {$fw != $w || $fl != $l || abs($fg - $g) > 1e-6 || abs($fd - $d) > 1e-6 || abs($fb - $b) > 1e-6} {
-                error "tables: $file line [expr {$row + 8}] is at W $fw L $fl VGS $fg VDS $fd VBS $fb, not W $w L $l VGS $g VDS $d VBS $b"
-            }
-        }
-        set offsets($handle,[format %g $w],[format %g $l]) [expr {$k * $per_geometry * $width}]
+        set offsets($handle,[format %g $w],[format %g $l]) [expr {$k * $per_geometry * [llength $columns]}]
         incr k
     }
 }
