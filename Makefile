@@ -13,7 +13,7 @@ LOAD_DESIGN = echo 'lappend auto_path tcl; package require bugram; \
 	if {[catch {::bugram::design::load gc2t} message]} {puts stderr "design: $$message"; exit 1}' | $(TCLSH)
 NO_MARK = ! grep -n '__?\|=?\|^\.param.*?' $@
 
-.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid size test pending clean
+.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid size sizefault test pending clean cace extracted bench benchcheck
 
 all: layout netlist benches
 
@@ -48,12 +48,37 @@ $(BUILD)/benches/%.spice: benches/%.sch xschem/gc2t_tile.sym xschem/gc2t_array.s
 	test -s $@ && grep -q '^\.end' $@
 	$(NO_MARK)
 
+# CACE
+# CACE comes from PyPI into a venv of its own under build.
+CACE_VENV := $(BUILD)/cace-venv
+
+cace: $(CACE_VENV)/bin/cace
+
+$(CACE_VENV)/bin/cace:
+	rm -rf $(CACE_VENV)
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install -q cace==2.13.0
+	test -x $@
+
+# EXTRACTED CELLS
+# The tile and array as signoff extracts them, for bench and the unit tests.
+extracted: layout
+	signoff extract signoff/gc2t.toml gc2t_tile gc2t_array --out $(BUILD)/signoff/gc2t.bench
+
+# BENCH THROUGH CACE OR PLAIN NGSPICE
+# The user's bench call ends with compare. benchcheck needs a sign-off run.
+bench: cace
+	tests/bench_call.sh
+
+benchcheck: cace
+	$(TCLSH) tests/bench_check.tcl
+
 # TESTS
 STEP = sh -c 'start=$$(date +%s); echo "== $$0"; "$$@"; status=$$?; \
 	echo "== $$0 took $$(( $$(date +%s) - start )) s"; exit $$status'
 
 # The tile tests read the built GDS and LEF, so the layout comes first.
-unit: layout benches
+unit: layout benches extracted
 	$(TCLSH) tests/all.tcl
 
 signoff: layout netlist benches
@@ -89,7 +114,7 @@ crosscheck:
 	exit $$status
 
 # BENCH REPORT
-# reports/gc2t/bench.md from the last sign-off run in build/signoff/gc2t.
+# reports/gc2t/signoff.md from the last sign-off run in build/signoff/gc2t.
 report:
 	$(TCLSH) benches/report.tcl
 
@@ -103,16 +128,25 @@ size:
 grid:
 	tests/grid_layout.sh
 
+# SIZE FAULTS
+# size's predictions of the committed sizes beside committed bench results;
+# a retention line flagged by compare fails.
+sizefault:
+	$(TCLSH) tests/size_fault.tcl
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending
 
 test:
 	@$(STEP) layout bin/bugram layout gc2t
-	@$(STEP) netlist $(MAKE) --no-print-directory netlist benches
+	@$(STEP) netlist $(MAKE) --no-print-directory netlist benches extracted
+	@$(STEP) cace $(MAKE) --no-print-directory cace
 	@$(STEP) size tests/size_call.sh
 	@$(STEP) unit $(TCLSH) tests/all.tcl
+	@$(STEP) bench tests/bench_call.sh
 	@$(STEP) signoff-gc2t signoff run signoff/gc2t.toml
+	@$(STEP) benchcheck $(TCLSH) tests/bench_check.tcl
 	@$(STEP) crosscheck $(MAKE) --no-print-directory crosscheck
 	@$(STEP) coupling $(MAKE) --no-print-directory coupling
 	@$(STEP) sizecheck $(MAKE) --no-print-directory -C sizing sizecheck

@@ -7,7 +7,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 namespace eval ::report {
     variable root $::crosscheck::root
     variable run [file join $root build signoff gc2t]
-    variable out [file join $root reports gc2t bench.md]
+    variable out [file join $root reports gc2t signoff.md]
     variable order {tt ss ff sf fs}
     variable hot 85                 ;# temperature of the retention_85c runs
     variable retention {tret_us tret0_us tret1_us lower_bound v0_release_v v0_after_partner_v}

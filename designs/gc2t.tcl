@@ -31,5 +31,6 @@ design gc2t {
         ff       {zero_v 0.1691 one_v 1.029 stress_v 1.7 retention_us {9.53e+04 4.598e+04} t90_ns {2.232 3.649} sep_mv {363.9 342.1} tacc_ns {3.035 5.817} vclamp_mv {535.4 556.2} iclamp_ua {0.7424 0.3917} margin1_mv {34.72 22.19} margin0_mv {143.1 143.1}}
         sf       {zero_v 0.2445 one_v 1.021 stress_v 1.7 retention_us {7.233e+04 6.993e+04} t90_ns {17.56 19.5} sep_mv {364.5 343.2} tacc_ns {3.964 8.17} vclamp_mv {533.9 552.7} iclamp_ua {1.209 0.6932} margin1_mv {34.5 34.27} margin0_mv {68.3 68.3}}
         fs       {zero_v 0.1568 one_v 1.031 stress_v 1.7 retention_us {3.726e+04 1.393e+04} t90_ns {1.213 1.708} sep_mv {378.9 223} tacc_ns {12.81 30.05} vclamp_mv {520 670} iclamp_ua {0.08677 0.05549} margin1_mv {29.71 6.908} margin0_mv {155.3 155.3}}
+        worst    {zero_v {sf 0.2445} one_v {sf 1.021} stress_v {tt 1.7} retention_us {fs 3.726e+04 fs 1.393e+04} t90_ns {sf 17.56 sf 19.5} sep_mv {ff 363.9 fs 223} tacc_ns {ss 16.6 ss 37.25} vclamp_mv {ff 535.4 fs 670} iclamp_ua {fs 0.08677 fs 0.05549} margin1_mv {fs 29.71 fs 6.908} margin0_mv {sf 68.3 sf 68.3}}
     }
 }

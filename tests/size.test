@@ -66,6 +66,19 @@ foreach {name values} {
     } -returnCodes error -match glob -result *
 }
 
+# WORST CORNER OF THE WRITTEN PREDICTION
+# Corner names with unequal values in both orders, a pair and a scalar.
+foreach {name figures expected} {
+    large_first  {tt {retention_us {nominal 5 worst 3} t90_ns {nominal 2 worst 4} one_v 1.05} fs {retention_us {nominal 2 worst 4} t90_ns {nominal 6 worst 3} one_v 1.02}}
+                 {one_v {fs 1.02} retention_us {fs 2 tt 3} t90_ns {fs 6 tt 4}}
+    large_second {fs {retention_us {nominal 2 worst 4} t90_ns {nominal 6 worst 3} one_v 1.02} tt {retention_us {nominal 5 worst 3} t90_ns {nominal 2 worst 4} one_v 1.05}}
+                 {one_v {fs 1.02} retention_us {fs 2 tt 3} t90_ns {fs 6 tt 4}}
+} {
+    test size-corners-$name "the worst corner of each figure is named with its value ($name)" -body {
+        ::bugram::size::Corners $figures
+    } -result $expected
+}
+
 # EXPECTED WORST SAMPLE
 test size-expected-2 {the larger of two normal draws has mean 1/sqrt(pi)} -body {
     near [::bugram::size::expected_worst 2] [expr {1 / sqrt(acos(-1))}] 1e-4

@@ -5,12 +5,13 @@ namespace eval ::bugram {
     variable library [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $library]]
     variable blocks {gc2t}
-    variable commands {layout check pex size bench views}
+    variable commands {layout check pex size bench compare views}
 }
 
 foreach file {kit/sky130.tcl geometry.tcl design.tcl magic.tcl options.tcl
               cells/gc2t.tcl cells/gc2t_tile.tcl cells/gc2t_array.tcl
-              edges.tcl layout.tcl check.tcl pex.tcl tables.tcl size.tcl bench.tcl views.tcl} {
+              edges.tcl layout.tcl check.tcl pex.tcl tables.tcl size.tcl runs.tcl
+              bench.tcl cace.tcl compare.tcl views.tcl} {
     source [file join $::bugram::library $file]
 }
 unset file
@@ -30,6 +31,7 @@ namespace eval ::bugram {
         pex    ::bugram::pex::run
         size   ::bugram::size::run
         bench  ::bugram::bench::run
+        compare ::bugram::compare::run
         views  ::bugram::views::run
     } -unknown ::bugram::Unknown
 }

@@ -5,6 +5,12 @@ namespace eval ::bugram::size {
         -v1min 0.82 -v0max 0.35 -tsense 60n -kit sky130 -jobs 0 -tables {} -write {}
     }
     variable objectives {area retention access}
+
+    # Whether a figure must be large or small
+    variable senses {
+        zero_v small one_v large stress_v small retention_us large t90_ns small sep_mv large
+        tacc_ns small vclamp_mv small iclamp_ua large margin1_mv large margin0_mv large
+    }
     variable corners {tt ss ff sf fs}
 
     # Binding rows of the gc2t specification other than retention, whose
@@ -744,20 +750,46 @@ proc ::bugram::size::search {options} {
     }
 }
 
+# Tables of MW and MR at every chosen corner, made where missing.
+proc ::bugram::size::Tables {options} {
+    set kit [dict get $options -kit]
+    set tables {}
+    set devices [list [dict get $options -mw] [dict get $options -mr]]
+    set ::bugram::tables::location [dict get $options -tables]
+    ::bugram::tables::make $kit [dict get $options -corners] $devices [dict get $options -jobs]
+    foreach corner [dict get $options -corners] {
+        dict set tables $corner mw [::bugram::tables::open_table $kit $corner [dict get $options -mw]]
+        dict set tables $corner mr [::bugram::tables::open_table $kit $corner [dict get $options -mr]]
+    }
+    return $tables
+}
+
+# Figures of one given size at every corner, as search returns them for the
+# size it picks.
+proc ::bugram::size::predict {options candidate} {
+    set saved $::bugram::tables::location
+    try {
+        dict set options -z [expected_worst [dict get $options -samples]]
+        set tables [Tables $options]
+        lassign $candidate mw_w mw_l mr_w mr_l
+        set area [area [dict get $options -kit] [dict get $options -mw] $mw_w $mw_l [dict get $options -mr] $mr_w $mr_l]
+        if {$area eq ""} {
+            error "size: MW $mw_w/$mw_l and MR $mr_w/$mr_l um cannot be drawn"
+        }
+        set figures [Full $options $tables $candidate]
+        return [dict create candidate $candidate area $area figures $figures score [Score $options $figures] \
+            tried 1 unpredicted 0 metal "" z [dict get $options -z]]
+    } finally {
+        set ::bugram::tables::location $saved
+    }
+}
+
 proc ::bugram::size::Search {options} {
     variable metal_ff
     set kit [dict get $options -kit]
     set chosen [dict get $options -corners]
     dict set options -z [expected_worst [dict get $options -samples]]
-
-    set tables {}
-    set devices [list [dict get $options -mw] [dict get $options -mr]]
-    set ::bugram::tables::location [dict get $options -tables]
-    ::bugram::tables::make $kit $chosen $devices [dict get $options -jobs]
-    foreach corner $chosen {
-        dict set tables $corner mw [::bugram::tables::open_table $kit $corner [dict get $options -mw]]
-        dict set tables $corner mr [::bugram::tables::open_table $kit $corner [dict get $options -mr]]
-    }
+    set tables [Tables $options]
 
     # only sizes that every table holds: a size between grid points is never interpolated
     set first [lindex $chosen 0]
@@ -932,6 +964,46 @@ proc ::bugram::size::Full {options tables candidate} {
     return $figures
 }
 
+# Worst corner of each figure, of the nominal prediction and of the expected
+# worst sample, each as a corner and its value.
+proc ::bugram::size::Corners {figures} {
+    variable senses
+    set result {}
+    dict for {name sense} $senses {
+        set entry {}
+        foreach kind {nominal worst} {
+            set values {}
+            set where {}
+            dict for {corner values_of} $figures {
+                if {![dict exists $values_of $name]} {
+                    continue
+                }
+                set value [dict get $values_of $name]
+                if {[llength $value] == 4 && [dict exists $value $kind]} {
+                    set value [dict get $value $kind]
+                } elseif {$kind eq "worst"} {
+                    continue
+                }
+                lappend values $value
+                lappend where $corner
+            }
+            if {[llength $values]} {
+                set pick [worst $sense $values]
+                foreach value $values corner $where {
+                    if {$value == $pick} {
+                        lappend entry $corner [Format $pick]
+                        break
+                    }
+                }
+            }
+        }
+        if {[llength $entry]} {
+            dict set result $name $entry
+        }
+    }
+    return $result
+}
+
 # Worst-corner figures of a result: the expected worst sample over corners.
 proc ::bugram::size::Score {options figures} {
     set score {}
@@ -1076,6 +1148,7 @@ proc ::bugram::size::write {file options result} {
         }
         dict set predicted $corner $entry
     }
+    dict set predicted worst [Corners [dict get $result figures]]
     set text "# Written by [command_line $options]\ndesign gc2t {\n"
     dict for {key value} $values {
         append text [format "    %-11s %s\n" $key $value]

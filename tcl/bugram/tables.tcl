@@ -167,70 +167,49 @@ proc ::bugram::tables::deck {kit corner device} {
 # RUNS
 # One folder and one ngspice thread a table, as many at once as there are jobs.
 proc ::bugram::tables::make {kit corners devices {jobs 0}} {
+    variable progress
     if {![made_here]} {
         return 0
     }
-    if {$jobs <= 0} {
-        set jobs [Cores]
-    }
-    set queue {}
+    set dirs {}
+    set jobs_of {}
     foreach corner $corners {
         foreach device $devices {
             Known $kit $corner $device
             if {![file exists [path $kit $corner $device]]} {
-                lappend queue [list $corner $device]
+                set dir [Start $kit $corner $device]
+                lappend dirs $dir
+                dict set jobs_of $dir [list $corner $device]
             }
         }
     }
-    set total [llength $queue]
-    set done 0
-    set running {}
-    set failures {}
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set queue [lassign $queue job]
-            lassign $job corner device
-            dict set running [Start $kit $corner $device] [list $corner $device [clock seconds]]
-        }
-        after 200
-        dict for {dir job} $running {
-            if {![file exists [file join $dir status]]} {
-                continue
-            }
-            dict unset running $dir
-            lassign $job corner device started
-            incr done
-            if {[catch {Finish $kit $corner $device $dir} message]} {
-                lappend failures $message
-                puts "\[$done/$total\] table $corner $device: failed"
-            } else {
-                puts "\[$done/$total\] table $corner $device: [expr {[clock seconds] - $started}] s"
-            }
-            flush stdout
-        }
-    }
+    set progress [dict create done 0 total [llength $dirs] failures {}]
+    ::bugram::runs::pool $dirs run.spice $jobs [list ::bugram::tables::Finished $kit $jobs_of]
+    set failures [dict get $progress failures]
     if {[llength $failures]} {
         error [lindex $failures 0]
     }
-    return $total
+    return [llength $dirs]
 }
 
-proc ::bugram::tables::Cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
-        return $count
+proc ::bugram::tables::Finished {kit jobs_of dir status seconds} {
+    variable progress
+    lassign [dict get $jobs_of $dir] corner device
+    dict incr progress done
+    set count "\[[dict get $progress done]/[dict get $progress total]\]"
+    if {[catch {Finish $kit $corner $device $dir} message]} {
+        dict lappend progress failures $message
+        puts "$count table $corner $device: failed"
+    } else {
+        puts "$count table $corner $device: [expr {round($seconds)}] s"
     }
-    return 1
+    flush stdout
 }
 
 proc ::bugram::tables::Start {kit corner device} {
-    set dir [file join [folder $kit $corner] $device.run]
-    file delete -force $dir
-    file mkdir $dir
-    Write [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+    set dir [::bugram::runs::folder [file join [folder $kit $corner] $device.run] run.spice [deck $kit $corner $device]]
     Write [file join $dir models.spice] [models $kit $corner]
     Write [file join $dir devices.spice] [devices $kit $device]
-    Write [file join $dir run.spice] [deck $kit $corner $device]
-    exec sh -c {cd "$1" && { ngspice -b run.spice >out.log 2>&1; echo $? >status.tmp; mv status.tmp status; }} sh $dir &
     return $dir
 }
 

@@ -1,0 +1,72 @@
+namespace eval ::bugram::runs {
+    variable spiceinit "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+}
+
+proc ::bugram::runs::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# One folder per run, with its own .spiceinit so that no HOME or project
+# setting reaches ngspice.
+proc ::bugram::runs::folder {dir deck text} {
+    variable spiceinit
+    file delete -force $dir
+    file mkdir $dir
+    ::bugram::tables::Write [file join $dir .spiceinit] $spiceinit
+    ::bugram::tables::Write [file join $dir $deck] $text
+    return $dir
+}
+
+# POOL
+# Runs `ngspice -b DECK` in each folder, at most jobs at once, and calls
+# finished with the folder, the exit status and the seconds it took, in the
+# order the runs end.
+proc ::bugram::runs::pool {folders deck jobs finished} {
+    if {$jobs <= 0} {
+        set jobs [cores]
+    }
+    set queue $folders
+    set running {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set queue [lassign $queue dir]
+            Start $dir $deck
+            dict set running $dir [clock milliseconds]
+        }
+        after 100
+        dict for {dir started} $running {
+            set file [file join $dir status]
+            if {[file isdirectory $dir] && ![file exists $file]} {
+                continue
+            }
+            dict unset running $dir
+            # a folder removed under a running job ends that job as failed
+            set status removed
+            if {[file exists $file]} {
+                set status [string trim [::bugram::tables::Read $file]]
+            }
+            {*}$finished $dir $status [expr {([clock milliseconds] - $started) / 1000.0}]
+        }
+    }
+}
+
+proc ::bugram::runs::Start {dir deck} {
+    file delete -force [file join $dir status]
+    exec sh -c {cd "$1" && { ngspice -b "$2" >out.log 2>&1; echo $? >status.tmp; mv status.tmp status; }} sh $dir $deck &
+}
+
+# FIGURES
+# Every `name = number` line of a run's output, the last of each name.
+proc ::bugram::runs::figures {file} {
+    set values {}
+    foreach line [split [::bugram::tables::Read $file] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}

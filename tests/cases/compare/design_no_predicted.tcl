@@ -1,0 +1,26 @@
+# Written by bugram size -topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u -corners tt,ss,fs -samples 3
+design gc2t {
+    topo        2T
+    kit         sky130
+    mw          pfet_01v8_hvt
+    mw_w        0.42
+    mw_l        0.25
+    mr          nfet_01v8_lvt
+    mr_w        0.42
+    mr_l        0.25
+    vdd         0.9
+    vneg        -0.8
+    t_write_ns  30
+    wwl_edge_ns 1.0
+    v1_min      0.82
+    v0_max      0.35
+    t_sense_ns  60
+    t_window_ns 100
+    pre_w       0.42
+    pre_l       0.15
+    sense_p_w   3.36
+    sense_p_l   0.35
+    sense_n_w   0.42
+    sense_n_l   1.2
+    r_rwl_ohm   100
+}

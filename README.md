@@ -39,7 +39,7 @@ resistance. The gc2t run takes about 8 minutes on two cores. After a sign-off ru
 | command | does |
 |---|---|
 | `make crosscheck` | compares nominal retention at fs and t90 at ss of the run with a hand calculation on an operating point of the same extracted tile, and the sense time of the read column at fs with the time its weak 1 among 0s takes to pull RBL to the bench's level, integrated from C_RBL(V) and I(V) of the same extracted column, and fails outside a ratio of 1.5; CI runs it |
-| `make report` | writes reports/gc2t/bench.md, every bench figure at every corner and the worst sample, naming the run |
+| `make report` | writes reports/gc2t/signoff.md, every bench figure at every corner and the worst sample, naming the run |
 
 The sizing decks and the layout sweep run outside CI:
 

@@ -60,7 +60,7 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 | 0 after release, V | 0.171 | 0.207 | 0.169 | 0.245 | 0.157 | |
 | 1 after release, V | 1.025 | 1.051 | 1.029 | 1.021 | 1.031 | |
 
-Against the sign-off run of d18214b (reports/gc2t/bench.md) these are the gaps we know of. `bugram compare` will list them all.
+Against the sign-off run of d18214b (reports/gc2t/signoff.md) these are the gaps we know of. `bugram compare` will list them all.
 
 - A fresh 1 comes out 55 mV to 70 mV below the bench's 1.083 V to 1.092 V, because the step leaves out the part of MW's channel charge that a 1 ns edge still puts on SN.
 - Retention is the 0 at every corner. Nominal retention is 1.15 (ff) to 1.28 (sf) times the bench's.
@@ -626,7 +626,7 @@ We chose 1.0 ns. It raises the least hold margin of a 1 (at fs) and the separati
 
 ### Results
 
-The figures below come from `signoff run signoff/gc2t.toml` on commit d18214b, run by `.ci/run` in a clean clone on two cores (taskset), and the bench report (reports/gc2t/bench.md) holds every figure at every corner. The verdict was SIGNOFF OPEN: every item passed except the row hold_1_samples, which stands in signoff/pending. The sign-off took 432 s, of which 368 s were the specification rows and 64 s the six faults, and CI as a whole took 501 s. The run of commit 61234c7, before hold_1_samples was added, printed the same figures and ended in SIGNOFF PASS after 465 s.
+The figures below come from `signoff run signoff/gc2t.toml` on commit d18214b, run by `.ci/run` in a clean clone on two cores (taskset), and the sign-off report (reports/gc2t/signoff.md) holds every figure at every corner. The verdict was SIGNOFF OPEN: every item passed except the row hold_1_samples, which stands in signoff/pending. The sign-off took 432 s, of which 368 s were the specification rows and 64 s the six faults, and CI as a whole took 501 s. The run of commit 61234c7, before hold_1_samples was added, printed the same figures and ended in SIGNOFF PASS after 465 s.
 
 | row | limit | worst | where |
 |---|---|---|---|
