@@ -130,9 +130,16 @@ last one the findings G1 to G5 of the review of the landed benches.
      - ``bugram size`` prints and writes a nominal prediction and the
        expected worst of ``-samples`` (40 by default), with Vt moved by the
        expected largest of that many normal draws, 2.16 sigma for 40
-       (tests/size.test, size-expected-2 and size-expected-40). Still to
-       come: the own tests of size_drops_w and size_min_max (*bench through
-       CACE and ngspice, and compare*).
+       (tests/size.test, size-expected-2 and size-expected-40). The design
+       file also holds size's worst corner of each figure (size-corners-*).
+       ``bugram compare`` sets nominal beside nominal at each corner, the
+       worst corner beside the worst nominal run and the expected worst
+       beside the worst sample, with its own worst pick (tests/compare.test:
+       compare-flag-limits, compare-pick-*, compare-pick-own, compare-table).
+       The [[fault]] entries size_drops_w and size_min_max run
+       tests/size_fault.tcl on the fixed case tests/cases/compare/fault
+       (MW 0.42/0.25 um and bench results of the same sizes), which fails
+       when compare flags a retention line.
    * - R7
      - The macro benches would exceed CI's 60 minutes. 256 cells and 80
        driver transistors ran at 0.32 s per simulated ns before parasitics.

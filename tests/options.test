@@ -69,7 +69,11 @@ set rows [list \
     size-option      {size -nokit 1 -write OUT}     "size: unknown option '-nokit'; allowed: -topo, *" \
     size-value       {size -write OUT -tret}        "size: option -tret needs a value" \
     size-kit         {size -mw pfet_nokit -write OUT} "size: -mw: kit sky130 has no device pfet_nokit; allowed: *" \
-    bench            {bench gc2t -out OUT}          "bench: not built yet; see signoff/pending" \
+    bench-no-block   {bench -out OUT}               "bench: name a block; allowed: $blocks" \
+    bench-block      {bench nokit -out OUT}         "bench: unknown block 'nokit'; allowed: $blocks" \
+    bench-option     {bench gc2t -out OUT}          "bench: unknown option '-out'; allowed: -corners, *" \
+    compare-block    {compare nokit -results OUT}   "compare: unknown block 'nokit'; allowed: $blocks" \
+    compare-option   {compare gc2t -out OUT}        "compare: unknown option '-out'; allowed: -design, -results" \
     views            {views gc2t -out OUT}          "views: not built yet; see signoff/pending" \
 ]
 

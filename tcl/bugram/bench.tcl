@@ -383,7 +383,7 @@ proc ::bugram::bench::report {block options command ran why records seconds} {
         }
     }
     append md ", [llength [samples $options]] runs a bench at each corner (nominal devices and [dict get $options -mc] mismatch samples from seed [dict get $options -seed]), in $seconds s. "
-    append md "Every figure of every run is in bench.csv.\n\n"
+    append md "The kept figures of every run are in bench.csv.\n\n"
     append md "| figure | [join [dict get $options -corners] { | }] | samples |\n"
     append md "|---[string repeat {|---} [llength [dict get $options -corners]]]|---|\n"
     set values {}

@@ -1,6 +1,6 @@
 namespace eval ::bugram::cace {
     variable venv [file join $::bugram::root build cace-venv]
-    variable format 5.2
+    variable datasheet_format 5.2
 
     # CACE 2.13 netlists every template with xschem, one run at a time here,
     # because xschem runs started together can pick the same folder in /tmp
@@ -235,18 +235,18 @@ proc ::bugram::cace::datasheet {block options command} {
 # Paths are relative to the project, so that the file is the same in every
 # checkout.
 proc ::bugram::cace::text {block options command} {
-    variable format
+    variable datasheet_format
     set rows [rows [file join $::bugram::root signoff $block.toml]]
     set vdd [dict get [::bugram::design::load $block] vdd]
     set build build/cace/$block
     set corners [dict get $options -corners]
     set mc [dict get $options -mc]
 
-    set yaml "# Written by [join $command]\n"
+    set yaml "# Written by $command\n"
     append yaml "name: $block\n"
     append yaml "description: [Quote "Bench figures of $block from the xschem benches in benches/ on the extracted [join $::bugram::bench::extracted { and }]"]\n"
     append yaml "PDK: sky130A\n"
-    append yaml "cace_format: $format\n\n"
+    append yaml "cace_format: $datasheet_format\n\n"
 
     append yaml "paths:\n"
     append yaml "  root: ..\n"
@@ -429,10 +429,11 @@ proc ::bugram::cace::run {block options} {
     set folder [lindex $folders 0]
     set missed [verdicts [file join $folder summary.md]]
     set records [results $block $options $folder]
-    if {[llength $missed]} {
-        puts "bench: CACE finds [llength $missed] figures beyond a limit of cace/$block.yaml, listed in [file join $folder summary.md]"
-        flush stdout
+    foreach miss $missed {
+        lassign $miss parameter figure
+        puts "bench: CACE finds $figure beyond its limit in '$parameter' (cace/$block.yaml)"
     }
+    flush stdout
     return $records
 }
 
@@ -521,7 +522,7 @@ proc ::bugram::cace::Progress {runs} {
         dict incr progress done
         set count "\[[dict get $progress done]/[dict get $progress total]\]"
         set name [file tail [file dirname [file dirname $file]]]
-        if {[catch {Run [file dirname $file] $name $options} run]} {
+        if {[catch {Sample [file dirname $file] $name $options} run]} {
             puts "$count $name [file tail [file dirname $file]]: ended, $run"
         } else {
             lassign $run bench corner sample values
@@ -552,7 +553,7 @@ proc ::bugram::cace::results {block options folder} {
         }
         set samples {}
         foreach run $runs {
-            lassign [Run $run $name $options] -> -> sample values
+            lassign [Sample $run $name $options] -> -> sample values
             if {[dict exists $samples $sample]} {
                 error "cace: parameter $name has sample $sample twice, in [dict get $samples $sample] and $run"
             }
@@ -574,7 +575,7 @@ proc ::bugram::cace::results {block options folder} {
 }
 
 # One run folder of parameter name: {bench corner sample {figure value ...}}.
-proc ::bugram::cace::Run {dir name options} {
+proc ::bugram::cace::Sample {dir name options} {
     set parameter [lsearch -inline -index 0 -exact [parameters $options] $name]
     if {$parameter eq ""} {
         error "cace: $dir belongs to no parameter of the call"

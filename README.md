@@ -17,8 +17,10 @@ On a fresh machine with the tools below, draw and check gc2t:
 
     make signoff
 
-Run the tests, every layout and netlist from source, and the sign-off:
+Install CACE into build/cace-venv, then run the tests, every layout and
+netlist from source, the user's size and bench calls, and the sign-off:
 
+    make cace
     make test
 
 `make test` is what CI runs (`.ci/run`). It prints the time of every step and
@@ -62,7 +64,8 @@ The sizing decks and the layout sweep run outside CI:
 | tclsh 8.6 with tcllib | the package and its tests |
 | Magic | layout generators, GDS and LEF |
 | xschem | schematics and their netlists |
-| ngspice | device tables, sizing decks, coupling table, partner transient and cross-checks in sizing/, and the benches through signoff |
+| ngspice | device tables, sizing decks, coupling table, partner transient and cross-checks in sizing/, the benches through signoff and through `bugram bench` |
+| Python 3 with venv | CACE 2.13.0 from PyPI, in build/cace-venv |
 | Netgen, KLayout | through signoff |
 | sky130A under `$PDK_ROOT` | models, Magic and xschem set-up |
 | `signoff` | DRC, LVS, extraction, LEF, specification rows, goals and faults |
@@ -81,7 +84,9 @@ stands in `signoff/pending`.
 | `bugram check gc2t` | `signoff run signoff/gc2t.toml --only drc,lvs` |
 | `bugram pex gc2t` | `signoff extract signoff/gc2t.toml` |
 | `bugram size -topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u` | sizes gc2t from device tables and prints the smallest cell that meets the limits with its predicted figures at every corner; `-write designs/gc2t.tcl` stores them with the call in the first line. Options `-objective area|retention|access`, `-corners`, `-samples`, `-v1min`, `-v0max`, `-tsense`, `-jobs` |
-| `bugram bench`, `views` | not built yet, listed in signoff/pending |
+| `bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11` | runs every gc2t bench on the extracted tile and array at each corner, nominal and with the given count of mismatch samples, writes reports/gc2t/bench.csv and bench.md, and ends with `compare`. It writes the CACE datasheet cace/gc2t.yaml and runs CACE. When CACE fails, it runs the same decks through plain ngspice and says why. Options `-jobs`, `-benches`, and `-path auto|cace|ngspice` to choose the path |
+| `bugram compare gc2t` | sets each figure that `bugram size` predicted in designs/gc2t.tcl beside the simulated one in reports/gc2t/bench.csv, and flags every ratio beyond 1.5 either way. Options `-design FILE`, `-results FILE` |
+| `bugram views` | not built yet, listed in signoff/pending |
 
 The device tables are made on first use under build/tables, one ngspice run
 per device and corner, as many at once as there are cores, with one progress
@@ -90,6 +95,37 @@ call answers in a few seconds (reports/gc2t/size.md). `-objective retention`
 and `-objective access` try every candidate and take minutes. `make size` runs the call, fails when
 designs/gc2t.tcl is not what it writes, and checks that the calls it must
 refuse are refused. CI runs it.
+
+### The compare table
+
+compare prints one line for each figure at each simulated corner (the nominal
+prediction against the nominal run), one line `worst corner` (the corner that
+size picked as worst against the worst nominal run), and one line
+`worst sample` (size's expected worst of `-samples` draws against the worst
+mismatch sample of every corner). The ratio is predicted over simulated. A
+ratio above 1.5 or below 1/1.5, or one that is negative or infinite, is
+flagged, and the flagged lines are printed again under the table. The flags
+gate nothing, and compare exits 0 whatever it flags. The worst lines are only
+printed when the results hold every corner that size predicted.
+
+| prediction | bench figure |
+|---|---|
+| zero_v, one_v | retention.v0_release_v, v1_release_v |
+| stress_v | write.vstress_v |
+| retention_us | retention.tret_us |
+| t90_ns | write.t90_ns |
+| sep_mv, tacc_ns, vclamp_mv, iclamp_ua | read.sep_mv, access_ns, vclamp_mv, iclamp_ua |
+| margin1_mv, margin0_mv | hold.margin1_mv, margin0_mv |
+
+CACE 2.13.0 comes from PyPI into build/cace-venv (`make cace`, which CI runs).
+The plain ngspice path puts each run in its own folder under build/bench/gc2t
+with one ngspice thread, runs as many at once as there are cores, and prints
+one line per finished run. Mismatch sample k of `-seed S` uses the ngspice
+seed 1000 S + k. `make bench` runs the call and the calls it must refuse, and
+`make benchcheck`, after a sign-off run, holds nominal retention at tt from
+both paths against the sign-off's figure of the same deck within 0.5 %. CI
+runs both. In a shell, a braced list such as `{tt ss ff sf fs}` is taken as
+one word, as in tclsh.
 
 A bad block or option, or an unset `PDK_ROOT`, gives a one-line error and exit
 status 1. In tclsh, `lappend auto_path tcl` and `package require bugram` give
@@ -111,7 +147,8 @@ whose device sizes come from designs/gc2t.tcl.
 | benches/ | xschem benches, which are the signoff decks, and the report script |
 | signoff/ | configurations, locked limits, pending list |
 | doc/ | cell notes and the design review table |
-| reports/ | bench reports, each naming the run that made it |
+| reports/ | bench, sign-off and size reports, each naming the run that made it |
+| cace/ | the CACE datasheet, written by `bugram bench` |
 | tests/ | tcltest suites, cases, fixtures and fault patches |
 
 Layouts, netlists and sign-off reports go under build/ and are not committed.

@@ -60,7 +60,7 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 | 0 after release, V | 0.171 | 0.207 | 0.169 | 0.245 | 0.157 | |
 | 1 after release, V | 1.025 | 1.051 | 1.029 | 1.021 | 1.031 | |
 
-Against the sign-off run of d18214b (reports/gc2t/signoff.md) these are the gaps we know of. `bugram compare` will list them all.
+Against the sign-off run of d18214b (reports/gc2t/signoff.md) these are the gaps we know of. `bugram compare` lists them against a bench run (section bugram bench and compare).
 
 - A fresh 1 comes out 55 mV to 70 mV below the bench's 1.083 V to 1.092 V, because the step leaves out the part of MW's channel charge that a 1 ns edge still puts on SN.
 - Retention is the 0 at every corner. Nominal retention is 1.15 (ff) to 1.28 (sf) times the bench's.
@@ -664,6 +664,47 @@ In the read bench the selected 1 starts at 0.821 V after its partner's step, and
 | t_sense_ns | read, fs nominal | 60 ns (design) | 58.949 ns | 1.018 |
 
 For retention the hand figure is C_SN x (V0_max - v0_after_partner_v) / I, with the current into x00_sn held at the middle of that swing and C_SN from an AC source on SN at 1 MHz. For t90 it is the sum of C_SN(V) dV / I(V) over 40 steps of the swing, with WWL0 at VNEG and WBL1 at VSS. For the read it is the time that the weak 1 among 0s at fs, nominal, needs to pull RBL1 from VDD to the level that the bench printed at the sense time, t = sum of C_RBL(V) dV / I(V) over 40 steps (deck sizing/crosscheck_read.sp). The column is built from the run's extracted arrays and its periphery cells, not from the bench's top level, so a load or a sense time that the bench adds on its own does not reach the hand figure, and the ratio is the design's sense time over that time. The storage nodes of row 0 float: they follow the RWL edge from the levels that the bench printed before the read and then the fall of RBL1, each by its own coupling ratio from AC runs of the same column. Holding the selected node at its level at the sense time instead made the hand figure 1.47 times too slow, because MR at fs draws about 2.3 times as much at the start of the fall. tests/crosscheck.test runs the comparison on a committed fs run, which passes at 1.018, on the same run with a second C_RBL added to RBL0 and RBL1 (ratio 2.04) and on one sensed at 180 ns (ratio 0.34), both of which must fail.
+
+### bugram bench and compare
+
+    bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11
+
+bench runs the five benches of the sign-off (retention, write, hold, read and sense) on the extracted tile and array at each corner, once with nominal devices and once for each mismatch sample, so 1025 runs for this call. Each run is the bench's xschem netlist with the combined models of its corner, the extracted cells from `signoff extract` in place of their schematics, `.option seed` and the mismatch switch. Sample k uses the seed 1000 x 11 + k, so none of its samples repeats one of the sign-off's seeds 1 to 40. The hold bench runs every sample at every corner here, where the sign-off runs hold_1_samples at ff and fs only. The figures of the specification rows and those that compare needs are kept in reports/gc2t/bench.csv, one line per figure and run, and reports/gc2t/bench.md gives the nominal value at each corner and the spread of the samples.
+
+bench first writes cace/gc2t.yaml (CACE datasheet format 5.2) and runs CACE 2.13.0 from build/cace-venv. Each bench, corner and kind of run (nominal or mismatch) is one CACE parameter, 50 for this call, so that each limit of the specification applies only where its row does, for example t90 at most 20 ns only on write at ss and margin1_mv at least 0 under mismatch only at ff and fs. The conditions are the corner, VDD, the temperature, the mismatch switch and the seeds. CACE 2.13 substitutes only xschem templates and stops on a SPICE one, and netlisting benches/*.sch through CACE would bring in the schematic tile and array. Each template under build/cace/gc2t is therefore an xschem schematic with one code block that holds the same deck as the plain ngspice path, with CACE placeholders for corner, seed, mismatch switch, VDD and temperature. CACE reads only numeric columns from a file that each run writes, so the figures are read from each run's ngspice output, as in the plain path. CACE's exit status is that of the last parameter it checks, so bench reads every row of CACE's summary. Parameters run one at a time, because xschem runs started together by CACE collided on fixed /tmp folders and one crashed. The sense window rows take a 3-sigma statistic that CACE cannot compute, so trip_v has no limit in the datasheet. When CACE fails, bench says why in one line and runs the same decks through plain ngspice, one folder and one thread per run under build/bench/gc2t, as many at once as there are cores.
+
+On two cores (`-jobs 2`) the call took 10 min 48 s through CACE and 8 min 5 s through plain ngspice, and the 2870 figures of the two paths were equal. `make benchcheck` holds the nominal retention at tt of both paths against the sign-off run of the same deck within 0.5 %.
+
+The plain ngspice path ran the call on commit a0e3a52 in 222 s on five cores of this machine (16.8 min of CPU). Its nominal figures equal those of the sign-off run of d18214b to every printed digit (tret_us 104110 at tt, t90_ns 10.18 at ss, margin1_mv 7.546 at fs, sep_mv 301.2 at sf). compare then printed 74 lines, of which 9 were flagged.
+
+| figure | line | predicted | simulated | ratio |
+|---|---|---|---|---|
+| retention_us | worst corner | 37260 at fs | 31010 at fs | 1.20 |
+| retention_us | worst sample | 13930 at fs | 10400 at fs sample 3 | 1.34 |
+| t90_ns | worst corner | 17.56 at sf | 15.85 at sf | 1.11 |
+| sep_mv | worst sample | 223.0 at fs | 271.9 at fs sample 11 | 0.82 |
+| tacc_ns | worst corner | 16.60 at ss | 19.23 at ss | 0.86 |
+| iclamp_ua | fs | 0.0868 | 0.174 | 0.50, flagged |
+| iclamp_ua | ss | 0.169 | 0.294 | 0.57, flagged |
+| margin1_mv | fs | 29.71 | 7.546 | 3.94, flagged |
+| margin1_mv | ff | 34.72 | 16.83 | 2.06, flagged |
+| margin1_mv | worst sample | 6.908 at fs | -12.51 at fs sample 30 | -0.55, flagged |
+| margin0_mv | worst sample | 68.30 at sf | 36.42 at sf sample 8 | 1.88, flagged |
+
+The flagged lines are gaps of size that we know of, and none of them is retention.
+
+- The clamp current of size is that of the selected cell alone at the sense time. The bench's read.iclamp_ua is the current out of RWL of row 0 over the four columns in the last 10 ns of the window, so the other cells of row 0 add to it. Every corner comes out at 0.50 to 0.77 of the bench, and fs and ss cross the line.
+- The hold margin of a 1 leaves out the coupling of the other rows' RWL and reads that follow each other (section Predicted figures). The worst of the 40 samples at fs is below 0 in this draw as in the sign-off's (row hold_1_samples, open).
+- size moves no Vt for the hold margin of a 0, so its expected worst is the nominal figure, while the samples of the bench at sf spread down to 36.4 mV.
+
+### Faults size_drops_w and size_min_max
+
+Both faults are own tests. `make sizefault` (tests/size_fault.tcl) has size predict the committed sizes, MW and MR 0.42/0.25 um with VNEG -0.8 V, at every corner with the call of tests/cases/compare/fault/case.tcl, writes the design file under build/compare/fault, and runs compare against tests/cases/compare/fault/bench.csv, which is the bench call above on commit a0e3a52. It fails when compare flags a line of retention_us and prints those lines. On the clean tree no retention line is flagged, the closest being the worst sample at 1.34.
+
+- tests/faults/size_drops_w.patch takes every current of size as the table's density without the factor W, so MW leaks as a 1 um device would. Every retention line falls to about 0.5 (15650 us against 31010 us at fs) and is flagged.
+- tests/faults/size_min_max.patch swaps min and max in size's worst pick, so the design file names the best corner as the worst. The worst-corner line sets 130000 us at tt against 31010 us at fs (4.19) and the worst sample 95350 us at ss against 10400 us (9.17), both flagged.
+
+Both patched copies were also run once outside the sign-off, on the tree of commit a0e3a52 with the patches applied, and printed the lines above.
 
 ### Fault mw_regular_vt
 
