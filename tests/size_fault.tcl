@@ -5,6 +5,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require bugram
 
+# The retention lines that compare flagged, each once
+proc ::size_fault_flagged {text} {
+    return [lsort -unique [lsearch -all -inline -regexp [split $text \n] {^retention_us\s.*\sflagged$}]]
+}
+
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
+
 set case [file join $root tests cases compare fault]
 set out [file join $root build compare fault]
 file delete -force $out
@@ -24,7 +33,7 @@ if {[catch {
 }
 puts -nonewline $text
 
-set flagged [lsort -unique [lsearch -all -inline -regexp [split $text \n] {^retention_us\s.*flagged$}]]
+set flagged [size_fault_flagged $text]
 if {[llength $flagged]} {
     puts "size_fault: compare flags retention:"
     foreach line $flagged {
