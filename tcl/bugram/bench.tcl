@@ -37,7 +37,7 @@ proc ::bugram::bench::run {args} {
     if {$path in {auto cace}} {
         puts "bench: running CACE on cace/$block.yaml"
         flush stdout
-        if {[catch {::bugram::cace::run $block $options} result]} {
+        if {[catch {Sorted [::bugram::cace::run $block $options] $options} result]} {
             if {$path eq "cace"} {
                 error "bench: CACE failed: $result"
             }

@@ -121,7 +121,9 @@ CACE 2.13.0 comes from PyPI into build/cace-venv (`make cace`, which CI runs).
 The plain ngspice path puts each run in its own folder under build/bench/gc2t
 with one ngspice thread, runs as many at once as there are cores, and prints
 one line per finished run. Mismatch sample k of `-seed S` uses the ngspice
-seed 1000 S + k. `make bench` runs the call and the calls it must refuse, and
+seed 1000 S + k. Both paths empty their folders (build/bench/gc2t and
+build/cace/gc2t) when they start, so only one bench call may run in a tree
+at a time. `make bench` runs the call and the calls it must refuse, and
 `make benchcheck`, after a sign-off run, holds nominal retention at tt from
 both paths against the sign-off's figure of the same deck within 0.5 %. CI
 runs both. In a shell, a braced list such as `{tt ss ff sf fs}` is taken as

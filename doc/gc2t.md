@@ -673,9 +673,9 @@ bench runs the five benches of the sign-off (retention, write, hold, read and se
 
 bench first writes cace/gc2t.yaml (CACE datasheet format 5.2) and runs CACE 2.13.0 from build/cace-venv. Each bench, corner and kind of run (nominal or mismatch) is one CACE parameter, 50 for this call, so that each limit of the specification applies only where its row does, for example t90 at most 20 ns only on write at ss and margin1_mv at least 0 under mismatch only at ff and fs. The conditions are the corner, VDD, the temperature, the mismatch switch and the seeds. CACE 2.13 substitutes only xschem templates and stops on a SPICE one, and netlisting benches/*.sch through CACE would bring in the schematic tile and array. Each template under build/cace/gc2t is therefore an xschem schematic with one code block that holds the same deck as the plain ngspice path, with CACE placeholders for corner, seed, mismatch switch, VDD and temperature. CACE reads only numeric columns from a file that each run writes, so the figures are read from each run's ngspice output, as in the plain path. CACE's exit status is that of the last parameter it checks, so bench reads every row of CACE's summary. Parameters run one at a time, because xschem runs started together by CACE collided on fixed /tmp folders and one crashed. The sense window rows take a 3-sigma statistic that CACE cannot compute, so trip_v has no limit in the datasheet. When CACE fails, bench says why in one line and runs the same decks through plain ngspice, one folder and one thread per run under build/bench/gc2t, as many at once as there are cores.
 
-On two cores (`-jobs 2`) the call took 10 min 48 s through CACE and 8 min 5 s through plain ngspice, and the 2870 figures of the two paths were equal. `make benchcheck` holds the nominal retention at tt of both paths against the sign-off run of the same deck within 0.5 %.
+In the CI run of commit b4259b1 on two cores the call ran through CACE in 858 s. CACE found one figure beyond its limit, margin1_mv of hold at fs under mismatch, which is the open row hold_1_samples. The 2870 figures of that run equal, line by line, those of the plain ngspice path below. `make benchcheck` holds the nominal retention at tt of both paths against the sign-off run of the same deck within 0.5 %, and both gave 104110 us in that run. In the same CI run the gc2t sign-off took 553 s, of which 164 s were the eight faults, and CI as a whole took 1795 s (.ci/run prints every step's time).
 
-The plain ngspice path ran the call on commit a0e3a52 in 222 s on five cores of this machine (16.8 min of CPU). Its nominal figures equal those of the sign-off run of d18214b to every printed digit (tret_us 104110 at tt, t90_ns 10.18 at ss, margin1_mv 7.546 at fs, sep_mv 301.2 at sf). compare then printed 74 lines, of which 9 were flagged.
+The plain ngspice path (`-path ngspice`) ran the call on commit a0e3a52 in 222 s on five cores of this machine (16.8 min of CPU). Its nominal figures equal those of the sign-off run of d18214b to every printed digit (tret_us 104110 at tt, t90_ns 10.18 at ss, margin1_mv 7.546 at fs, sep_mv 301.2 at sf). compare then printed 74 lines, of which 9 were flagged.
 
 | figure | line | predicted | simulated | ratio |
 |---|---|---|---|---|
