@@ -274,9 +274,9 @@ foreach {name edits options expected} {
     no_parameter  {{parameters/write_tt}}
         small {cace: no results of parameter write_tt in *}
     garbled_value {{parameters/write_tt_mc/run_0/ngspice_stdout.out {t90_ns = 4.0154} {t90_ns = 4.0I54}}}
-        small {cace: no t90_ns in */write_tt_mc/run_0/ngspice_stdout.out}
+        small {cace: t90_ns is '4.0I54', not a number, in */write_tt_mc/run_0/ngspice_stdout.out}
     no_value      {{parameters/retention_tt/run_0/ngspice_stdout.out {tret_us = 104110} {tret_us =}}}
-        small {cace: no tret_us in */retention_tt/run_0/ngspice_stdout.out}
+        small {cace: tret_us is '', not a number, in */retention_tt/run_0/ngspice_stdout.out}
     garbled_seed  {{parameters/write_tt_mc/run_0/write_0.data 11001 11O01}}
         small {cace: */write_0.data has seed 11O01, which no run of write_tt_mc has}
     nominal_seed  {{parameters/write_tt/run_0/write_0.data {tt 1} {tt 11001}}}

@@ -128,21 +128,18 @@ proc ::bugram::bench::samples {options} {
 
 # BUILD
 # Layout, netlists and bench decks come from source, and the tile and array
-# from signoff's extraction, as in `bugram pex`.
+# from signoff's extraction (make extracted).
 proc ::bugram::bench::Prepare {block} {
     variable extracted
     set here [pwd]
     cd $::bugram::root
     try {
-        if {[catch {exec make --no-print-directory layout netlist benches >@stdout 2>@stderr} message]} {
-            error "bench: building the layout, netlists and benches failed: [lindex [split $message \n] 0]"
-        }
-        if {[catch {exec signoff extract [file join signoff $block.toml] {*}$extracted --out [file join build signoff $block.bench] 2>@stderr} message]} {
-            error "bench: signoff extract failed: [lindex [split $message \n] 0]"
+        if {[catch {exec make --no-print-directory netlist benches extracted >@stdout 2>@stderr} message]} {
+            error "bench: building the layout, netlists, benches and extracted cells failed: [lindex [split $message \n] 0]"
         }
         foreach cell $extracted {
             if {![file exists [file join build extracted $cell.spice]]} {
-                error "bench: no extracted netlist build/extracted/$cell.spice after signoff extract"
+                error "bench: no extracted netlist build/extracted/$cell.spice after make extracted"
             }
         }
     } finally {
@@ -299,15 +296,7 @@ proc ::bugram::bench::Kept {bench dir status} {
     if {$status ne "0"} {
         error "ngspice exit $status, see $log"
     }
-    set values [::bugram::runs::figures $log]
-    set kept {}
-    foreach name [dict get $figures $bench] {
-        if {![dict exists $values $name]} {
-            error "no $name in $log"
-        }
-        lappend kept $name [dict get $values $name]
-    }
-    return $kept
+    return [::bugram::runs::figures $log [dict get $figures $bench]]
 }
 
 # Records in the order of the call: bench, figure, corner, then samples.

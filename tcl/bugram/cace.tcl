@@ -607,13 +607,8 @@ proc ::bugram::cace::Sample {dir name options} {
     if {![file readable $log]} {
         error "cace: no ngspice output $log"
     }
-    set printed [::bugram::runs::figures $log]
-    set values {}
-    foreach figure [dict get $::bugram::bench::figures $bench] {
-        if {![dict exists $printed $figure]} {
-            error "cace: no $figure in $log"
-        }
-        dict set values $figure [dict get $printed $figure]
+    if {[catch {::bugram::runs::figures $log [dict get $::bugram::bench::figures $bench]} values]} {
+        error "cace: $values"
     }
     return [list $bench $corner [dict get $pairs $seed] $values]
 }

@@ -59,14 +59,30 @@ proc ::bugram::runs::Start {dir deck} {
 }
 
 # FIGURES
-# Every `name = number` line of a run's output, the last of each name.
-proc ::bugram::runs::figures {file} {
-    set values {}
+# The named figures of a run's output, from its lines `name = number`. Each
+# must be printed, as a finite number, and with one value however often it
+# is printed.
+proc ::bugram::runs::figures {file names} {
+    set printed {}
     foreach line [split [::bugram::tables::Read $file] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set values $name $value
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
+            dict lappend printed $name $value
         }
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $printed $name]} {
+            error "no $name in $file"
+        }
+        set distinct [lsort -unique [dict get $printed $name]]
+        if {[llength $distinct] > 1} {
+            error "$name is printed as [join $distinct { and }] in $file"
+        }
+        set value [lindex $distinct 0]
+        if {![::bugram::compare::is_number $value]} {
+            error "$name is '$value', not a number, in $file"
+        }
+        dict set values $name $value
     }
     return $values
 }
