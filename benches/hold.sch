@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gc2t hold bench: row 0 takes 0 1 0 1, each written with the shortest pulse over the opposite value, and holds it for 100 us with WBL at VSS, RBL precharged and RWL and WWL at VDD. Rows 1, 2 and 3 are then each written with 0 1 0 1 and then 1 0 1 0 and read after every write, so every WBL sits at both levels, every RBL is pulled down by reads of a 1, and the partners of row 0 end at the values that disturb it. Row 0 is read last through the sense inverters.} -300 -620 0 0 0.3 0.3 {}
+T {gc2t hold bench: row 0 takes 0 1 0 1, each written with the shortest pulse over the opposite value, and holds it for the design's hold time t_hold_us with WBL at VSS, RBL precharged and RWL and WWL at VDD. Rows 1, 2 and 3 are then each written with 0 1 0 1 and then 1 0 1 0 and read after every write, so every WBL sits at both levels, every RBL is pulled down by reads of a 1, and the partners of row 0 end at the values that disturb it. Row 0 is read last through the sense inverters.} -300 -620 0 0 0.3 0.3 {}
 T {Every RWL source drives its row through 16 * r_rwl_ohm / 2, the row driver's resistance scaled so that the two columns reading a 1 draw the current of a row of 16 columns.} -300 -560 0 0 0.3 0.3 {}
 C {gc2t_array.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l1 lab=WWL0}
@@ -122,7 +122,7 @@ C {devices/code_shown.sym} -300 700 0 0 {name=design only_toplevel=false value="
 .param vneg=[::bugram::param gc2t vneg] v1_min=[::bugram::param gc2t v1_min] v0_max=[::bugram::param gc2t v0_max]
 .param t_write=[::bugram::param gc2t t_write_ns]n t_window=[::bugram::param gc2t t_window_ns]n
 .param wwl_edge=[::bugram::param gc2t wwl_edge_ns]n t_sense=[::bugram::param gc2t t_sense_ns]n
-.param r_rwl=[::bugram::param gc2t r_rwl_ohm])"}
+.param r_rwl=[::bugram::param gc2t r_rwl_ohm] t_hold=[::bugram::param gc2t t_hold_us]u)"}
 C {devices/code_shown.sym} 300 700 0 0 {name=bench only_toplevel=false value="* SN holds about 1 fC, so the charge tolerance comes down from its default
 * of 10 fC. With the default a fresh 1 came out 30 mV low.
 .option abstol=1e-15 chgtol=1e-18
@@ -136,7 +136,7 @@ C {devices/code_shown.sym} 300 700 0 0 {name=bench only_toplevel=false value="* 
 * 0 1 0 1 and odd slots 1 0 1 0, and slot 6 writes nothing. WWL edges take
 * wwl_edge from the design and every other edge takes edge. WBL changes
 * while every WWL is at VDD, at least gap after the last WWL edge has ended.
-.param edge=0.2n width=200n gap=10n t_hold=100u
+.param edge=0.2n width=200n gap=10n
 .param t_a=20n t_b=\{t_a+width+wwl_edge+2*gap\} t_end=\{t_b+2*wwl_edge+t_write\}
 .param t_wend=\{2*wwl_edge+t_write\} t_pre=\{t_wend+2*gap+edge\} t_read=\{t_pre+gap+edge\}
 .param t_on=\{t_read+2*edge+t_window+gap\} t_slot=\{t_on+edge+2*gap\}

@@ -16,6 +16,8 @@ design gc2t {
     v0_max      0.35
     t_sense_ns  60
     t_window_ns 100
+    t_hold_us   100
+    rows        16
     pre_w       0.42
     pre_l       0.15
     sense_p_w   3.36

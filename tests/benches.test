@@ -478,6 +478,15 @@ test benches-hold-rwl-driver {every RWL of the hold bench goes through the drive
         [expr {[design_value $text r_rwl] == [::bugram::param gc2t r_rwl_ohm]}]
 } -result {{00 11 22 33} 4 0 1}
 
+# HOLD TIME
+test benches-hold-time {the hold bench holds row 0 for t_hold_us of the design} -body {
+    lappend ::auto_path [file join $::root tcl]
+    package require bugram
+    set text [netlist hold]
+    list [expr {abs([design_value $text t_hold] / 1e-6 - [::bugram::param gc2t t_hold_us]) < 1e-9}] \
+        [regexp -all -line -nocase {^\.param\s.*\mt_hold\s*=} $text]
+} -result {1 1}
+
 test benches-hold-sense-ports {a sense inverter without DOUT fails with one line} -body {
     stub_sense {RBL VDD VSS}
 } -returnCodes error -result {bench netlist: sense_inv has no port DOUT}

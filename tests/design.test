@@ -103,6 +103,21 @@ foreach {name description expected} {
     } -match glob -result $expected
 }
 
+# HOLD TIME AND ROWS
+foreach {name description expected} {
+    hold_zero   {t_hold_us 0}        {design file *: t_hold_us is 0; allowed: above 0 up to 1000}
+    hold_max    {t_hold_us 1000}     loaded
+    hold_over   {t_hold_us 1000.5}   {design file *: t_hold_us is 1000.5; allowed: above 0 up to 1000}
+    rows_low    {rows 1}             {design file *: rows is 1; allowed: a whole number from 2 to 1024}
+    rows_max    {rows 1024}          loaded
+    rows_over   {rows 1025}          {design file *: rows is 1025; allowed: a whole number from 2 to 1024}
+    rows_half   {rows 16.5}          {design file *: rows is 16.5; allowed: a whole number from 2 to 1024}
+} {
+    test design-$name "hold time and rows: $description" -body {
+        load_case design_$name
+    } -match glob -result $expected
+}
+
 # COLUMN PERIPHERY
 foreach {name description expected} {
     sense_p_short   {sense_p_l 0.3 under the lmin of pfet_01v8_lvt} {design file *: sense_p_l 0.3 is below the lmin 0.35 of pfet_01v8_lvt}

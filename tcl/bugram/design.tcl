@@ -1,10 +1,10 @@
 namespace eval ::bugram::design {
     variable keys {
         2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
-            pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
+            t_hold_us rows pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
     }
     variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
-        pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
+        t_hold_us rows pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
 
     # Column periphery: the precharge device and the sense inverter
     variable periphery {pre pfet_01v8 sense_p pfet_01v8_lvt sense_n nfet_01v8}
@@ -91,6 +91,21 @@ proc ::bugram::design::load {block {file ""}} {
         set window [dict get $design t_window_ns]
         if {$sense <= 0 || $sense > $window} {
             error "design file $file: t_sense_ns is $sense; allowed: above 0 up to t_window_ns ($window)"
+        }
+    }
+
+    # The hold bench steps at most 50 ns through the hold, so a hold above
+    # 1 ms would cost more than 20000 steps.
+    if {[dict exists $design t_hold_us]} {
+        set hold [dict get $design t_hold_us]
+        if {$hold <= 0 || $hold > 1000} {
+            error "design file $file: t_hold_us is $hold; allowed: above 0 up to 1000"
+        }
+    }
+    if {[dict exists $design rows]} {
+        set rows [dict get $design rows]
+        if {![string is integer -strict $rows] || $rows < 2 || $rows > 1024} {
+            error "design file $file: rows is $rows; allowed: a whole number from 2 to 1024"
         }
     }
 

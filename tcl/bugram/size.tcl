@@ -1133,7 +1133,10 @@ proc ::bugram::size::write {file options result} {
     dict set values v1_min [dict get $options -v1min]
     dict set values v0_max [dict get $options -v0max]
     dict set values t_sense_ns [format %g [expr {[dict get $options -tsense] * 1e9}]]
-    foreach key {t_window_ns pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm} {
+    dict set values t_window_ns [dict get $carried t_window_ns]
+    dict set values t_hold_us [format %g [expr {[dict get $options -tret] * 1e6}]]
+    dict set values rows [dict get $options -rows]
+    foreach key {pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm} {
         dict set values $key [dict get $carried $key]
     }
     set predicted [dict create samples [dict get $options -samples] area_um2 [format %.4f [dict get $result area]]]
