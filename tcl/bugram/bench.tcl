@@ -17,6 +17,9 @@ namespace eval ::bugram::bench {
     # Cells that the decks take from the extracted layout
     variable extracted {gc2t_tile gc2t_array}
 
+    # The read column of benches/read.sch stacks four gc2t_array, 16 rows
+    variable column_rows 16
+
     variable progress
 }
 
@@ -114,6 +117,16 @@ proc ::bugram::bench::command_line {block options} {
 
 # Seed of mismatch sample k: every sample of a call has its own, and none
 # is a seed of the sign-off run's samples.
+# A design sized for another column height than the read bench's is refused,
+# because its read figures would be benched on a column it was not sized for.
+proc ::bugram::bench::column {command design source} {
+    variable column_rows
+    set rows [dict get $design rows]
+    if {$rows != $column_rows} {
+        error "$command: $source is sized for $rows rows; allowed: $column_rows, the rows of the read column in benches/read.sch"
+    }
+}
+
 proc ::bugram::bench::seed_of {seed sample} {
     return [expr {1000 * $seed + $sample}]
 }
