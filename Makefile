@@ -13,7 +13,7 @@ LOAD_DESIGN = echo 'lappend auto_path tcl; package require bugram; \
 	if {[catch {::bugram::design::load gc2t} message]} {puts stderr "design: $$message"; exit 1}' | $(TCLSH)
 NO_MARK = ! grep -n '__?\|=?\|^\.param.*?' $@
 
-.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid size sizefault test pending clean cace extracted bench benchcheck
+.PHONY: all layout netlist benches unit signoff coupling sizing crosscheck report grid size sizefault test pending clean cace extracted bench benchmark benchcheck
 
 all: layout netlist benches
 
@@ -66,9 +66,14 @@ extracted: layout
 	signoff extract signoff/gc2t.toml gc2t_tile gc2t_array --out $(BUILD)/signoff/gc2t.bench
 
 # BENCH THROUGH CACE OR PLAIN NGSPICE
-# The user's bench call ends with compare. benchcheck needs a sign-off run.
+# bench is the short call that CI runs, and benchmark the user's full call,
+# which writes the committed reports/gc2t/bench.md and takes many minutes.
+# benchcheck needs a sign-off run.
 bench: cace
 	tests/bench_call.sh
+
+benchmark: cace
+	bin/bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11
 
 benchcheck: cace
 	$(TCLSH) tests/bench_check.tcl

@@ -307,27 +307,97 @@ foreach {name edits options expected} {
 
 # VERDICTS
 test cace-verdicts-pass {a summary where every figure passes} -body {
-    ::bugram::cace::verdicts [file join $cace_case summary.md]
+    ::bugram::cace::verdicts [file join $cace_case summary.md] $cace_small
 } -result {}
 
-test cace-verdicts-fail {a figure beyond its limit is listed} -body {
+test cace-verdicts-fail {a figure beyond its limit is listed by its parameter} -body {
     set folder [cace_copy fail {{summary.md "          any |      4.424 |   Pass" "          any |      4.424 |   Fail"}}]
-    ::bugram::cace::verdicts [file join $folder summary.md]
-} -result {{{write at tt, nominal devices} t90_ns}}
+    ::bugram::cace::verdicts [file join $folder summary.md] $cace_small
+} -result {{write_tt t90_ns}}
 
 test cace-verdicts-error {a parameter that did not run is refused} -body {
     set folder [cace_copy error {{summary.md "      1.7 |   Pass" "      1.7 |   Error"}}]
-    cace_error {::bugram::cace::verdicts [file join $folder summary.md]}
+    cace_error {::bugram::cace::verdicts [file join $folder summary.md] $cace_small}
 } -match glob -result {cace: CACE gives write at tt, nominal devices the status Error*}
 
 test cace-verdicts-garbled {a row of the wrong width is refused} -body {
     set folder [cace_copy columns {{summary.md "| ngspice              | t90_ns " "| t90_ns "}}]
-    cace_error {::bugram::cace::verdicts [file join $folder summary.md]}
+    cace_error {::bugram::cace::verdicts [file join $folder summary.md] $cace_small}
 } -match glob -result {cace: */summary.md has a row of 9 columns, not 10: *}
 
 test cace-verdicts-missing {a missing summary is refused} -body {
-    cace_error {::bugram::cace::verdicts [file join $cace_scratch none summary.md]}
+    cace_error {::bugram::cace::verdicts [file join $cace_scratch none summary.md] $cace_small}
 } -match glob -result {cace: no summary */none/summary.md}
+
+test cace-verdicts-no-row {a figure without a row in the summary is refused} -body {
+    set folder [cace_copy no_row {}]
+    set file [file join $folder summary.md]
+    cace_write $file [regsub {(?n)^\| retention at tt, nominal devices \| ngspice +\| lower_bound .*\n} [cace_read $file] ""]
+    cace_error {::bugram::cace::verdicts $file $cace_small}
+} -match glob -result {cace: */summary.md has no row of lower_bound in 'retention at tt, nominal devices'}
+
+test cace-verdicts-unknown-row {a row of a figure that the call does not keep is refused} -body {
+    set folder [cace_copy unknown_row {{summary.md "| retention at tt, nominal devices | ngspice              | lower_bound " "| retention at tt, nominal devices | ngspice              | lower_bound_v "}}]
+    cace_error {::bugram::cace::verdicts [file join $folder summary.md] $cace_small}
+} -match glob -result {cace: */summary.md has a row of lower_bound_v in 'retention at tt, nominal devices', which the call does not run}
+
+test cace-verdicts-other-call {a summary of another call is refused} -body {
+    set options [::bugram::bench::Options {-corners tt -mc 2 -seed 11 -benches write}]
+    cace_error {::bugram::cace::verdicts [file join $cace_case summary.md] $options}
+} -match glob -result {cace: */summary.md has a row of tret_us in 'retention at tt, nominal devices', which the call does not run}
+
+test cace-verdicts-short {a summary without a parameter of the call is refused} -body {
+    set options [::bugram::bench::Options {-corners tt -mc 2 -seed 11 -benches {write retention hold}}]
+    cace_error {::bugram::cace::verdicts [file join $cace_case summary.md] $options}
+} -match glob -result {cace: */summary.md has no row of margin1_mv in 'hold at tt, nominal devices'}
+
+test cace-verdicts-twice {a figure with two rows is refused} -body {
+    set folder [cace_copy twice {{summary.md "| write at tt, nominal devices | ngspice              | vstress_v " "| write at tt, nominal devices | ngspice              | t90_ns "}}]
+    cace_error {::bugram::cace::verdicts [file join $folder summary.md] $cace_small}
+} -match glob -result {cace: */summary.md has two rows of t90_ns in 'write at tt, nominal devices'}
+
+# LIMITS OF A CALL
+test cace-table {the limits, notes and stretch rows of each parameter of a call} -body {
+    set table [::bugram::cace::table gc2t $cace_small]
+    list [dict keys $table] [dict get $table write_tt limits] [dict get $table retention_tt limits] \
+        [dict get $table retention_tt_mc limits] [dict get $table retention_tt stretch] [dict get $table retention_tt_mc stretch]
+} -result {{write_tt write_tt_mc retention_tt retention_tt_mc} {t90_ns {any any {}} vstress_v {any 1.95 stress}} {tret_us {100 any retention_nominal} lower_bound {any any {}} v0_release_v {any any {}} v1_release_v {any any {}}} {tret_us {100 any retention} lower_bound {any any {}} v0_release_v {any any {}} v1_release_v {any any {}}} {retention_tt_1ms retention_85c} {}}
+
+foreach {name line expected} {
+    min_word      {min = "ten"}     {min 'ten', not a number}
+    max_nan       {max = nan}       {max 'nan', not a number}
+    max_inf       {max = inf}       {max 'inf', not a number}
+    samples_word  {samples = "40x"} {samples '40x', not a whole number}
+    stretch_word  {stretch = "yes"} {stretch 'yes', not true or false}
+} {
+    test cace-rows-limit-$name "a garbled limit is refused ($line)" -body {
+        set file [cace_write [file join $cace_scratch toml $name.toml] "\[\[spec\]\]\nname = \"hold_1\"\nfigure = \"hold.margin1_mv\"\n$line\n"]
+        cace_error {::bugram::cace::rows $file}
+    } -match glob -result "cace: row hold_1 of */$name.toml has $expected"
+}
+
+# THE CACE PATH'S VERDICTS
+# The committed run with vstress_v of the nominal write at tt raised to
+# 1.96 V, above the 1.95 V of the row stress, and the summary's verdict of it.
+proc cace_path {name status} {
+    set folder [cace_copy $name [list \
+        {parameters/write_tt/run_0/ngspice_stdout.out {vstress_v = 1.7} {vstress_v = 1.96}} \
+        [list summary.md "|         1.95 |        1.7 |   Pass" "|         1.95 |       1.96 |   $status"]]]
+    set failed [::bugram::cace::verdicts [file join $folder summary.md] $::cace_small]
+    set records [::bugram::bench::Sorted [::bugram::cace::results gc2t $::cace_small $folder] $::cace_small]
+    return [::bugram::bench::verdicts [::bugram::cace::table gc2t $::cace_small] $records cace $failed]
+}
+
+set cace_left {{bench: retention_tt_1ms: a stretch row, which gates nothing, left to signoff} {bench: retention_85c: a stretch row, which gates nothing, left to signoff}}
+
+test cace-path-beyond {the CACE path prints a figure beyond its limit as the plain path does} -body {
+    cace_path beyond Fail
+} -result [list {bench: write.vstress_v at tt nominal is 1.96, above its maximum 1.95 (stress)} {*}$cace_left]
+
+test cace-path-differ {a summary that passes a figure judged beyond its limit is named} -body {
+    cace_path differ Pass
+} -result [list {bench: write.vstress_v at tt nominal is 1.96, above its maximum 1.95 (stress)} {*}$cace_left \
+    {bench: CACE's verdicts differ from the limits judged here, failed by the limits here alone: vstress_v in write_tt}]
 
 # RUN
 test cace-run-no-venv {a missing CACE venv is refused before anything runs} -setup {

@@ -29,6 +29,12 @@ proc compare_lines {text} {
     return [lmap line [split [string trimright $text \n] \n] {regsub -all { +} $line " "}]
 }
 
+# The rows of the table alone
+proc compare_rows {text} {
+    set lines [compare_lines $text]
+    return [lrange $lines 3 [lsearch -start 3 -exact $lines ""]-1]
+}
+
 proc compare_table {design} {
     set records [dict get [::bugram::compare::read_results $::compare_results] records]
     return [::bugram::compare::table $design $records]
@@ -70,6 +76,13 @@ test compare-ratio-both-zero {both zero count as a ratio of 1} -body {
     list $ratio [::bugram::compare::flagged $ratio]
 } -result {1.0 0}
 
+test compare-ratio-never {never against a finite figure is flagged on either side, and both never agree} -body {
+    set values [lmap pair {{never 17.2} {6.9 never} {never never} {never 0} {0 never}} {
+        ::bugram::compare::ratio {*}$pair
+    }]
+    list $values [lmap ratio $values {::bugram::compare::flagged $ratio}]
+} -result {{Inf 0.0 1.0 Inf 0.0} {1 1 0 1 1}}
+
 test compare-flag-garbled {a ratio that is not a number is flagged} -body {
     lmap ratio {NaN abc 1.2x {}} {::bugram::compare::flagged $ratio}
 } -result {1 1 1 1}
@@ -85,6 +98,11 @@ foreach {name sense records expected} {
     samples_small_middle   small {{f fs 1 -2} {f ss 7 7.5} {f tt 2 3.5}} {f ss 7 7.5}
     samples_small_reversed small {{f tt 2 3.5} {f ss 7 7.5} {f fs 1 -2}} {f ss 7 7.5}
     equal_first_kept       large {{f tt nominal 2} {f fs nominal 2}} {f tt nominal 2}
+    never_small_rising     small {{f tt nominal 3.5} {f ss nominal never}} {f ss nominal never}
+    never_small_falling    small {{f ss nominal never} {f tt nominal 3.5}} {f ss nominal never}
+    never_large_rising     large {{f tt nominal 3.5} {f fs nominal never}} {f tt nominal 3.5}
+    never_large_falling    large {{f fs nominal never} {f tt nominal 3.5}} {f tt nominal 3.5}
+    never_equal_first_kept small {{f tt nominal never} {f fs nominal never}} {f tt nominal never}
 } {
     test compare-pick-$name "worst $sense of $records" -body {
         ::bugram::compare::pick $sense $records
@@ -127,9 +145,10 @@ foreach {name message} {
     three_fields       {line 4 'retention.tret_us,fs,20000' has 3 fields, not 4}
     five_fields        {line 4 'retention.tret_us,fs,nominal,20000,us' has 5 fields, not 4}
     blank_line         {line 4 '' has 0 fields, not 4}
-    word_value         {line 4 'retention.tret_us,fs,nominal,long': value 'long' is not a finite number}
-    nan_value          {line 4 'retention.tret_us,fs,nominal,nan': value 'nan' is not a finite number}
-    overflow_value     {line 4 'retention.tret_us,fs,nominal,1e999': value '1e999' is not a finite number}
+    word_value         {line 4 'retention.tret_us,fs,nominal,long': value 'long' is neither a finite number nor never}
+    nan_value          {line 4 'retention.tret_us,fs,nominal,nan': value 'nan' is neither a finite number nor never}
+    overflow_value     {line 4 'retention.tret_us,fs,nominal,1e999': value '1e999' is neither a finite number nor never}
+    inf_value          {line 4 'retention.tret_us,fs,nominal,inf': value 'inf' is neither a finite number nor never}
     unknown_corner     {line 4 'retention.tret_us,xx,nominal,20000': unknown corner 'xx'; allowed: tt, ss, ff, sf, fs}
     zero_sample        {line 4 'retention.tret_us,fs,0,20000': sample '0' is neither nominal nor a whole number from 1}
     word_sample        {line 4 'retention.tret_us,fs,first,20000': sample 'first' is neither nominal nor a whole number from 1}
@@ -159,16 +178,54 @@ test compare-unmapped-only {results without a compared figure fail} -body {
     ::bugram::compare::report gc2t $compare_design [compare_case unmapped_only.csv]
 } -returnCodes error -match glob -result {compare: results file tests/cases/compare/unmapped_only.csv holds none of the figures compared: retention.v0_release_v, *, hold.margin0_mv}
 
-# DESIGN FILE
-test compare-unpredicted-corner {a simulated corner that the design does not predict fails} -body {
-    ::bugram::compare::report gc2t $compare_design [compare_case unpredicted_corner.csv]
-} -returnCodes error -result {compare: design file tests/cases/compare/design.tcl predicts nothing at ff, where the results simulate retention_us}
+# ONE SIDE ONLY
+test compare-unpredicted-corner {a simulated corner that the design lacks is listed beside predicted corners not simulated} -body {
+    set lines [compare_lines [::bugram::compare::report gc2t $compare_design [compare_case unpredicted_corner.csv]]]
+    lrange $lines 2 end
+} -result {{figure bench figure line predicted simulated ratio} {retention_us retention.tret_us tt 130000 104000 1.25} {} {predicted at ss but not simulated, so no worst lines: retention_us} {simulated at ff, a corner not predicted: retention_us} {predicted at fs but not simulated, so no worst lines: retention_us} {} {0 of 1 lines flagged beyond a factor of 1.5}}
 
-test compare-unpredicted-figure {a simulated figure that the corner does not predict fails} -body {
-    set design [::bugram::design::load gc2t $compare_design]
-    dict unset design predicted tt retention_us
-    compare_table $design
-} -returnCodes error -result {compare: the design predicts no retention_us at tt, where the results simulate it}
+# A design for ss and fs against a bench of tt, ss and fs: tt is listed, and
+# the worst lines stand for ss and fs on both sides.
+test compare-fewer-corners {a design for fewer corners lists the corner it lacks and keeps its worst lines} -body {
+    set text [::bugram::compare::report gc2t [compare_case design_no_tt.tcl] $compare_results]
+    set rows [compare_rows $text]
+    set lines [compare_lines $text]
+    list [lsearch -all -inline -glob $rows "* tt *"] [lsearch -inline -glob $lines "simulated at*"] \
+        [llength [lsearch -all -glob $rows "* worst corner *"]] [lsearch -inline -glob $lines "* lines flagged*"]
+} -result {{} {simulated at tt, a corner not predicted: zero_v, retention_us, t90_ns, sep_mv} 4 {3 of 14 lines flagged beyond a factor of 1.5}}
+
+# 5000 us at tt would be the simulated worst, but tt is not predicted.
+test compare-fewer-corners-worst {the simulated worst is picked over the predicted corners only} -body {
+    set design [::bugram::design::load gc2t [compare_case design_no_tt.tcl]]
+    set records {{retention.tret_us tt nominal 5000} {retention.tret_us ss nominal 85000} {retention.tret_us fs nominal 20000}}
+    lsearch -inline -glob [compare_lines [::bugram::compare::table $design $records]] "* worst corner *"
+} -result {retention_us retention.tret_us worst corner 37000 at fs 20000 at fs 1.85 flagged}
+
+test compare-unpredicted-figure {a simulated figure that a predicted corner lacks is listed} -body {
+    set text [::bugram::compare::report gc2t [compare_case design_no_tt_retention.tcl] $compare_results]
+    list [lsearch -all -inline -glob [compare_rows $text] "retention_us *"] [lsearch -inline -glob [compare_lines $text] "simulated at*"]
+} -result {{{retention_us retention.tret_us ss 107000 85000 1.26} {retention_us retention.tret_us fs 37000 20000 1.85 flagged} {retention_us retention.tret_us worst corner 37000 at fs 20000 at fs 1.85 flagged} {retention_us retention.tret_us worst sample 14000 at fs 12000 at fs sample 2 of 3 1.17}} {simulated at tt but not predicted there: retention_us}}
+
+# NEVER
+# tacc_ns: 6.9 against never at tt, never against 17.2 at ss and never on
+# both sides at fs. The worst corner is never on both sides, and size's
+# worst sample never stands against the simulated 41.0 (ss sample 2, the
+# greatest of 30.5, 41.0 and 35.2).
+test compare-never {never on either side against a finite figure is flagged, and never against never is not} -body {
+    set lines [compare_lines [::bugram::compare::report gc2t [compare_case design_never.tcl] [compare_case results_never.csv]]]
+    lrange $lines 3 end
+} -result {{tacc_ns read.access_ns tt 6.900 never 0 flagged} {tacc_ns read.access_ns ss never 17.20 inf flagged} {tacc_ns read.access_ns fs never never 1} {tacc_ns read.access_ns worst corner never at ss never at tt 1} {tacc_ns read.access_ns worst sample never at ss 41.00 at ss sample 2 of 3 inf flagged} {} {3 of 5 lines flagged beyond a factor of 1.5} {tacc_ns read.access_ns tt 6.900 never 0 flagged} {tacc_ns read.access_ns ss never 17.20 inf flagged} {tacc_ns read.access_ns worst sample never at ss 41.00 at ss sample 2 of 3 inf flagged}}
+
+test compare-never-worst {never in the worst entry against a finite simulated worst is flagged} -body {
+    set design [::bugram::design::load gc2t [compare_case design_never.tcl]]
+    set records {{read.access_ns tt nominal 7.5} {read.access_ns ss nominal 17.2} {read.access_ns fs nominal 13.1}}
+    lsearch -inline -glob [compare_lines [::bugram::compare::table $design $records]] "* worst corner *"
+} -result {tacc_ns read.access_ns worst corner never at ss 17.20 at ss inf flagged}
+
+# DESIGN FILE
+test compare-rows {a design sized for other rows than the read column fails} -body {
+    ::bugram::compare::report gc2t [compare_case design_rows_64.tcl] $compare_results
+} -returnCodes error -result {compare: design file tests/cases/compare/design_rows_64.tcl is sized for 64 rows; allowed: 16, the rows of the read column in benches/read.sch}
 
 test compare-no-worst {a design without a worst entry fails} -body {
     ::bugram::compare::report gc2t [compare_case design_no_worst.tcl] $compare_results
@@ -196,7 +253,13 @@ test compare-prediction-garbled {a prediction that is not a number fails} -body 
     set design [::bugram::design::load gc2t $compare_design]
     dict set design predicted tt retention_us {1.3e+05 some}
     compare_table $design
-} -returnCodes error -result {compare: the design predicts retention_us at tt as '1.3e+05 some', not a number or a pair of numbers}
+} -returnCodes error -result {compare: the design predicts retention_us at tt as '1.3e+05 some', not one or two values, each a number or never}
+
+test compare-corner-garbled {a corner entry that is not figures and values fails} -body {
+    set design [::bugram::design::load gc2t $compare_design]
+    dict set design predicted ss {zero_v 0.21 retention_us}
+    compare_table $design
+} -returnCodes error -result {compare: the design predicts 'zero_v 0.21 retention_us' at ss, not a list of figures and values}
 
 test compare-prediction-mixed {a pair at one corner and a number at another fails} -body {
     set design [::bugram::design::load gc2t $compare_design]
@@ -236,9 +299,9 @@ test compare-table-lines {every line of the table, in the order of the mapping} 
 
 test compare-partial {results that lack a predicted corner give no worst lines, and say so} -body {
     set lines [compare_lines [::bugram::compare::report gc2t $compare_design [compare_case results_no_ss.csv]]]
-    list [llength [lsearch -all -glob $lines "* worst *"]] [lsearch -inline -glob $lines "no worst-corner*"] \
+    list [llength [lsearch -all -regexp $lines { worst (corner|sample) }]] [lsearch -inline -glob $lines "predicted at*"] \
         [lsearch -inline -glob $lines "* lines flagged*"]
-} -result {0 {no worst-corner or worst-sample line for zero_v, retention_us, t90_ns, sep_mv: the results lack the predicted corners ss} {3 of 8 lines flagged beyond a factor of 1.5}}
+} -result {0 {predicted at ss but not simulated, so no worst lines: zero_v, retention_us, t90_ns, sep_mv} {3 of 8 lines flagged beyond a factor of 1.5}}
 
 test compare-header {the header names both files and the calls that wrote them} -body {
     lindex [split [::bugram::compare::report gc2t $compare_design $compare_results] \n] 0
@@ -249,6 +312,20 @@ test compare-shell-flags {bin/bugram exits 0 with flagged lines} -body {
     lassign [compare_shell compare gc2t -design $compare_design -results $compare_results] code output
     list $code [llength [lsearch -all [split $output \n] "retention_us *flagged"]]
 } -result {0 4}
+
+test compare-shell-fewer-corners {bin/bugram exits 0 on a design for fewer corners, and lists the corner it lacks} -body {
+    lassign [compare_shell compare gc2t -design [compare_case design_no_tt.tcl] -results $compare_results] code output
+    list $code [lsearch -all -inline [split $output \n] "simulated at*"]
+} -result {0 {{simulated at tt, a corner not predicted: zero_v, retention_us, t90_ns, sep_mv}}}
+
+test compare-shell-never {bin/bugram exits 0 on never on both sides} -body {
+    lassign [compare_shell compare gc2t -design [compare_case design_never.tcl] -results [compare_case results_never.csv]] code output
+    list $code [lsearch -inline [split $output \n] "* lines flagged*"]
+} -result {0 {3 of 5 lines flagged beyond a factor of 1.5}}
+
+test compare-shell-rows {bin/bugram exits 1 with one line on a design for other rows} -body {
+    compare_shell compare gc2t -design [compare_case design_rows_64.tcl] -results $compare_results
+} -result {1 {bugram: compare: design file tests/cases/compare/design_rows_64.tcl is sized for 64 rows; allowed: 16, the rows of the read column in benches/read.sch}}
 
 test compare-shell-garbled {bin/bugram exits 1 with one line on a garbled results file} -body {
     compare_shell compare gc2t -design $compare_design -results [compare_case word_sample.csv]

@@ -103,7 +103,7 @@ foreach {name description expected} {
     } -match glob -result $expected
 }
 
-# HOLD TIME AND ROWS
+# HOLD TIME, ROWS AND CLAMP MARGIN
 foreach {name description expected} {
     hold_zero   {t_hold_us 0}        {design file *: t_hold_us is 0; allowed: above 0 up to 1000}
     hold_max    {t_hold_us 1000}     loaded
@@ -112,8 +112,11 @@ foreach {name description expected} {
     rows_max    {rows 1024}          loaded
     rows_over   {rows 1025}          {design file *: rows is 1025; allowed: a whole number from 2 to 1024}
     rows_half   {rows 16.5}          {design file *: rows is 16.5; allowed: a whole number from 2 to 1024}
+    margin_negative {clamp_margin_mv -1}  {design file *: clamp_margin_mv is -1; allowed: 0 up to VDD (900 mV)}
+    margin_max      {clamp_margin_mv 900} loaded
+    margin_over     {clamp_margin_mv 900.5} {design file *: clamp_margin_mv is 900.5; allowed: 0 up to VDD (900 mV)}
 } {
-    test design-$name "hold time and rows: $description" -body {
+    test design-$name "hold time, rows and clamp margin: $description" -body {
         load_case design_$name
     } -match glob -result $expected
 }

@@ -164,7 +164,7 @@ test size-travel-off-slice {Travel to a level whose bias the slice lacks fails} 
     ::bugram::size::Travel [slice_cell 0] 0.295 0.45 0.9 0.9 0
 } -cleanup {
     forget_tables
-} -returnCodes error -match glob -result {tables: SN * V needs a bias past the grid}
+} -returnCodes error -match glob -result {tables: SN * V needs a bias past the grid: V* V lies past the grid (* V to * V)}
 
 # OPTIONS
 # Every case names a -write file and an empty -tables folder first, so that
@@ -244,7 +244,7 @@ test size-write-load {a written design loads with its predicted figures} -setup 
     set file [file join $scratch design.tcl]
     file delete $file
 } -body {
-    set options [::bugram::size::Options {-corners {ss fs}}]
+    set options [::bugram::size::Options {-corners {ss fs} -tret 10u -rows 32}]
     ::bugram::size::write $file $options $result
     set channel [open $file]
     set first [lindex [split [read $channel] \n] 0]
@@ -253,13 +253,96 @@ test size-write-load {a written design loads with its predicted figures} -setup 
     set predicted [dict get $design predicted]
     list [string match "# Written by bugram size *" $first] \
         [dict get $design vneg] [dict get $design mw_w] [dict get $design t_sense_ns] \
+        [dict get $design t_hold_us] [dict get $design rows] [dict get $design clamp_margin_mv] \
         [dict get $predicted samples] [dict get $predicted area_um2] \
         [dict get $predicted ss retention_us] [dict get $predicted fs retention_us] [dict get $predicted fs zero_v]
-} -result {1 -0.80 0.42 60 40 3.8951 {1.296e+05 1.157e+05} {4.28e+04 never} 0.1568}
+} -result {1 -0.80 0.42 60 10 32 50 40 3.8951 {1.296e+05 1.157e+05} {4.28e+04 never} 0.1568}
 
 forget_tables
 rename size_error {}
 
+
+# LIMITS OF THE SEARCH
+# Figures of one corner that meet every limit, changed one at a time to just
+# past a limit. The clamp bound at sf is the trip 561 mV less the margin of
+# 50 mV, and at fs the trip 772 mV less 50 mV.
+proc corner_figures {corner args} {
+    set figures [dict create zero_v 0.2 one_v 1.05 stress_v 1.7 \
+        retention_us {nominal 1e5 worst 5e4} t90_ns {nominal 10 worst 12} sep_mv {nominal 300 worst 250} \
+        tacc_ns {nominal 20 worst 30} vclamp_mv {nominal 480 worst 500} iclamp_ua {nominal 1 worst 0.5} \
+        margin1_mv {nominal 20 worst 10} margin0_mv {nominal 100 worst 100}]
+    foreach {path value} $args {
+        dict set figures {*}$path $value
+    }
+    return [::bugram::size::Breaks [::bugram::size::Options {}] $corner $figures]
+}
+
+foreach {name corner change expected} {
+    clean_ss       ss {}                             {}
+    clean_sf       sf {}                             {}
+    access_at      ss {{tacc_ns worst} 40}           {}
+    access_past    ss {{tacc_ns worst} 40.01}        {{access worst 40.01 ns at ss}}
+    access_never   ss {{tacc_ns worst} inf}          {{access worst never ns at ss}}
+    access_other   sf {{tacc_ns worst} 45}           {}
+    clamp_at       sf {{vclamp_mv worst} 511}        {}
+    clamp_past     sf {{vclamp_mv worst} 512}        {{clamp worst 512 mV at sf, above 511 mV}}
+    clamp_trip     sf {{vclamp_mv nominal} 562}      {{clamp nominal 562 mV at sf, above 511 mV}}
+    clamp_fs_at    fs {{vclamp_mv worst} 722}        {}
+    clamp_fs_past  fs {{vclamp_mv worst} 723}        {{clamp worst 723 mV at fs, above 722 mV}}
+} {
+    test size-breaks-$name "limits of one corner: $name" -body {
+        corner_figures $corner {*}$change
+    } -result $expected
+}
+
+foreach {name area expected} {
+    at    6     {}
+    past  6.01  {{area 6.01 um2 a bit}}
+} {
+    test size-area-$name "the bitcell area goal at $area um2" -body {
+        ::bugram::size::Oversized $area
+    } -result $expected
+}
+
+# CLOSEST CANDIDATE
+# Failures that were never evaluated in full keep their own reasons. A
+# candidate that passed the quick check is closer than one that did not, and
+# among those the one with fewer broken limits, in either order.
+set quick_failure {{0.42 0.15 0.42 0.15 -0.3 0} {{retention worst 50 us at fs}} quick}
+set area_failure {{1.26 0.5 1.26 0.5 any any} {{area 7.6 um2 a bit}} area}
+set two_failure {{0.42 0.35 0.42 0.25 -0.9 0} {{access worst 46.3 ns at ss} {clamp worst 565.7 mV at sf, above 511 mV}} check}
+set one_failure {{0.42 0.25 0.42 0.25 -0.8 0} {{access worst 41 ns at ss}} check}
+foreach {name failures expected} [list \
+    fewer_first  [list $quick_failure $one_failure $two_failure $area_failure] {MW 0.42/0.25 um, MR 0.42/0.25 um, VNEG -0.8 V, metal 0 fF, breaks access worst 41 ns at ss} \
+    fewer_second [list $area_failure $two_failure $one_failure $quick_failure] {MW 0.42/0.25 um, MR 0.42/0.25 um, VNEG -0.8 V, metal 0 fF, breaks access worst 41 ns at ss} \
+    area_only    [list $area_failure] {MW 1.26/0.5 um, MR 1.26/0.5 um, breaks area 7.6 um2 a bit} \
+] {
+    test size-closest-$name "the closest candidate and its broken limits ($name)" -body {
+        set text [::bugram::size::Closest [::bugram::size::Options {}] {} $failures 0 0 ""]
+        list [string match "none of [llength $failures] drawable sizes meets the limits (*" $text] \
+            [regexp -inline {the closest, .*$} $text]
+    } -result [list 1 [list "the closest, $expected"]]
+}
+
+test size-closest-off-grid {candidates that left the grid are counted with the bias of the first} -body {
+    ::bugram::size::Closest [::bugram::size::Options {}] {} {} 0 3 \
+        {{0.42 0.15 0.42 0.15 -0.3 0} {tables: SN 0.02 V needs a bias past the grid: VBS -1 V lies past the grid (-0.9 V to 0.9 V)}}
+} -result {no drawable size could be predicted; 3 left the table grid, first MW 0.42/0.15 um, MR 0.42/0.15 um, VNEG -0.3 V, metal 0 fF: SN 0.02 V needs a bias past the grid: VBS -1 V lies past the grid (-0.9 V to 0.9 V)}
+
+# SUPPLY
+# The periphery's trip and load were measured at 0.9 V only.
+foreach {name arguments} {
+    low   {-vdd 0.8 -v1min 0.72 -v0max 0.3}
+    high  {-vdd 1.0}
+} {
+    test size-supply-$name "a supply without a periphery table is refused: $arguments" -body {
+        ::bugram::size::Options $arguments
+    } -returnCodes error -match glob -result {size: -vdd is * V, where the sense trip and bit-line load were not measured; allowed: 0.9 V}
+}
+
+test size-supply-measured {0.9 V written as 0.90 is taken} -body {
+    dict get [::bugram::size::Options {-vdd 0.90}] -vdd
+} -result 0.90
 
 # VNEG SEARCH
 test size-vneg-range {VNEG runs from -0.3 V to -0.95 V in 50 mV steps and stops short of the stress bound} -body {

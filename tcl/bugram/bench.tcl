@@ -24,10 +24,14 @@ namespace eval ::bugram::bench {
 }
 
 # OPTIONS
+# bench exits by its runs. Figures beyond their limits are printed for
+# signoff to judge, and compare's flags and errors leave the status alone.
 proc ::bugram::bench::run {args} {
     set block [::bugram::options::block bench $args]
     set options [Options [lrange $args 1 end]]
+    column bench [::bugram::design::load $block] "design file designs/$block.tcl"
     ::bugram::options::pdk_root bench
+    set table [::bugram::cace::table $block $options]
     set command [command_line $block $options]
     set started [clock seconds]
 
@@ -37,10 +41,11 @@ proc ::bugram::bench::run {args} {
     set path [dict get $options -path]
     set why ""
     set records ""
+    set failed ""
     if {$path in {auto cace}} {
         puts "bench: running CACE on cace/$block.yaml"
         flush stdout
-        if {[catch {Sorted [::bugram::cace::run $block $options] $options} result]} {
+        if {[catch {Sorted [::bugram::cace::run $block $options failed] $options} result]} {
             if {$path eq "cace"} {
                 error "bench: CACE failed: $result"
             }
@@ -59,8 +64,16 @@ proc ::bugram::bench::run {args} {
     set seconds [expr {[clock seconds] - $started}]
     report $block $options $command $ran $why $records $seconds
     puts "bench: path $ran, [llength $records] figures in $seconds s, written to reports/$block/bench.csv and bench.md"
+    foreach line [verdicts $table $records $ran $failed] {
+        puts $line
+    }
     flush stdout
-    return [::bugram::compare::run $block]
+
+    if {[catch {::bugram::compare::run $block} message]} {
+        puts "bench: $message"
+        flush stdout
+    }
+    return 0
 }
 
 proc ::bugram::bench::Options {arguments} {
@@ -115,8 +128,6 @@ proc ::bugram::bench::command_line {block options} {
     return $words
 }
 
-# Seed of mismatch sample k: every sample of a call has its own, and none
-# is a seed of the sign-off run's samples.
 # A design sized for another column height than the read bench's is refused,
 # because its read figures would be benched on a column it was not sized for.
 proc ::bugram::bench::column {command design source} {
@@ -127,6 +138,8 @@ proc ::bugram::bench::column {command design source} {
     }
 }
 
+# Seed of mismatch sample k: every sample of a call has its own, and none
+# is a seed of the sign-off run's samples.
 proc ::bugram::bench::seed_of {seed sample} {
     return [expr {1000 * $seed + $sample}]
 }
@@ -343,6 +356,95 @@ proc ::bugram::bench::Sorted {records options} {
     return $sorted
 }
 
+# LIMITS
+# Every record of either path against the limits of its parameter in the
+# datasheet, as {figure corner sample value side limit rows parameter} for
+# each one beyond a limit.
+proc ::bugram::bench::judge {table records} {
+    set parameter_of {}
+    dict for {name parameter} $table {
+        dict set parameter_of [list [dict get $parameter bench] [dict get $parameter corner] [dict get $parameter kind]] $name
+    }
+    set beyond {}
+    foreach record $records {
+        lassign $record figure corner sample value
+        set where "$figure at $corner, sample $sample"
+        if {![regexp {^([^.]+)\.(.+)$} $figure -> bench name]} {
+            error "bench: no bench in the figure of $where"
+        }
+        set kind [expr {$sample eq "nominal" ? "nominal" : "mc"}]
+        set key [list $bench $corner $kind]
+        if {![dict exists $parameter_of $key]} {
+            error "bench: the datasheet has no limits of $where"
+        }
+        set parameter [dict get $parameter_of $key]
+        set limits [dict get $table $parameter limits]
+        if {![dict exists $limits $name]} {
+            error "bench: the datasheet has no limits of $where"
+        }
+        if {![::bugram::cace::Number $value]} {
+            error "bench: $where is '$value', not a number"
+        }
+        lassign [dict get $limits $name] least most rows
+        if {$least ne "any" && $value < $least} {
+            lappend beyond [list $figure $corner $sample $value minimum $least $rows $parameter]
+        } elseif {$most ne "any" && $value > $most} {
+            lappend beyond [list $figure $corner $sample $value maximum $most $rows $parameter]
+        }
+    }
+    return $beyond
+}
+
+# The lines bench prints after its runs: one a figure beyond its limit, one
+# a row that the datasheet leaves to signoff, and on the CACE path one when
+# CACE's Fail set differs from the records judged here.
+proc ::bugram::bench::verdicts {table records ran failed} {
+    set lines {}
+    set judged {}
+    foreach miss [judge $table $records] {
+        lassign $miss figure corner sample value side limit rows parameter
+        set at [expr {$sample eq "nominal" ? "$corner nominal" : "$corner sample $sample"}]
+        set beyond [expr {$side eq "minimum" ? "below" : "above"}]
+        lappend lines "bench: $figure at $at is $value, $beyond its $side $limit ([join $rows {, }])"
+        dict set judged [list $parameter [lindex [split $figure .] end]] ""
+    }
+
+    set left {}
+    dict for {name parameter} $table {
+        foreach note [dict get $parameter notes] {
+            dict set left $note ""
+        }
+        foreach label [dict get $parameter stretch] {
+            dict set left "$label: a stretch row, which gates nothing" ""
+        }
+    }
+    foreach note [dict keys $left] {
+        lappend lines "bench: $note, left to signoff"
+    }
+
+    if {$ran eq "cace"} {
+        set cace {}
+        foreach miss $failed {
+            dict set cace $miss ""
+        }
+        set parts {}
+        foreach {name one other} [list "CACE alone" $cace $judged "the limits here alone" $judged $cace] {
+            set only [lmap miss [dict keys $one] {
+                if {[dict exists $other $miss]} continue
+                lassign $miss parameter figure
+                string cat "$figure in $parameter"
+            }]
+            if {[llength $only]} {
+                lappend parts "failed by $name: [join [lsort $only] {, }]"
+            }
+        }
+        if {[llength $parts]} {
+            lappend lines "bench: CACE's verdicts differ from the limits judged here, [join $parts {; }]"
+        }
+    }
+    return $lines
+}
+
 # REPORTS
 proc ::bugram::bench::commit {} {
     set here [pwd]
@@ -384,7 +486,7 @@ proc ::bugram::bench::report {block options command ran why records seconds} {
             append md " because CACE failed ($why)"
         }
     }
-    append md ", [llength [samples $options]] runs a bench at each corner (nominal devices and [dict get $options -mc] mismatch samples from seed [dict get $options -seed]), in $seconds s. "
+    append md ", [llength [samples $options]] runs a bench at each corner (nominal devices and [dict get $options -mc] mismatch samples from seed [dict get $options -seed]), in $seconds s with up to [Jobs $options] runs at once on a machine of [::bugram::runs::cores] cores. "
     append md "The kept figures of every run are in bench.csv.\n\n"
     append md "| figure | [join [dict get $options -corners] { | }] | samples |\n"
     append md "|---[string repeat {|---} [llength [dict get $options -corners]]]|---|\n"
@@ -428,6 +530,11 @@ proc ::bugram::bench::report {block options command ran why records seconds} {
     }
     append md "\nThe corner columns hold the nominal runs, and the last column the least and greatest value over every mismatch sample of every corner.\n"
     ::bugram::tables::Write [file join $folder bench.md] $md
+}
+
+proc ::bugram::bench::Jobs {options} {
+    set jobs [dict get $options -jobs]
+    return [expr {$jobs > 0 ? $jobs : [::bugram::runs::cores]}]
 }
 
 proc ::bugram::bench::Format {value} {

@@ -111,8 +111,24 @@ proc ::bugram::cace::rows {file} {
         if {![dict exists $row figure]} {
             error "cace: a \[\[spec\]\] row of $file names no figure"
         }
+        foreach key {min max} {
+            if {[dict exists $row $key] && ![Number [dict get $row $key]]} {
+                error "cace: row [Label $row] of $file has $key '[dict get $row $key]', not a number"
+            }
+        }
+        if {[dict exists $row samples] && ![string is integer -strict [dict get $row samples]]} {
+            error "cace: row [Label $row] of $file has samples '[dict get $row samples]', not a whole number"
+        }
+        if {[dict exists $row stretch] && [dict get $row stretch] ni {true false}} {
+            error "cace: row [Label $row] of $file has stretch '[dict get $row stretch]', not true or false"
+        }
     }
     return $rows
+}
+
+# A finite number: string is double also takes NaN and Inf.
+proc ::bugram::cace::Number {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }
 
 proc ::bugram::cace::Uncomment {line} {
@@ -171,29 +187,17 @@ proc ::bugram::cace::Value {text where} {
 # returned apart as notes, because CACE 2.13 computes only the least,
 # greatest, median and mean of a figure.
 proc ::bugram::cace::limits {rows bench corner kind} {
-    set kept [dict get $::bugram::bench::figures $bench]
     set limits {}
-    foreach name $kept {
+    foreach name [dict get $::bugram::bench::figures $bench] {
         dict set limits $name {any any {}}
     }
     set notes {}
     foreach row $rows {
-        if {![regexp {^([^.]+)\.(.+)$} [dict get $row figure] -> row_bench name]
-                || $row_bench ne $bench || $name ni $kept} {
+        if {![Holds $row $bench $corner $kind] || [Stretch $row]} {
             continue
         }
-        if {[dict exists $row stretch] && [dict get $row stretch]} {
-            continue
-        }
-        set corners $::bugram::bench::corners
-        if {[dict exists $row corners]} {
-            set corners [dict get $row corners]
-        }
-        set sampled [expr {[dict exists $row samples] && [dict get $row samples] > 0}]
-        if {$corner ni $corners || $sampled != ($kind eq "mc")} {
-            continue
-        }
-        set label [expr {[dict exists $row name] ? [dict get $row name] : [dict get $row figure]}]
+        regexp {^[^.]+\.(.+)$} [dict get $row figure] -> name
+        set label [Label $row]
         if {[dict exists $row statistic]} {
             lappend notes "$label: [dict get $row statistic] of the samples, which CACE does not compute"
             continue
@@ -223,6 +227,69 @@ proc ::bugram::cace::limits {rows bench corner kind} {
     return [list $limits $notes]
 }
 
+# Names of the stretch rows that hold in one parameter
+proc ::bugram::cace::stretch {rows bench corner kind} {
+    set labels {}
+    foreach row $rows {
+        if {[Holds $row $bench $corner $kind] && [Stretch $row]} {
+            lappend labels [Label $row]
+        }
+    }
+    return $labels
+}
+
+# A row holds in a parameter when it names a kept figure of the bench, the
+# corner is among its corners, and it asks for samples if the parameter runs
+# them and for none if not.
+proc ::bugram::cace::Holds {row bench corner kind} {
+    if {![regexp {^([^.]+)\.(.+)$} [dict get $row figure] -> row_bench name]
+            || $row_bench ne $bench || $name ni [dict get $::bugram::bench::figures $bench]} {
+        return 0
+    }
+    set corners $::bugram::bench::corners
+    if {[dict exists $row corners]} {
+        set corners [dict get $row corners]
+    }
+    set sampled [expr {[dict exists $row samples] && [dict get $row samples] > 0}]
+    return [expr {$corner in $corners && $sampled == ($kind eq "mc")}]
+}
+
+proc ::bugram::cace::Stretch {row} {
+    return [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+}
+
+proc ::bugram::cace::Label {row} {
+    return [expr {[dict exists $row name] ? [dict get $row name] : [dict get $row figure]}]
+}
+
+# Limits, notes and stretch rows of every parameter of a call, by its name.
+# The datasheet is written from this table and bench judges the records of
+# either path by it.
+proc ::bugram::cace::table {block options} {
+    set rows [rows [file join $::bugram::root signoff $block.toml]]
+    set table {}
+    foreach parameter [parameters $options] {
+        lassign $parameter name bench corner kind
+        lassign [limits $rows $bench $corner $kind] limits notes
+        dict set table $name [dict create bench $bench corner $corner kind $kind \
+            limits $limits notes $notes stretch [stretch $rows $bench $corner $kind]]
+    }
+    return $table
+}
+
+# What a parameter runs, and the name CACE shows for it in its summary
+proc ::bugram::cace::runs_of {options kind} {
+    if {$kind eq "nominal"} {
+        return "nominal devices"
+    }
+    set seeds [dict keys [seeds $options $kind]]
+    return "[dict get $options -mc] mismatch samples, seeds [lindex $seeds 0] to [lindex $seeds end]"
+}
+
+proc ::bugram::cace::display {options bench corner kind} {
+    return "$bench at $corner, [runs_of $options $kind]"
+}
+
 # DATASHEET
 proc ::bugram::cace::datasheet {block options command} {
     set file [file join $::bugram::root cace $block.yaml]
@@ -236,7 +303,6 @@ proc ::bugram::cace::datasheet {block options command} {
 # checkout.
 proc ::bugram::cace::text {block options command} {
     variable datasheet_format
-    set rows [rows [file join $::bugram::root signoff $block.toml]]
     set vdd [dict get [::bugram::design::load $block] vdd]
     set build build/cace/$block
     set corners [dict get $options -corners]
@@ -279,20 +345,14 @@ proc ::bugram::cace::text {block options command} {
     append yaml "    typical: 1\n\n"
 
     append yaml "parameters:\n"
-    foreach parameter [parameters $options] {
-        lassign $parameter name bench corner kind
-        lassign [limits $rows $bench $corner $kind] limits notes
-        set seeds [dict keys [seeds $options $kind]]
-        if {$kind eq "nominal"} {
-            set what "nominal devices"
-        } else {
-            set what "$mc mismatch samples, seeds [lindex $seeds 0] to [lindex $seeds end]"
-        }
+    dict for {name parameter} [table $block $options] {
+        dict with parameter {}
+        set what [runs_of $options $kind]
         append yaml "  $name:\n"
         foreach note $notes {
             append yaml "    # $note\n"
         }
-        append yaml "    display: [Quote "$bench at $corner, $what"]\n"
+        append yaml "    display: [Quote [display $options $bench $corner $kind]]\n"
         append yaml "    description: [Quote "bench benches/$bench.sch at $corner with $what"]\n"
         append yaml "    spec:\n"
         dict for {figure limit} $limits {
@@ -310,7 +370,7 @@ proc ::bugram::cace::text {block options command} {
             append yaml "      mismatch:\n"
             append yaml "        typical: 1\n"
             append yaml "      seed:\n"
-            append yaml "        enumerate: \[[join $seeds {, }]\]\n"
+            append yaml "        enumerate: \[[join [dict keys [seeds $options $kind]] {, }]\]\n"
         }
         append yaml "    tool:\n"
         append yaml "      ngspice:\n"
@@ -393,7 +453,9 @@ proc ::bugram::cace::Prepare {block options top} {
 }
 
 # RUN
-proc ::bugram::cace::run {block options} {
+# The records of a CACE run. CACE's Fail set, {parameter figure} for each
+# figure that it finds beyond a limit, goes into the variable named failed.
+proc ::bugram::cace::run {block options {failed ""}} {
     variable venv
     variable parallel_parameters
     set cace [file join $venv bin cace]
@@ -427,26 +489,33 @@ proc ::bugram::cace::run {block options} {
         error "cace: CACE left [llength $folders] run folders in [file join $top runs], not one: [Last $folders $log]"
     }
     set folder [lindex $folders 0]
-    set missed [verdicts [file join $folder summary.md]]
+    set missed [verdicts [file join $folder summary.md] $options]
     set records [results $block $options $folder]
-    foreach miss $missed {
-        lassign $miss parameter figure
-        puts "bench: CACE finds $figure beyond its limit in '$parameter' (cace/$block.yaml)"
+    if {$failed ne ""} {
+        upvar 1 $failed fails
+        set fails $missed
     }
-    flush stdout
     return $records
 }
 
 # The figures that miss a limit in CACE's summary, as {parameter figure}.
 # CACE's exit status is that of the last parameter in its loop, so a
 # parameter that failed to run can hide behind one that missed a limit, and
-# every row's status is read here.
-proc ::bugram::cace::verdicts {file} {
+# every row's status is read here. Every kept figure of every parameter of
+# the call must have exactly one row.
+proc ::bugram::cace::verdicts {file options} {
     if {![file readable $file]} {
         error "cace: no summary $file"
     }
+    set expected {}
+    foreach parameter [parameters $options] {
+        lassign $parameter name bench corner kind
+        foreach figure [dict get $::bugram::bench::figures $bench] {
+            dict set expected [list [display $options $bench $corner $kind] $figure] $name
+        }
+    }
+    set seen {}
     set missed {}
-    set rows 0
     foreach line [split [::bugram::tables::Read $file] \n] {
         if {![string match |* [string trim $line]]} {
             continue
@@ -459,19 +528,28 @@ proc ::bugram::cace::verdicts {file} {
         if {$status eq "Status" || [string match :-* [lindex $fields 0]]} {
             continue
         }
-        incr rows
+        set key [list [lindex $fields 0] [lindex $fields 2]]
+        if {![dict exists $expected $key]} {
+            error "cace: $file has a row of [lindex $key 1] in '[lindex $key 0]', which the call does not run"
+        }
+        if {[dict exists $seen $key]} {
+            error "cace: $file has two rows of [lindex $key 1] in '[lindex $key 0]'"
+        }
+        dict set seen $key ""
         switch -- $status {
             Pass {}
             Fail {
-                lappend missed [list [lindex $fields 0] [lindex $fields 2]]
+                lappend missed [list [dict get $expected $key] [lindex $key 1]]
             }
             default {
                 error "cace: CACE gives [lindex $fields 0] the status [lindex $fields 9]"
             }
         }
     }
-    if {!$rows} {
-        error "cace: $file has no parameter rows"
+    foreach key [dict keys $expected] {
+        if {![dict exists $seen $key]} {
+            error "cace: $file has no row of [lindex $key 1] in '[lindex $key 0]'"
+        }
     }
     return $missed
 }

@@ -38,16 +38,19 @@ proc ::bugram::compare::run {args} {
 }
 
 # RATIO
-# Predicted over simulated. Both zero agree. A zero simulation gives an
-# infinite ratio, and opposite signs a negative one, and both are flagged.
+# Predicted over simulated, where never stands for an infinite figure. Both
+# zero or both never agree. A zero simulation gives an infinite ratio, and
+# opposite signs a negative one, and both are flagged.
 proc ::bugram::compare::ratio {predicted simulated} {
-    if {$predicted == 0 && $simulated == 0} {
+    set predicted [Number $predicted]
+    set simulated [Number $simulated]
+    if {($predicted == 0 && $simulated == 0) || ($predicted == Inf && $simulated == Inf)} {
         return 1.0
     }
     if {$simulated == 0} {
         return [expr {$predicted > 0 ? Inf : -Inf}]
     }
-    return [expr {double($predicted) / $simulated}]
+    return [expr {$predicted / $simulated}]
 }
 
 proc ::bugram::compare::flagged {ratio} {
@@ -72,14 +75,14 @@ proc ::bugram::compare::pick {sense records} {
         error "compare: no records to pick the worst of"
     }
     foreach record $records {
-        if {[llength $record] != 4 || ![is_number [lindex $record 3]]} {
+        if {[llength $record] != 4 || ![is_value [lindex $record 3]]} {
             error "compare: record '$record' is not {figure corner sample value}"
         }
     }
     set worst [lindex $records 0]
     foreach record [lrange $records 1 end] {
-        set value [lindex $record 3]
-        set best [lindex $worst 3]
+        set value [Number [lindex $record 3]]
+        set best [Number [lindex $worst 3]]
         if {($sense eq "large" && $value < $best) || ($sense eq "small" && $value > $best)} {
             set worst $record
         }
@@ -94,6 +97,18 @@ proc ::bugram::compare::is_number {value} {
         return 0
     }
     return [expr {abs(double($value)) < Inf}]
+}
+
+# size writes never for an infinite figure or one above 1e12
+proc ::bugram::compare::is_value {value} {
+    return [expr {$value eq "never" || [is_number $value]}]
+}
+
+proc ::bugram::compare::Number {value} {
+    if {$value eq "never"} {
+        return Inf
+    }
+    return [expr {double($value)}]
 }
 
 # The bench call from the first line and every record {figure corner sample value}.
@@ -136,8 +151,8 @@ proc ::bugram::compare::read_results {file} {
         if {$sample ne "nominal" && ![regexp {^[1-9][0-9]*$} $sample]} {
             error "$where: sample '$sample' is neither nominal nor a whole number from 1"
         }
-        if {![is_number $value]} {
-            error "$where: value '$value' is not a finite number"
+        if {![is_value $value]} {
+            error "$where: value '$value' is neither a finite number nor never"
         }
         if {[dict exists $seen $figure,$corner,$sample]} {
             error "$where repeats line [dict get $seen $figure,$corner,$sample]"
@@ -152,20 +167,10 @@ proc ::bugram::compare::read_results {file} {
 # PREDICTIONS
 # The prediction of a figure at a corner as {nominal} or {nominal expected_worst}.
 proc ::bugram::compare::Predicted {source predicted name corner} {
-    if {![dict exists $predicted $corner]} {
-        error "compare: $source predicts nothing at $corner, where the results simulate $name"
-    }
-    set entry [dict get $predicted $corner]
-    if {[catch {dict size $entry}]} {
-        error "compare: $source predicts '$entry' at $corner, not a list of figures and values"
-    }
-    if {![dict exists $entry $name]} {
-        error "compare: $source predicts no $name at $corner, where the results simulate it"
-    }
-    set value [dict get $entry $name]
-    set numbers [lmap number $value {is_number $number}]
-    if {[llength $value] ni {1 2} || 0 in $numbers} {
-        error "compare: $source predicts $name at $corner as '$value', not a number or a pair of numbers"
+    set value [dict get $predicted $corner $name]
+    set checks [lmap number $value {is_value $number}]
+    if {[llength $value] ni {1 2} || 0 in $checks} {
+        error "compare: $source predicts $name at $corner as '$value', not one or two values, each a number or never"
     }
     return $value
 }
@@ -184,7 +189,7 @@ proc ::bugram::compare::Worst {source predicted name size} {
     set shape [expr {$size == 2 ? "CORNER NOMINAL CORNER WORST" : "CORNER NOMINAL"}]
     set good [expr {[llength $value] == 2 * $size}]
     foreach {corner number} $value {
-        if {$corner ni $corners || ![is_number $number]} {
+        if {$corner ni $corners || ![is_value $number]} {
             set good 0
         }
     }
@@ -197,6 +202,9 @@ proc ::bugram::compare::Worst {source predicted name size} {
 # TABLE
 # Four significant digits, written out from 1e-3 to 1e7
 proc ::bugram::compare::Show {value} {
+    if {$value eq "never"} {
+        return never
+    }
     set text [format %#.4g $value]
     if {[string match *e* $text] && abs($value) >= 1e-3 && abs($value) < 1e7} {
         return [format %.0f [format %.4g $value]]
@@ -210,7 +218,8 @@ proc ::bugram::compare::Line {name bench kind predicted simulated ratio mark} {
 }
 
 # Every mapped figure that the records hold, by corner, worst corner and
-# worst sample, then the count of flagged lines and those lines again.
+# worst sample, then the corners and figures that only one side has, the
+# count of flagged lines and those lines again.
 proc ::bugram::compare::table {design records {source "the design"} {results "the results file"}} {
     variable figures
     variable corners
@@ -219,10 +228,16 @@ proc ::bugram::compare::table {design records {source "the design"} {results "th
         error "compare: $source holds no predicted figures; write it with bugram size -write"
     }
     set predicted [dict get $design predicted]
+    foreach corner $corners {
+        if {[dict exists $predicted $corner] && [catch {dict size [dict get $predicted $corner]}]} {
+            error "compare: $source predicts '[dict get $predicted $corner]' at $corner, not a list of figures and values"
+        }
+    }
 
     # rows of {figure bench kind predicted simulated ratio}
     set rows {}
-    set left {}
+    set found 0
+    set one_sided {}
     dict for {name mapping} $figures {
         lassign $mapping bench sense
         set nominal {}
@@ -241,6 +256,7 @@ proc ::bugram::compare::table {design records {source "the design"} {results "th
         if {![llength $nominal] && ![llength $samples]} {
             continue
         }
+        set found 1
         foreach record $samples {
             set corner [lindex $record 1]
             if {[lsearch -index 1 -exact $nominal $corner] < 0} {
@@ -248,32 +264,48 @@ proc ::bugram::compare::table {design records {source "the design"} {results "th
             }
         }
 
+        # corners on both sides, and those on one only
+        set compared {}
+        set unsimulated 0
+        foreach corner $corners {
+            set ran [expr {[lsearch -index 1 -exact $nominal $corner] >= 0}]
+            if {$ran && [dict exists $predicted $corner $name]} {
+                lappend compared $corner
+            } elseif {$ran && [dict exists $predicted $corner]} {
+                dict lappend one_sided "unpredicted $corner" $name
+            } elseif {$ran} {
+                dict lappend one_sided "absent $corner" $name
+            } elseif {[dict exists $predicted $corner $name]} {
+                dict lappend one_sided "unsimulated $corner" $name
+                set unsimulated 1
+            }
+        }
+
         # nominal at each corner
         set size 0
-        foreach corner $corners {
-            set record [lsearch -inline -index 1 -exact $nominal $corner]
-            if {$record eq ""} {
-                continue
-            }
+        foreach corner $compared {
             set value [Predicted $source $predicted $name $corner]
             if {$size && [llength $value] != $size} {
                 error "compare: $source predicts $name as a pair at some corners and as a number at others"
             }
             set size [llength $value]
-            set simulated [lindex $record 3]
+            set simulated [lindex [lsearch -inline -index 1 -exact $nominal $corner] 3]
             lappend rows [list $name $bench $corner [Show [lindex $value 0]] [Show $simulated] \
                 [ratio [lindex $value 0] $simulated]]
         }
 
         # size's worst corner stands for the corners it predicts, so it is set
-        # beside the simulated worst only where the bench ran all of them
-        set missing [lmap corner $corners {
-            expr {[dict exists $predicted $corner] && [lsearch -index 1 -exact $nominal $corner] < 0 ? $corner : [continue]}
-        }]
-        if {[llength $missing]} {
-            dict set left $name $missing
+        # beside the simulated worst only where the bench ran all of them, and
+        # the simulated worst is picked over those corners alone
+        if {$unsimulated || ![llength $compared]} {
             continue
         }
+        set nominal [lmap record $nominal {
+            expr {[lindex $record 1] in $compared ? $record : [continue]}
+        }]
+        set samples [lmap record $samples {
+            expr {[lindex $record 1] in $compared ? $record : [continue]}
+        }]
 
         # worst corner
         set worst [Worst $source $predicted $name $size]
@@ -291,7 +323,7 @@ proc ::bugram::compare::table {design records {source "the design"} {results "th
                 "[Show $simulated] at $at sample $sample of $count" [ratio $value $simulated]]
         }
     }
-    if {![llength $rows]} {
+    if {!$found} {
         set names [lmap {name mapping} $figures {lindex $mapping 0}]
         error "compare: $results holds none of the figures compared: [join $names {, }]"
     }
@@ -307,19 +339,35 @@ proc ::bugram::compare::table {design records {source "the design"} {results "th
             lappend marked $line
         }
     }
-    if {[dict size $left]} {
-        lappend lines "" "no worst-corner or worst-sample line for [join [dict keys $left] {, }]: the results lack the predicted corners [join [lsort -unique [concat {*}[dict values $left]]] {, }]"
+
+    # one side only
+    set listed {}
+    foreach corner $corners {
+        foreach {kind wording} {
+            absent      "simulated at %s, a corner not predicted: %s"
+            unpredicted "simulated at %s but not predicted there: %s"
+            unsimulated "predicted at %s but not simulated, so no worst lines: %s"
+        } {
+            if {[dict exists $one_sided "$kind $corner"]} {
+                lappend listed [format $wording $corner [join [dict get $one_sided "$kind $corner"] {, }]]
+            }
+        }
+    }
+    if {[llength $listed]} {
+        lappend lines "" {*}$listed
     }
     lappend lines "" "[llength $marked] of [llength $rows] lines flagged beyond a factor of $factor"
     lappend lines {*}$marked
     return "[join $lines \n]\n"
 }
 
-# Both files with the calls that wrote them, then the table
+# Both files with the calls that wrote them, then the table. A design sized
+# for other rows than the read column's is refused.
 proc ::bugram::compare::report {block design_file results_file} {
     if {[catch {::bugram::design::load $block $design_file} design]} {
         error "compare: [string map {\n " "} $design]"
     }
+    ::bugram::bench::column compare $design "design file [Relative $design_file]"
     set channel [open $design_file]
     set first [gets $channel]
     close $channel

@@ -1,10 +1,10 @@
 namespace eval ::bugram::design {
     variable keys {
         2T {topo kit mw mw_w mw_l mr mr_w mr_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
-            t_hold_us rows pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
+            t_hold_us rows pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm clamp_margin_mv}
     }
     variable numeric {mw_w mw_l mr_w mr_l ms_w ms_l vdd vneg t_write_ns wwl_edge_ns v1_min v0_max t_sense_ns t_window_ns
-        t_hold_us rows pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm}
+        t_hold_us rows pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm clamp_margin_mv}
 
     # Column periphery: the precharge device and the sense inverter
     variable periphery {pre pfet_01v8 sense_p pfet_01v8_lvt sense_n nfet_01v8}
@@ -115,6 +115,15 @@ proc ::bugram::design::load {block {file ""}} {
         set resistance [dict get $design r_rwl_ohm]
         if {$resistance <= 0 || $resistance > 1000} {
             error "design file $file: r_rwl_ohm is $resistance; allowed: above 0 up to 1000"
+        }
+    }
+
+    # The sense trip lies inside the supply, so no margin below it can exceed VDD.
+    if {[dict exists $design clamp_margin_mv] && [dict exists $design vdd]} {
+        set margin [dict get $design clamp_margin_mv]
+        set ceiling [expr {[dict get $design vdd] * 1e3}]
+        if {$margin < 0 || $margin > $ceiling} {
+            error "design file $file: clamp_margin_mv is $margin; allowed: 0 up to VDD ([format %g $ceiling] mV)"
         }
     }
 

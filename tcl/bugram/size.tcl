@@ -13,9 +13,10 @@ namespace eval ::bugram::size {
     }
     variable corners {tt ss ff sf fs}
 
-    # Binding rows of the gc2t specification other than retention, whose
-    # bound is -tret.
-    variable limits {t90_ns 20 t90_corner ss sep_mv 200 stress_v 1.95}
+    # Binding rows other than retention, whose bound is -tret: t90, separation
+    # and stress of gc2t, the read access of gc16x16 for the column's rows,
+    # and the bitcell area goal.
+    variable limits {t90_ns 20 t90_corner ss sep_mv 200 stress_v 1.95 tacc_ns 40 tacc_corner ss area_um2 6}
 
     # Project rows hold_1 and hold_0 (signoff/gc2t.toml), nominal devices at
     # every corner, over a hold as long as -tret.
@@ -31,23 +32,26 @@ namespace eval ::bugram::size {
     # and MR 0.42/0.25 um (sizing/wire.tcl). It is held at other sizes.
     variable wiring {c_wire 0.3622 c_wwl 0.0536 c_wbl 0.0249 c_rwl 0.0640 c_rbl_sn 0.0101 c_partner 0.0138 c_rbl_cell 0.345}
 
-    # COLUMN PERIPHERY at the committed sizes: load of the precharge device
-    # and the sense inverter on RBL in fF (make -C sizing senseload, mean of
-    # 0.45 V to 0.9 V) and the inverter's trip in V (make -C sizing sensemc,
-    # mean of 1000 instances). Their devices lie off the table grid.
+    # COLUMN PERIPHERY at the committed sizes and each supply where it was
+    # measured: load of the precharge device and the sense inverter on RBL in
+    # fF (make -C sizing senseload, mean of 0.45 V to 0.9 V) and the
+    # inverter's trip in V (make -C sizing sensemc, mean of 1000 instances).
+    # Their devices lie off the table grid.
     variable periphery {
-        tt {load 7.17 trip 0.664}
-        ss {load 6.51 trip 0.624}
-        ff {load 8.72 trip 0.706}
-        sf {load 6.86 trip 0.561}
-        fs {load 8.57 trip 0.772}
+        0.9 {
+            tt {load 7.17 trip 0.664}
+            ss {load 6.51 trip 0.624}
+            ff {load 8.72 trip 0.706}
+            sf {load 6.86 trip 0.561}
+            fs {load 8.57 trip 0.772}
+        }
     }
 
     # Values chosen on the benches (doc/gc2t.md), written with every design.
     variable carried {
         t_write_ns 30 wwl_edge_ns 1.0 t_window_ns 100
         pre_w 0.42 pre_l 0.15 sense_p_w 3.36 sense_p_l 0.35 sense_n_w 0.42 sense_n_l 1.2
-        r_rwl_ohm 100
+        r_rwl_ohm 100 clamp_margin_mv 50
     }
 
     variable state
@@ -102,6 +106,11 @@ proc ::bugram::size::Options {arguments} {
         }
     }
     set vdd [dict get $options -vdd]
+    variable periphery
+    if {[Supply $vdd] eq ""} {
+        set measured [lmap supply [dict keys $periphery] {format "%g V" $supply}]
+        error "size: -vdd is $vdd V, where the sense trip and bit-line load were not measured; allowed: [join $measured {, }]"
+    }
     if {!([dict get $options -v0max] < [dict get $options -v1min] && [dict get $options -v1min] < $vdd)} {
         error "size: -v0max [dict get $options -v0max] and -v1min [dict get $options -v1min] must lie in that order below -vdd $vdd"
     }
@@ -149,6 +158,17 @@ proc ::bugram::size::Options {arguments} {
     }
     ::bugram::options::pdk_root size
     return $options
+}
+
+# The supply of the periphery table that a -vdd names, or "".
+proc ::bugram::size::Supply {vdd} {
+    variable periphery
+    foreach supply [dict keys $periphery] {
+        if {abs($supply - $vdd) < 1e-9} {
+            return $supply
+        }
+    }
+    return ""
 }
 
 # A time with an optional unit: 100u, 60n, 1m or 1 (seconds).
@@ -319,7 +339,7 @@ proc ::bugram::size::Curve {key before after} {
                 if {![string match "tables: *past the grid*" $value]} {
                     error $value $::errorInfo
                 }
-                set value ""
+                set value [list "" [string range $value [string length "tables: "] end]]
             }
             lappend values $value
         }
@@ -337,8 +357,10 @@ proc ::bugram::size::At {curve sn {logarithmic 0}} {
     set fraction [expr {$position - $index}]
     set y0 [lindex $curve $index]
     set y1 [lindex $curve $index+1]
-    if {$y0 eq "" || $y1 eq ""} {
-        error "tables: SN [format %.4g $sn] V needs a bias past the grid"
+    foreach point [list $y0 $y1] {
+        if {[llength $point] == 2} {
+            error "tables: SN [format %.4g $sn] V needs a bias past the grid: [lindex $point 1]"
+        }
     }
     if {$logarithmic && $y0 * $y1 > 0} {
         set sign [expr {$y0 > 0 ? 1.0 : -1.0}]
@@ -355,7 +377,15 @@ proc ::bugram::size::HoldCurve {cell wwl wbl} {
     set mw [Curve [list $mw_table $mw_w $mw_l mw_side $wwl $wbl $vdd] \
         [list Cap $mw_table p $mw_w $mw_l dd $wwl] [list $wbl $vdd]]
     set fixed [expr {[dict get $wiring c_wire] + $c_metal}]
-    return [lmap a $mr b $mw {expr {$a eq "" || $b eq "" ? "" : $a + $b + $fixed}}]
+    return [lmap a $mr b $mw {
+        if {[llength $a] == 2} {
+            set a
+        } elseif {[llength $b] == 2} {
+            set b
+        } else {
+            expr {$a + $b + $fixed}
+        }
+    }]
 }
 
 proc ::bugram::size::CurrentCurve {cell wwl wbl shift} {
@@ -512,9 +542,11 @@ proc ::bugram::size::ReadLevel {cell level} {
 
 # RBL after the sense time while the selected cell reads a gate level and the
 # other rows hold fresh 1s with RWL at VDD. The selected gate starts at the
-# read level and follows RBL. Returns RBL at t_sense, the time
-# to the sense trip (inf when RBL stops above it), the clamp level and the
-# selected cell's current there.
+# read level and follows RBL. Returns RBL at t_sense, the time to the sense
+# trip (inf when RBL stays above it through the read window), the clamp and
+# the selected cell's current there. The clamp is RBL at the end of the read
+# window, as the read bench measures it, or the settled level where RBL
+# settles sooner.
 proc ::bugram::size::Column {cell gate fresh t_sense shift} {
     dict with cell {}
     set others [expr {$rows - 1}]
@@ -533,6 +565,9 @@ proc ::bugram::size::Column {cell gate fresh t_sense shift} {
         # the selected SN follows RBL down through MR's gate-drain capacitance
         set coupling [expr {[Cap $mr_table n $mr_w $mr_l gd $gate $rbl 0.0 0] + [dict get $wiring c_rbl_sn]}]
         set gate [expr {$gate - $coupling / [Csn $cell $gate $vdd 0.0 0.0 $rbl] * $width}]
+        # the unselected 1s follow RBL as well, through the channel of MR once it conducts
+        set coupling [expr {[Cap $mr_table n $mr_w $mr_l gd $fresh $rbl $vdd 0] + [dict get $wiring c_rbl_sn]}]
+        set fresh [expr {$fresh - $coupling / [Csn $cell $fresh $vdd 0.0 $vdd $rbl] * $width}]
         lassign [Device $mr_table n $mr_w $mr_l $gate $next 0.0 0.0 $shift] selected
         lassign [Device $mr_table n $mr_w $mr_l $fresh $next $vdd 0.0] unselected
         set down [expr {$selected + $others * $unselected}]
@@ -544,14 +579,15 @@ proc ::bugram::size::Column {cell gate fresh t_sense shift} {
         if {$at_sense eq "" && $time + $step >= $t_sense} {
             set at_sense [expr {$rbl - $width * ($t_sense - $time) / $step}]
         }
-        if {$access eq "inf" && $next <= $trip} {
+        if {$access eq "inf" && $next <= $trip && $time + $step * ($rbl - $trip) / $width <= $window} {
             set access [expr {$time + $step * ($rbl - $trip) / $width}]
+        }
+        if {$time + $step >= $window} {
+            set clamp [expr {$rbl - $width * ($window - $time) / $step}]
+            break
         }
         set time [expr {$time + $step}]
         set rbl $next
-        if {$at_sense ne "" && $access ne "inf" && $rbl < $trip - 0.1} {
-            break
-        }
     }
     if {$clamp eq ""} {
         set clamp $rbl
@@ -643,6 +679,11 @@ proc ::bugram::size::area {kit mw mw_w mw_l mr mr_w mr_l} {
     return [expr {$width * $height / 4.0}]
 }
 
+proc ::bugram::size::Periphery {options corner name} {
+    variable periphery
+    return [dict get $periphery [Supply [dict get $options -vdd]] $corner $name]
+}
+
 proc ::bugram::size::Cell {options tables corner mw_w mw_l mr_w mr_l vneg c_metal} {
     variable wiring
     variable periphery
@@ -651,8 +692,8 @@ proc ::bugram::size::Cell {options tables corner mw_w mw_l mr_w mr_l vneg c_meta
         mw_table [dict get $tables $corner mw] mr_table [dict get $tables $corner mr] \
         mw_w $mw_w mw_l $mw_l mr_w $mr_w mr_l $mr_l vneg $vneg c_metal $c_metal \
         vdd [dict get $options -vdd] rows [dict get $options -rows] wiring $wiring \
-        edge [expr {[dict get $carried wwl_edge_ns] * 1e-9}] \
-        load [dict get $periphery $corner load] trip [dict get $periphery $corner trip]]
+        edge [expr {[dict get $carried wwl_edge_ns] * 1e-9}] window [expr {[dict get $carried t_window_ns] * 1e-9}] \
+        load [Periphery $options $corner load] trip [Periphery $options $corner trip]]
 }
 
 # Figures of one candidate at one corner. With full 0, t90 is worked out
@@ -697,11 +738,14 @@ proc ::bugram::size::evaluate {options tables corner candidate {full 0}} {
     return $figures
 }
 
-# Which limits a corner's figures break, as a list of reasons.
+# Which limits a corner's figures break, as a list of reasons. A figure of
+# never (inf) breaks a bound above it and meets one below it.
 proc ::bugram::size::Breaks {options corner figures} {
     variable limits
+    variable carried
     set reasons {}
     set tret [dict get $options -tret]
+    set ceiling [expr {[Periphery $options $corner trip] * 1e3 - [dict get $carried clamp_margin_mv]}]
     foreach kind {nominal worst} {
         set retention [dict get $figures retention_us $kind]
         if {$retention < $tret * 1e6} {
@@ -716,6 +760,16 @@ proc ::bugram::size::Breaks {options corner figures} {
             if {$t90 > [dict get $limits t90_ns]} {
                 lappend reasons "t90 [Format $t90] ns at $corner"
             }
+        }
+        if {$corner eq [dict get $limits tacc_corner]} {
+            set access [dict get $figures tacc_ns $kind]
+            if {$access > [dict get $limits tacc_ns]} {
+                lappend reasons "access $kind [Format $access] ns at $corner"
+            }
+        }
+        set clamp [dict get $figures vclamp_mv $kind]
+        if {$clamp > $ceiling} {
+            lappend reasons "clamp $kind [Format $clamp] mV at $corner, above [Format $ceiling] mV"
         }
     }
     variable project
@@ -804,17 +858,24 @@ proc ::bugram::size::Search {options} {
     }
     set pairs [lsort -real -index 0 $pairs]
 
+    variable limits
     set objective [dict get $options -objective]
     set best ""
     set best_metal ""
     set longest 0
     set tried 0
     set unpredicted 0
+    set off_grid ""
     set failures {}
     foreach pair $pairs {
         lassign $pair area mw_w mw_l mr_w mr_l
         if {$objective eq "area" && $best ne "" && $area > [dict get $best area] + 1e-9} {
             break
+        }
+        set reasons [Oversized $area]
+        if {[llength $reasons]} {
+            lappend failures [list [list $mw_w $mw_l $mr_w $mr_l any any] $reasons area]
+            continue
         }
         foreach c_metal $metal_ff {
             if {$objective eq "area" && $c_metal > 0 && $best_metal ne ""} {
@@ -822,7 +883,7 @@ proc ::bugram::size::Search {options} {
             }
             if {[Bound $options $tables [list $mw_w $mw_l $mr_w $mr_l [lindex [vneg_values] 0] $c_metal]]} {
                 lappend failures [list [list $mw_w $mw_l $mr_w $mr_l any $c_metal] \
-                    [list "retention below [Time [dict get $options -tret]]s whatever VNEG"]]
+                    [list "retention below [Time [dict get $options -tret]]s whatever VNEG"] bound]
                 continue
             }
             set ranked {}
@@ -831,6 +892,9 @@ proc ::bugram::size::Search {options} {
                 if {[catch {Quick $options $tables $candidate} quick]} {
                     if {[string match "tables: *past the grid*" $quick]} {
                         incr unpredicted
+                        if {$off_grid eq ""} {
+                            set off_grid [list $candidate $quick]
+                        }
                         continue
                     }
                     error $quick $::errorInfo
@@ -845,18 +909,21 @@ proc ::bugram::size::Search {options} {
                     if {[lsearch -not -glob $reasons "retention *"] < 0} {
                         set longest [expr {max($longest, $score)}]
                     }
-                    lappend failures [list $candidate $reasons]
+                    lappend failures [list $candidate $reasons quick]
                     continue
                 }
                 if {[catch {Check $options $tables $candidate} reasons]} {
                     if {[string match "tables: *past the grid*" $reasons]} {
                         incr unpredicted
+                        if {$off_grid eq ""} {
+                            set off_grid [list $candidate $reasons]
+                        }
                         continue
                     }
                     error $reasons $::errorInfo
                 }
                 if {[llength $reasons]} {
-                    lappend failures [list $candidate $reasons]
+                    lappend failures [list $candidate $reasons check]
                     continue
                 }
                 set figures [Full $options $tables $candidate]
@@ -876,10 +943,11 @@ proc ::bugram::size::Search {options} {
         }
     }
     if {$best eq ""} {
-        error "size: [Closest $failures $longest]"
+        error "size: [Closest $options $tables $failures $longest $unpredicted $off_grid]"
     }
     dict set best tried $tried
     dict set best unpredicted $unpredicted
+    dict set best off_grid $off_grid
     dict set best metal $best_metal
     dict set best z [dict get $options -z]
     return $best
@@ -1038,7 +1106,20 @@ proc ::bugram::size::Better {objective result best} {
     }
 }
 
-proc ::bugram::size::Closest {failures longest} {
+# The bitcell area goal, as a list of reasons like Breaks.
+proc ::bugram::size::Oversized {area} {
+    variable limits
+    if {$area > [dict get $limits area_um2]} {
+        return [list "area [Format $area] um2 a bit"]
+    }
+    return {}
+}
+
+# The failures of a search as one line: how many sizes break each kind of
+# limit, then every limit that the closest candidate breaks at every corner.
+# The closest got furthest through the search (past the quick retention and
+# t90 checks), then breaks the fewest limits, then comes first in the order.
+proc ::bugram::size::Closest {options tables failures longest unpredicted off_grid} {
     set counts {}
     foreach failure $failures {
         foreach kind [lsort -unique [lmap reason [lindex $failure 1] {lindex $reason 0}]] {
@@ -1049,9 +1130,59 @@ proc ::bugram::size::Closest {failures longest} {
     dict for {kind count} $counts {
         lappend summary "$kind in $count"
     }
-    set text "none of [llength $failures] drawable sizes meets the limits ([join $summary {, }] of them)"
+    if {[llength $failures]} {
+        set text "none of [llength $failures] drawable sizes meets the limits ([join $summary {, }] of them)"
+    } else {
+        set text "no drawable size could be predicted"
+    }
+    set closest ""
+    set rank ""
+    foreach failure $failures {
+        lassign $failure candidate reasons stage
+        set here [list [lsearch {check quick bound area} $stage] [llength $reasons]]
+        if {$rank eq "" || [lindex $here 0] < [lindex $rank 0]
+                || ([lindex $here 0] == [lindex $rank 0] && [lindex $here 1] < [lindex $rank 1])} {
+            set closest $failure
+            set rank $here
+        }
+    }
+    if {$closest ne ""} {
+        lassign $closest candidate reasons stage
+        if {$stage in {check quick}} {
+            if {![catch {Breaking $options $tables $candidate} every]} {
+                set reasons $every
+            }
+        }
+        append text "; the closest, [Describe $candidate], breaks [join $reasons {, }]"
+    }
+    if {$unpredicted} {
+        lassign $off_grid candidate message
+        append text "; $unpredicted left the table grid, first [Describe $candidate]: [string range $message [string length "tables: "] end]"
+    }
     if {$longest > 0} {
         append text "; allowed: -tret up to [format %.3g [expr {$longest / 1e3}]]m, the longest worst-corner retention of a size that meets the others"
+    }
+    return $text
+}
+
+# Every limit that a candidate breaks, at every corner.
+proc ::bugram::size::Breaking {options tables candidate} {
+    set reasons {}
+    set figures [Full $options $tables $candidate]
+    foreach corner [dict get $options -corners] {
+        lappend reasons {*}[Breaks $options $corner [dict get $figures $corner]]
+    }
+    return [lsort -unique $reasons]
+}
+
+proc ::bugram::size::Describe {candidate} {
+    lassign $candidate mw_w mw_l mr_w mr_l vneg c_metal
+    set text "MW $mw_w/$mw_l um, MR $mr_w/$mr_l um"
+    if {$vneg ne "any"} {
+        append text ", VNEG $vneg V"
+    }
+    if {$c_metal ne "any"} {
+        append text ", metal $c_metal fF"
     }
     return $text
 }
@@ -1083,6 +1214,7 @@ proc ::bugram::size::Time {seconds} {
 }
 
 proc ::bugram::size::report {options result} {
+    variable carried
     lassign [dict get $result candidate] mw_w mw_l mr_w mr_l vneg c_metal
     set figures [dict get $result figures]
     set samples [dict get $options -samples]
@@ -1098,7 +1230,7 @@ proc ::bugram::size::report {options result} {
     lappend lines $header
     foreach {name limit} [list retention_us ">= [Format [expr {[dict get $options -tret] * 1e6}]]" \
             t90_ns "<= 20 at ss" sep_mv ">= 200" margin1_mv ">= 0" margin0_mv ">= 0" \
-            tacc_ns "" vclamp_mv "" iclamp_ua "" stress_v "<= 1.95" \
+            tacc_ns "<= 40 at ss" vclamp_mv "<= trip-[dict get $carried clamp_margin_mv]" iclamp_ua "" stress_v "<= 1.95" \
             zero_v "" one_v ""] {
         set line [format "%-14s %-12s" $name $limit]
         foreach corner [dict get $options -corners] {
@@ -1112,7 +1244,17 @@ proc ::bugram::size::report {options result} {
         }
         lappend lines $line
     }
-    lappend lines "tried [dict get $result tried] candidates; [dict get $result unpredicted] left the table grid and were not predicted"
+    set line [format "%-14s %-12s" trip_mv ""]
+    foreach corner [dict get $options -corners] {
+        append line [format " %-19s" [Format [expr {[Periphery $options $corner trip] * 1e3}]]]
+    }
+    lappend lines $line
+    set line "tried [dict get $result tried] candidates; [dict get $result unpredicted] left the table grid and were not predicted"
+    if {[dict exists $result off_grid] && [dict get $result off_grid] ne ""} {
+        lassign [dict get $result off_grid] candidate message
+        append line ", first [Describe $candidate]: [string range $message [string length "tables: "] end]"
+    }
+    lappend lines $line
     set metal [dict get $result metal]
     if {$metal ne ""} {
         lassign [dict get $metal candidate] a b c d e f
@@ -1136,7 +1278,7 @@ proc ::bugram::size::write {file options result} {
     dict set values t_window_ns [dict get $carried t_window_ns]
     dict set values t_hold_us [format %g [expr {[dict get $options -tret] * 1e6}]]
     dict set values rows [dict get $options -rows]
-    foreach key {pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm} {
+    foreach key {pre_w pre_l sense_p_w sense_p_l sense_n_w sense_n_l r_rwl_ohm clamp_margin_mv} {
         dict set values $key [dict get $carried $key]
     }
     set predicted [dict create samples [dict get $options -samples] area_um2 [format %.4f [dict get $result area]]]

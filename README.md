@@ -104,9 +104,18 @@ size picked as worst against the worst nominal run), and one line
 `worst sample` (size's expected worst of `-samples` draws against the worst
 mismatch sample of every corner). The ratio is predicted over simulated. A
 ratio above 1.5 or below 1/1.5, or one that is negative or infinite, is
-flagged, and the flagged lines are printed again under the table. The flags
-gate nothing, and compare exits 0 whatever it flags. The worst lines are only
-printed when the results hold every corner that size predicted.
+flagged, and the flagged lines are printed again under the table.
+
+A figure written as `never` (size writes it for an infinite figure or one
+above 1e12) is read as infinite on either side. Against a finite figure it is
+flagged, and `never` against `never` gives a ratio of 1. A corner or figure
+that only one side holds is named in a plain line under the table, with the
+figures concerned. The worst lines of a figure are printed only when the
+results hold every corner at which size predicted it, and the simulated worst
+is then picked over those corners alone. compare gates nothing and exits 0
+whatever it flags or lists. A missing or garbled design or results file gives
+a one-line error and exit status 1, and so does a design sized for other rows
+than the read column holds.
 
 | prediction | bench figure |
 |---|---|
@@ -123,11 +132,28 @@ with one ngspice thread, runs as many at once as there are cores, and prints
 one line per finished run. Mismatch sample k of `-seed S` uses the ngspice
 seed 1000 S + k. Both paths empty their folders (build/bench/gc2t and
 build/cace/gc2t) when they start, so only one bench call may run in a tree
-at a time. `make bench` runs the call and the calls it must refuse, and
-`make benchcheck`, after a sign-off run, holds nominal retention at tt from
-both paths against the sign-off's figure of the same deck within 0.5 %. CI
-runs both. In a shell, a braced list such as `{tt ss ff sf fs}` is taken as
-one word, as in tclsh.
+at a time.
+
+The records of both paths are judged against the datasheet's limits, which
+come from the `[[spec]]` rows of signoff/gc2t.toml for each bench, corner and
+kind of run (nominal devices or mismatch samples). Every figure beyond its
+limit is printed in one line, such as
+`bench: hold.margin1_mv at fs sample 3 is -8.82, below its minimum 0 (hold_1_samples)`.
+Rows on a statistic of the samples, at other conditions or marked stretch are
+printed once each as left to signoff. On the CACE path a parameter that CACE
+did not run counts as a CACE failure, and one more line is printed when
+CACE's Fail set differs from the judged one.
+
+bench exits 1 when an option is refused, when a run gives no figures, when
+CACE fails under `-path cace`, or when the design file was sized for other
+rows than the 16 of the read column, which is refused before anything is
+built. Figures beyond their limits leave the status at 0, because signoff
+gates them, and so do the flags and errors of the closing compare. An error
+of compare is printed in one line starting with `bench: `. `make bench` runs
+the call and the calls it must refuse, and `make benchcheck`, after a
+sign-off run, holds nominal retention at tt from both paths against the
+sign-off's figure of the same deck within 0.5 %. CI runs both. In a shell, a
+braced list such as `{tt ss ff sf fs}` is taken as one word, as in tclsh.
 
 A bad block or option, or an unset `PDK_ROOT`, gives a one-line error and exit
 status 1. In tclsh, `lappend auto_path tcl` and `package require bugram` give
