@@ -1,8 +1,8 @@
-Written by `bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11` (tcl/bugram/bench.tcl) at commit b4259b1.
+Written by `bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11` (tcl/bugram/bench.tcl) at commit e687836.
 
 # gc2t bench results
 
-The benches ran through CACE from cace/gc2t.yaml, 41 runs a bench at each corner (nominal devices and 40 mismatch samples from seed 11), in 858 s. The kept figures of every run are in bench.csv.
+The benches ran through CACE from cace/gc2t.yaml, 41 runs a bench at each corner (nominal devices and 40 mismatch samples from seed 11), in 533 s with up to 8 runs at once on a machine of 8 cores. The kept figures of every run are in bench.csv.
 
 | figure | tt | ss | ff | sf | fs | samples |
 |---|---|---|---|---|---|---|
