@@ -25,15 +25,15 @@ design gc2t {
     sense_n_w   0.42
     sense_n_l   1.2
     r_rwl_ohm   100
-    clamp_margin_mv 50
+    clamp_margin_mv 20
     predicted {
         samples  {40}
         area_um2 {3.8951}
-        tt       {zero_v 0.1707 one_v 1.025 stress_v 1.7 retention_us {1.3e+05 9.095e+04} t90_ns {4.671 6.871} sep_mv {449.8 422.9} tacc_ns {6.865 14.33} vclamp_mv {450 476.6} iclamp_ua {0.3055 0.1517} margin1_mv {45.12 42.26} margin0_mv {141.7 141.7}}
-        ss       {zero_v 0.2072 one_v 1.051 stress_v 1.7 retention_us {1.069e+05 9.535e+04} t90_ns {8.569 14.6} sep_mv {432.3 371.3} tacc_ns {16.56 37.05} vclamp_mv {462.9 499} iclamp_ua {0.1485 0.07113} margin1_mv {75.1 73.61} margin0_mv {105.4 105.4}}
-        ff       {zero_v 0.1691 one_v 1.029 stress_v 1.7 retention_us {9.53e+04 4.598e+04} t90_ns {2.232 3.649} sep_mv {434.4 404.7} tacc_ns {3.034 5.814} vclamp_mv {465 493.7} iclamp_ua {0.6377 0.3339} margin1_mv {34.72 22.19} margin0_mv {143.1 143.1}}
-        sf       {zero_v 0.2445 one_v 1.021 stress_v 1.7 retention_us {7.233e+04 6.993e+04} t90_ns {17.56 19.5} sep_mv {435.8 408} tacc_ns {3.726 6.701} vclamp_mv {462.7 487.8} iclamp_ua {1.066 0.5906} margin1_mv {34.5 34.27} margin0_mv {68.3 68.3}}
-        fs       {zero_v 0.1568 one_v 1.031 stress_v 1.7 retention_us {3.726e+04 1.393e+04} t90_ns {1.213 1.708} sep_mv {394.5 223.1} tacc_ns {12.81 30.05} vclamp_mv {440.9 580.2} iclamp_ua {0.06935 0.04337} margin1_mv {29.71 6.908} margin0_mv {155.3 155.3}}
-        worst    {zero_v {sf 0.2445} one_v {sf 1.021} stress_v {tt 1.7} retention_us {fs 3.726e+04 fs 1.393e+04} t90_ns {sf 17.56 sf 19.5} sep_mv {fs 394.5 fs 223.1} tacc_ns {ss 16.56 ss 37.05} vclamp_mv {ff 465 fs 580.2} iclamp_ua {fs 0.06935 fs 0.04337} margin1_mv {fs 29.71 fs 6.908} margin0_mv {sf 68.3 sf 68.3}}
+        tt       {zero_v 0.1888 one_v 1.084 stress_v 1.7 retention_us {1.144e+05 7.991e+04} t90_ns {4.174 6.088} sep_mv {417.4 388.7} tacc_ns {6.978 14.58} vclamp_mv {482.4 510.7} iclamp_ua {0.3283 0.1664} margin1_mv {70.11 60.93} margin0_mv {123.6 123.6}}
+        ss       {zero_v 0.2225 one_v 1.091 stress_v 1.7 retention_us {9.221e+04 8.218e+04} t90_ns {7.889 13.38} sep_mv {425.8 363.8} tacc_ns {16.69 37.39} vclamp_mv {474.1 504.6} iclamp_ua {0.1524 0.07277} margin1_mv {86.32 83.92} margin0_mv {90.15 90.15}}
+        ff       {zero_v 0.1933 one_v 1.079 stress_v 1.7 retention_us {8.002e+04 3.855e+04} t90_ns {2.078 3.359} sep_mv {407.6 370.8} tacc_ns {3.071 5.886} vclamp_mv {491.8 525.3} iclamp_ua {0.6796 0.3618} margin1_mv {45.25 26.85} margin0_mv {118.9 118.9}}
+        sf       {zero_v 0.2581 one_v 1.088 stress_v 1.7 retention_us {5.835e+04 5.64e+04} t90_ns {15.09 17} sep_mv {393.7 364.9} tacc_ns {3.94 7.4} vclamp_mv {504.8 531} iclamp_ua {1.147 0.6613} margin1_mv {72.95 72.22} margin0_mv {54.65 54.65}}
+        fs       {zero_v 0.1921 one_v 1.096 stress_v 1.7 retention_us {2.905e+04 1.085e+04} t90_ns {1.145 1.58} sep_mv {382.6 220.7} tacc_ns {12.99 30.46} vclamp_mv {484.6 585.4} iclamp_ua {0.07782 0.04351} margin1_mv {29.08 3.522} margin0_mv {120 120}}
+        worst    {zero_v {sf 0.2581} one_v {ff 1.079} stress_v {tt 1.7} retention_us {fs 2.905e+04 fs 1.085e+04} t90_ns {sf 15.09 sf 17} sep_mv {fs 382.6 fs 220.7} tacc_ns {ss 16.69 ss 37.39} vclamp_mv {sf 504.8 fs 585.4} iclamp_ua {fs 0.07782 fs 0.04351} margin1_mv {fs 29.08 fs 3.522} margin0_mv {sf 54.65 sf 54.65}}
     }
 }

@@ -10,8 +10,9 @@ its covering test. When that part lands, the row names the test or row and the
 run that passed it. A case that fails stays in the table and in
 ``signoff/pending``. The third table holds what the first sizing found, the
 fourth the findings F1 to F3 of the review of the landed tile, with the
-redraw that answers them, the fifth what the first benches found, and the
-last one the findings G1 to G5 of the review of the landed benches.
+redraw that answers them, the fifth what the first benches found, the sixth
+the findings G1 to G5 of the review of the landed benches, and the last one
+the findings H1 to H5 of the review of the landed size, bench and compare.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -516,3 +517,80 @@ last one the findings G1 to G5 of the review of the landed benches.
        crosscheck`` (ratio 1.018), with the cases read_fs_double_load
        (ratio 2.04) and read_fs_sense_tripled (ratio 0.34) that must fail
        in tests/crosscheck.test.
+
+.. list-table:: Findings of the review of the landed size, bench and compare
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Finding (section "Review of the landed size, bench and compare" of the
+       design review)
+     - Fix
+     - Covered by
+   * - H1
+     - size checked no read access, no clamp against the sense trip and no
+       bitcell area. ``-tret 1m`` printed an access of never at sf,
+       ``-rows 64`` an expected worst access of 46.3 ns at ss,
+       ``-objective retention`` 7.614 um2 a bit, and the clamp of the
+       ``-tret 1m`` cell was 20 mV above its read bench.
+     - Every objective searches within the access at ss (40 ns, expected
+       worst, for -rows), the clamp at least clamp_margin_mv (20 mV, a
+       design value) below the sense trip at every corner, and the area
+       within 6 um2. A figure of never breaks its limit. A call that no
+       candidate meets names every limit that the closest one breaks. The
+       clamp error was two errors of opposite sign: the unselected 1s did
+       not follow RBL down (they dip 77 mV to 86 mV in the bench) and the
+       fresh 1 came out 0.1 V low. Both are mended, and the clamp of size
+       lies 8 mV to 17 mV above the read bench at tt and sf on the committed
+       cell and on the ``-tret 1m`` pick (gc2t notes, section bugram size).
+     - tests/size.test: size-breaks-access_past (40.01 ns), -access_never,
+       -clamp_past (1 mV above the bound at sf), -clamp_trip, -clamp_fs_past,
+       size-area-past (6.01 um2), the cases at each limit, size-closest-*.
+       The four calls of the finding, run once on this issue's tree and
+       listed in the gc2t notes; sizing/sized.sh for the bench of the
+       ``-tret 1m`` pick.
+   * - H2
+     - compare exited 1 on a design holding never ("not a number") or one
+       that lacked a corner ("predicts nothing at tt"), and bench exited 1
+       with it after writing its results.
+     - compare reads never as infinite and flags it against a finite figure
+       on either side, names every corner or figure that only one side
+       holds in a line under the table, and exits 0 whatever it flags. bench
+       prints an error of compare in one line and keeps its own status.
+     - tests/compare.test: compare-never, compare-never-worst,
+       compare-ratio-never, compare-fewer-corners, compare-shell-never,
+       compare-shell-fewer-corners; tests/bench.test: bench-run-compare-error,
+       bench-run-compare-flags.
+   * - H3
+     - The plain ngspice path judged no limit: hold at fs sample 3 printed
+       margin1_mv -8.82 mV and bench exited 0 without a word.
+     - One set of limits, the datasheet's, is judged on the records of both
+       paths and every figure beyond its limit is printed in the same line.
+       On the CACE path a line is added where CACE's own verdicts differ.
+     - tests/bench.test: bench-judge-minimum, -maximum, -kind,
+       bench-verdicts-plain, -cace, -differ, bench-run-plain, -cace;
+       tests/cace.test: cace-path-beyond, cace-path-differ. The full call
+       of reports/gc2t/bench.md (commit e687836) printed 13 samples of
+       hold.margin1_mv at fs below 0, the open row hold_1_samples, and no
+       difference from CACE's verdicts.
+   * - H4
+     - ``-vdd 0.8`` predicted with the sense trip and bit-line load measured
+       at 0.9 V, and ``-vdd 1.0`` said "none of 0 drawable sizes" when every
+       candidate left the table grid in VBS.
+     - size refuses a supply at which the periphery was not measured,
+       naming 0.9 V. A candidate that leaves the grid is counted, and the
+       first is named with the bias that left it, in the report and in the
+       error of a call that nothing meets.
+     - tests/size.test: size-supply-low, size-supply-high,
+       size-supply-measured, size-closest-off-grid, size-travel-off-slice.
+   * - H5
+     - The design file carried neither -tret nor -rows, so a design sized
+       for a 10 us hold was benched at 100 us and one sized for 64 rows on
+       the 16-row column.
+     - The design file carries t_hold_us and rows. The hold bench holds row
+       0 for t_hold_us. bench and compare refuse a design whose rows differ
+       from the 16 of the read column, with one line and exit status 1.
+     - tests/design.test: design-hold_*, design-rows_*;
+       tests/benches.test: benches-hold-time; tests/size.test:
+       size-write-load (-tret 10u -rows 32); tests/bench.test:
+       bench-run-rows; tests/compare.test: compare-rows, compare-shell-rows.

@@ -21,6 +21,7 @@ proc near {value expected tolerance} {
 proc forget_tables {} {
     array unset ::bugram::tables::loaded *sky130/fs/*
     array unset ::bugram::size::state curve,*
+    array unset ::bugram::size::state {levels *}
     set ::bugram::tables::location ""
 }
 
@@ -256,7 +257,7 @@ test size-write-load {a written design loads with its predicted figures} -setup 
         [dict get $design t_hold_us] [dict get $design rows] [dict get $design clamp_margin_mv] \
         [dict get $predicted samples] [dict get $predicted area_um2] \
         [dict get $predicted ss retention_us] [dict get $predicted fs retention_us] [dict get $predicted fs zero_v]
-} -result {1 -0.80 0.42 60 10 32 50 40 3.8951 {1.296e+05 1.157e+05} {4.28e+04 never} 0.1568}
+} -result {1 -0.80 0.42 60 10 32 20 40 3.8951 {1.296e+05 1.157e+05} {4.28e+04 never} 0.1568}
 
 forget_tables
 rename size_error {}
@@ -265,7 +266,7 @@ rename size_error {}
 # LIMITS OF THE SEARCH
 # Figures of one corner that meet every limit, changed one at a time to just
 # past a limit. The clamp bound at sf is the trip 561 mV less the margin of
-# 50 mV, and at fs the trip 772 mV less 50 mV.
+# 20 mV, and at fs the trip 772 mV less 20 mV.
 proc corner_figures {corner args} {
     set figures [dict create zero_v 0.2 one_v 1.05 stress_v 1.7 \
         retention_us {nominal 1e5 worst 5e4} t90_ns {nominal 10 worst 12} sep_mv {nominal 300 worst 250} \
@@ -284,11 +285,11 @@ foreach {name corner change expected} {
     access_past    ss {{tacc_ns worst} 40.01}        {{access worst 40.01 ns at ss}}
     access_never   ss {{tacc_ns worst} inf}          {{access worst never ns at ss}}
     access_other   sf {{tacc_ns worst} 45}           {}
-    clamp_at       sf {{vclamp_mv worst} 511}        {}
-    clamp_past     sf {{vclamp_mv worst} 512}        {{clamp worst 512 mV at sf, above 511 mV}}
-    clamp_trip     sf {{vclamp_mv nominal} 562}      {{clamp nominal 562 mV at sf, above 511 mV}}
-    clamp_fs_at    fs {{vclamp_mv worst} 722}        {}
-    clamp_fs_past  fs {{vclamp_mv worst} 723}        {{clamp worst 723 mV at fs, above 722 mV}}
+    clamp_at       sf {{vclamp_mv worst} 541}        {}
+    clamp_past     sf {{vclamp_mv worst} 542}        {{clamp worst 542 mV at sf, above 541 mV}}
+    clamp_trip     sf {{vclamp_mv nominal} 562}      {{clamp nominal 562 mV at sf, above 541 mV}}
+    clamp_fs_at    fs {{vclamp_mv worst} 752}        {}
+    clamp_fs_past  fs {{vclamp_mv worst} 753}        {{clamp worst 753 mV at fs, above 752 mV}}
 } {
     test size-breaks-$name "limits of one corner: $name" -body {
         corner_figures $corner {*}$change
@@ -304,18 +305,36 @@ foreach {name area expected} {
     } -result $expected
 }
 
+# ORDER OF ONE SIZE'S CANDIDATES
+# Entries {score candidate quick}. Retentions within 1.2 times of the longest
+# are tried from the fastest write, the rest from the longest retention down.
+foreach {name entries expected} {
+    band_first  {{100 a {t90 10}} {95 b {t90 5}} {50 c {t90 1}} {60 d {t90 2}}}  {b a d c}
+    band_second {{60 d {t90 2}} {50 c {t90 1}} {95 b {t90 5}} {100 a {t90 10}}}  {b a d c}
+    band_edge   {{120 a {t90 9}} {100 b {t90 4}} {99.9 c {t90 1}}}                {b a c}
+    empty       {}                                                               {}
+} {
+    test size-ranked-$name "order of the candidates of one size ($name)" -body {
+        lmap entry [::bugram::size::Ranked $entries] {lindex $entry 1}
+    } -result $expected
+}
+
 # CLOSEST CANDIDATE
 # Failures that were never evaluated in full keep their own reasons. A
-# candidate that passed the quick check is closer than one that did not, and
-# among those the one with fewer broken limits, in either order.
+# candidate that passed the quick check is closer than one that did not, one
+# without metal on SN closer than one with it, and then the one with fewer
+# broken limits, in either order.
 set quick_failure {{0.42 0.15 0.42 0.15 -0.3 0} {{retention worst 50 us at fs}} quick}
 set area_failure {{1.26 0.5 1.26 0.5 any any} {{area 7.6 um2 a bit}} area}
-set two_failure {{0.42 0.35 0.42 0.25 -0.9 0} {{access worst 46.3 ns at ss} {clamp worst 565.7 mV at sf, above 511 mV}} check}
+set two_failure {{0.42 0.35 0.42 0.25 -0.9 0} {{access worst 46.3 ns at ss} {clamp worst 565.7 mV at sf, above 541 mV}} check}
 set one_failure {{0.42 0.25 0.42 0.25 -0.8 0} {{access worst 41 ns at ss}} check}
+set metal_failure {{0.42 0.15 0.42 0.25 -0.75 1} {{access worst 40.5 ns at ss}} check}
 foreach {name failures expected} [list \
     fewer_first  [list $quick_failure $one_failure $two_failure $area_failure] {MW 0.42/0.25 um, MR 0.42/0.25 um, VNEG -0.8 V, metal 0 fF, breaks access worst 41 ns at ss} \
     fewer_second [list $area_failure $two_failure $one_failure $quick_failure] {MW 0.42/0.25 um, MR 0.42/0.25 um, VNEG -0.8 V, metal 0 fF, breaks access worst 41 ns at ss} \
     area_only    [list $area_failure] {MW 1.26/0.5 um, MR 1.26/0.5 um, breaks area 7.6 um2 a bit} \
+    metal_first  [list $metal_failure $two_failure] {MW 0.42/0.35 um, MR 0.42/0.25 um, VNEG -0.9 V, metal 0 fF, breaks access worst 46.3 ns at ss, clamp worst 565.7 mV at sf, above 541 mV} \
+    metal_second [list $two_failure $metal_failure] {MW 0.42/0.35 um, MR 0.42/0.25 um, VNEG -0.9 V, metal 0 fF, breaks access worst 46.3 ns at ss, clamp worst 565.7 mV at sf, above 541 mV} \
 ] {
     test size-closest-$name "the closest candidate and its broken limits ($name)" -body {
         set text [::bugram::size::Closest [::bugram::size::Options {}] {} $failures 0 0 ""]

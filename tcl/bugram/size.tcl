@@ -27,6 +27,8 @@ namespace eval ::bugram::size {
     variable vneg_first -0.30
     variable vneg_last  -0.95
     variable vneg_step  0.05
+    variable release_steps 20
+    variable retention_band 1.2
 
     # WIRING ON SN (fF), every capacitor on x00_sn of the extracted tile at MW
     # and MR 0.42/0.25 um (sizing/wire.tcl). It is held at other sizes.
@@ -51,7 +53,7 @@ namespace eval ::bugram::size {
     variable carried {
         t_write_ns 30 wwl_edge_ns 1.0 t_window_ns 100
         pre_w 0.42 pre_l 0.15 sense_p_w 3.36 sense_p_l 0.35 sense_n_w 0.42 sense_n_l 1.2
-        r_rwl_ohm 100 clamp_margin_mv 50
+        r_rwl_ohm 100 clamp_margin_mv 20
     }
 
     variable state
@@ -442,15 +444,28 @@ proc ::bugram::size::Written {cell data start t shift} {
     return $level
 }
 
-# Step of SN when WWL returns from VNEG to VDD: MW's gate-to-SN capacitance
-# in hold and the wiring to WWL over the whole swing, over C_SN at the
-# written level. The channel charge of a 1 written with MW on flows back to
-# WBL on an edge of about 1 ns, so it is left out.
+# Step of SN while WWL rises from VNEG to VDD over the design's edge. SN
+# takes MW's gate-to-SN charge, which holds the channel's share while MW
+# conducts, and the wiring to WWL, while MW's current pulls it back towards
+# WBL. MW's on-resistance times C_SN is far below a step, so each step is a
+# backward Euler step with MW's current taken as linear in SN.
 proc ::bugram::size::Release {cell data level} {
     dict with cell {}
+    variable release_steps
     set wbl [expr {$data ? $vdd : 0.0}]
-    set coupling [expr {[Cap $mw_table p $mw_w $mw_l dg $vdd $level $wbl $vdd] + [dict get $wiring c_wwl]}]
-    return [expr {$level + $coupling * ($vdd - $vneg) / [Csn $cell $level $vdd $wbl $vdd $vdd]}]
+    set rise [expr {($vdd - $vneg) / $release_steps}]
+    set interval [expr {$edge / $release_steps}]
+    set delta 0.002
+    set sn $level
+    for {set k 0} {$k < $release_steps} {incr k} {
+        set wwl [expr {$vneg + ($k + 0.5) * $rise}]
+        set coupling [expr {([Cap $mw_table p $mw_w $mw_l dg $wwl $sn $wbl $vdd] + [dict get $wiring c_wwl]) * 1e-15}]
+        set c [expr {[Csn $cell $sn $wwl $wbl $vdd $vdd] * 1e-15}]
+        set current [Imw $cell $sn $wwl $wbl 0]
+        set slope [expr {([Imw $cell [expr {$sn + $delta}] $wwl $wbl 0] - $current) / $delta}]
+        set sn [expr {$sn + ($coupling * $rise + $current * $interval) / ($c - $slope * $interval)}]
+    }
+    return $sn
 }
 
 # Step of SN when WBL rises from VSS to VDD with MW off: MW's drain-source
@@ -467,22 +482,40 @@ proc ::bugram::size::WblStep {cell level} {
     return [expr {$charge / [Csn $cell $level $vdd $vdd $vdd $vdd]}]
 }
 
+# Level of a 1 once WBL has fallen back to VSS after its write, as it does
+# at the end of every write cycle.
+proc ::bugram::size::Parked {cell level} {
+    return [expr {$level - [WblStep $cell $level]}]
+}
+
 # Levels after release of a 0 written over a 1 and a 1 written over a 0.
+# The search asks for the same candidate twice, so the levels are kept while
+# the interpreter runs, like the curves.
 proc ::bugram::size::Levels {cell t_write} {
-    dict with cell {}
-    set zero [Written $cell 0 $vdd $t_write 0]
-    set one [Written $cell 1 0.0 $t_write 0]
-    return [list [Release $cell 0 $zero] [Release $cell 1 $one]]
+    variable state
+    set key [list levels $t_write]
+    foreach name {mw_table mr_table mw_w mw_l mr_w mr_l vneg c_metal vdd edge} {
+        lappend key [dict get $cell $name]
+    }
+    if {![info exists state($key)]} {
+        dict with cell {}
+        set zero [Written $cell 0 $vdd $t_write 0]
+        set one [Written $cell 1 0.0 $t_write 0]
+        set state($key) [list [Release $cell 0 $zero] [Release $cell 1 $one]]
+    }
+    return $state($key)
 }
 
 # Retention (s): a 0 rising to V0_max with WBL at VDD and a 1 falling to
 # V1_min with WBL at VSS, from the levels after release moved by the
-# partner's rewrite to the opposite value and, for the 0, by WBL rising to
-# VDD; inf where the level settles inside its bound.
+# partner's rewrite to the opposite value and by WBL moving to the level
+# that disturbs it (rising to VDD for a 0, falling to VSS for a 1); inf where
+# the level settles inside its bound.
 proc ::bugram::size::Retention {cell zero one v0_max v1_min shift} {
     dict with cell {}
     set partner [dict get $wiring c_partner]
     set zero [expr {$zero + $partner * $vdd / [Csn $cell $zero $vdd $vdd $vdd $vdd] + [WblStep $cell $zero]}]
+    set one [Parked $cell $one]
     set one [expr {$one - $partner * $vdd / [Csn $cell $one $vdd 0.0 $vdd $vdd]}]
     if {$zero >= $v0_max} {
         set t0 0.0
@@ -640,11 +673,12 @@ proc ::bugram::size::Balance {cell gate source_gate sources shift} {
 }
 
 # Margins (V) of a held 1 above V1_min and a held 0 below V0_max after a hold
-# of t with WBL at VSS, the partner rewritten to the opposite value, for the
+# of t with WBL back at VSS, the partner rewritten to the opposite value, for the
 # 0 WBL at VDD while another row is written a 1, and for the 1 another row of
 # the column read as a fresh 1 among 0s, when the held 1 alone holds RBL up.
 proc ::bugram::size::Hold {cell zero one v0_max v1_min t shift} {
     dict with cell {}
+    set one [Parked $cell $one]
     lassign [Travel $cell $one 0.3 $vdd 0.0 $shift 40 $t] time held_one
     lassign [Travel $cell $zero $v0_max $vdd 0.0 $shift 40 $t] time held_zero
     set partner [dict get $wiring c_partner]
@@ -724,7 +758,7 @@ proc ::bugram::size::evaluate {options tables corner candidate {full 0}} {
     }
     set t_sense [dict get $options -tsense]
     foreach {name shift_one shift_zero} [list nominal 0.0 0.0 worst [expr {-$mr_shift}] $mr_shift] {
-        set read [Read $cell $one $v1_min $v0_max $t_sense $shift_one $shift_zero]
+        set read [Read $cell [Parked $cell $one] $v1_min $v0_max $t_sense $shift_one $shift_zero]
         dict set figures sep_mv $name [expr {[dict get $read sep] * 1e3}]
         dict set figures tacc_ns $name [expr {[dict get $read access] * 1e9}]
         dict set figures vclamp_mv $name [expr {[dict get $read clamp] * 1e3}]
@@ -901,7 +935,7 @@ proc ::bugram::size::Search {options} {
                 }
                 lappend ranked [list [dict get $quick score] $candidate $quick]
             }
-            foreach entry [lsort -real -decreasing -index 0 $ranked] {
+            foreach entry [Ranked $ranked] {
                 lassign $entry score candidate quick
                 incr tried
                 set reasons [dict get $quick reasons]
@@ -964,6 +998,7 @@ proc ::bugram::size::Quick {options tables candidate} {
     set vdd [dict get $options -vdd]
     set reasons {}
     set worst {}
+    set write 0.0
     if {$vdd - $vneg > [dict get $limits stress_v]} {
         lappend reasons "stress [Format [expr {$vdd - $vneg}]] V"
     }
@@ -978,13 +1013,38 @@ proc ::bugram::size::Quick {options tables candidate} {
         }
         if {$corner eq [dict get $limits t90_corner]} {
             set t90 [expr {[tcl::mathfunc::max {*}[T90 $cell $zero $one 0.0]] * 1e9}]
+            set write $t90
             if {$t90 > [dict get $limits t90_ns]} {
                 lappend reasons "t90 [Format $t90] ns at $corner"
             }
         }
     }
     set least [worst large $worst]
-    return [dict create score [expr {$least eq "inf" ? 1e30 : $least}] reasons $reasons]
+    return [dict create score [expr {$least eq "inf" ? 1e30 : $least}] t90 $write reasons $reasons]
+}
+
+# Order in which the candidates of one size are tried, as entries {score
+# candidate quick}. Retentions within a factor of retention_band of the
+# longest lie inside size's own gap to the bench (1.15 to 1.28), so they count
+# as equal and are tried from the fastest write at the t90 corner. The
+# others follow from the longest retention down.
+proc ::bugram::size::Ranked {entries} {
+    variable retention_band
+    if {![llength $entries]} {
+        return {}
+    }
+    set longest [tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 0}]]
+    set near {}
+    set far {}
+    foreach entry $entries {
+        if {[lindex $entry 0] * $retention_band >= $longest} {
+            lappend near [list [dict get [lindex $entry 2] t90] $entry]
+        } else {
+            lappend far $entry
+        }
+    }
+    set ordered [lmap pair [lsort -real -index 0 $near] {lindex $pair 1}]
+    return [concat $ordered [lsort -real -decreasing -index 0 $far]]
 }
 
 # Limits broken at the first corner that breaks one, trying the corners
@@ -1118,7 +1178,8 @@ proc ::bugram::size::Oversized {area} {
 # The failures of a search as one line: how many sizes break each kind of
 # limit, then every limit that the closest candidate breaks at every corner.
 # The closest got furthest through the search (past the quick retention and
-# t90 checks), then breaks the fewest limits, then comes first in the order.
+# t90 checks), then needs no metal capacitor, which the generator cannot
+# draw, then breaks the fewest limits, then comes first in the order.
 proc ::bugram::size::Closest {options tables failures longest unpredicted off_grid} {
     set counts {}
     foreach failure $failures {
@@ -1139,9 +1200,9 @@ proc ::bugram::size::Closest {options tables failures longest unpredicted off_gr
     set rank ""
     foreach failure $failures {
         lassign $failure candidate reasons stage
-        set here [list [lsearch {check quick bound area} $stage] [llength $reasons]]
-        if {$rank eq "" || [lindex $here 0] < [lindex $rank 0]
-                || ([lindex $here 0] == [lindex $rank 0] && [lindex $here 1] < [lindex $rank 1])} {
+        set metal [lindex $candidate 5]
+        set here [list [lsearch {check quick bound area} $stage] [expr {$metal ne "any" && $metal > 0}] [llength $reasons]]
+        if {$rank eq "" || [Before $here $rank]} {
             set closest $failure
             set rank $here
         }
@@ -1163,6 +1224,16 @@ proc ::bugram::size::Closest {options tables failures longest unpredicted off_gr
         append text "; allowed: -tret up to [format %.3g [expr {$longest / 1e3}]]m, the longest worst-corner retention of a size that meets the others"
     }
     return $text
+}
+
+# True when one list of whole numbers comes before another in their order.
+proc ::bugram::size::Before {one other} {
+    foreach a $one b $other {
+        if {$a != $b} {
+            return [expr {$a < $b}]
+        }
+    }
+    return 0
 }
 
 # Every limit that a candidate breaks, at every corner.

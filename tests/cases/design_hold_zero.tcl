@@ -25,5 +25,5 @@ design gc2t {
     sense_n_w   0.42
     sense_n_l   0.15
     r_rwl_ohm   100
-    clamp_margin_mv 50
+    clamp_margin_mv 20
 }

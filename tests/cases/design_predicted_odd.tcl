@@ -25,6 +25,6 @@ design gc2t {
     sense_n_w   0.42
     sense_n_l   0.15
     r_rwl_ohm   100
-    clamp_margin_mv 50
+    clamp_margin_mv 20
     predicted   {samples 40 area_um2}
 }

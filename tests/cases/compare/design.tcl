@@ -25,7 +25,7 @@ design gc2t {
     sense_n_w   0.42
     sense_n_l   1.2
     r_rwl_ohm   100
-    clamp_margin_mv 50
+    clamp_margin_mv 20
     predicted {
         samples  {3}
         area_um2 {3.8951}

@@ -18,7 +18,8 @@ On a fresh machine with the tools below, draw and check gc2t:
     make signoff
 
 Install CACE into build/cace-venv, then run the tests, every layout and
-netlist from source, the user's size and bench calls, and the sign-off:
+netlist from source, the user's size call, a short bench call and the
+sign-off:
 
     make cace
     make test
@@ -83,15 +84,27 @@ stands in `signoff/pending`.
 | `bugram layout gc2t` | draws gc2t, gc2t_tile and gc2t_array into build/mag, build/gds and build/lef, inside a running Magic or through `magic -dnull` |
 | `bugram check gc2t` | `signoff run signoff/gc2t.toml --only drc,lvs` |
 | `bugram pex gc2t` | `signoff extract signoff/gc2t.toml` |
-| `bugram size -topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u` | sizes gc2t from device tables and prints the smallest cell that meets the limits with its predicted figures at every corner; `-write designs/gc2t.tcl` stores them with the call in the first line. Options `-objective area|retention|access`, `-corners`, `-samples`, `-v1min`, `-v0max`, `-tsense`, `-jobs` |
-| `bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11` | runs every gc2t bench on the extracted tile and array at each corner, nominal and with the given count of mismatch samples, writes reports/gc2t/bench.csv and bench.md, and ends with `compare`. It writes the CACE datasheet cace/gc2t.yaml and runs CACE. When CACE fails, it runs the same decks through plain ngspice and says why. Options `-jobs`, `-benches`, and `-path auto|cace|ngspice` to choose the path |
+| `bugram size -topo 2T -mw pfet_01v8_hvt -mr nfet_01v8_lvt -vdd 0.9 -rows 16 -tret 100u` | sizes gc2t from device tables and prints the smallest cell that meets the limits with its predicted figures at every corner; `-write designs/gc2t.tcl` stores them with the call in the first line, `-tret` as the hold time t_hold_us and `-rows` as rows. Options `-objective area|retention|access`, `-corners`, `-samples`, `-v1min`, `-v0max`, `-tsense`, `-jobs` |
+| `bugram bench gc2t -corners {tt ss ff sf fs} -mc 40 -seed 11` | the full call (`make benchmark`, outside CI) runs every gc2t bench on the extracted tile and array at each corner, nominal and with the given count of mismatch samples, writes reports/gc2t/bench.csv and bench.md, and ends with `compare`. It writes the CACE datasheet cace/gc2t.yaml and runs CACE. When CACE fails, it runs the same decks through plain ngspice and says why. Options `-jobs`, `-benches`, and `-path auto|cace|ngspice` to choose the path |
 | `bugram compare gc2t` | sets each figure that `bugram size` predicted in designs/gc2t.tcl beside the simulated one in reports/gc2t/bench.csv, and flags every ratio beyond 1.5 either way. Options `-design FILE`, `-results FILE` |
 | `bugram views` | not built yet, listed in signoff/pending |
 
 The device tables are made on first use under build/tables, one ngspice run
 per device and corner, as many at once as there are cores, with one progress
 line per finished table (about 70 s a table on one core). After that the size
-call answers in a few seconds (reports/gc2t/size.md). `-objective retention`
+call answers in about 20 s on one core (reports/gc2t/size.md).
+
+Every objective of size searches within the same limits: retention of at
+least -tret, t90 at ss, separation, stress and the hold margins of gc2t, the
+read access of a column of -rows rows at ss within 40 ns (the read_access row
+of gc16x16), the clamp of a weak 1 at every corner at least clamp_margin_mv
+(20 mV) below the sense trip of that corner, and the bitcell area within
+6 um2. A figure of `never` breaks its limit. A call that no candidate meets
+exits 1 with one line that counts the sizes breaking each kind of limit and
+names every limit that the closest candidate breaks. The sense trip and the
+bit-line load of the periphery were measured at 0.9 V only, so size refuses
+any other `-vdd`. A candidate whose biases leave the device tables is counted
+and the first one is named with the bias that left the grid. `-objective retention`
 and `-objective access` try every candidate and take minutes. `make size` runs the call, fails when
 designs/gc2t.tcl is not what it writes, and checks that the calls it must
 refuse are refused. CI runs it.
@@ -126,6 +139,8 @@ than the read column holds.
 | sep_mv, tacc_ns, vclamp_mv, iclamp_ua | read.sep_mv, access_ns, vclamp_mv, iclamp_ua |
 | margin1_mv, margin0_mv | hold.margin1_mv, margin0_mv |
 
+### The bench paths
+
 CACE 2.13.0 comes from PyPI into build/cace-venv (`make cace`, which CI runs).
 The plain ngspice path puts each run in its own folder under build/bench/gc2t
 with one ngspice thread, runs as many at once as there are cores, and prints
@@ -149,10 +164,17 @@ CACE fails under `-path cace`, or when the design file was sized for other
 rows than the 16 of the read column, which is refused before anything is
 built. Figures beyond their limits leave the status at 0, because signoff
 gates them, and so do the flags and errors of the closing compare. An error
-of compare is printed in one line starting with `bench: `. `make bench` runs
-the call and the calls it must refuse, and `make benchcheck`, after a
-sign-off run, holds nominal retention at tt from both paths against the
-sign-off's figure of the same deck within 0.5 %. CI runs both. In a shell, a
+of compare is printed in one line starting with `bench: `.
+
+The full call runs 1025 ngspice runs and takes many minutes (533 s with eight
+runs at once in the run that wrote reports/gc2t/bench.md), so it runs outside
+CI as `make benchmark`. `make bench` (tests/bench_call.sh) is its short form,
+which CI runs: `bugram bench gc2t -corners ss,fs -mc 2 -seed 11 -path cace`,
+30 runs through the datasheet, the templates, CACE, the record reader and
+compare, followed by the calls it must refuse. It puts the committed
+datasheet and reports of the full call back afterwards. `make benchcheck`,
+after a sign-off run, holds nominal retention at tt from both paths against
+the sign-off's figure of the same deck within 0.5 %. CI runs both. In a shell, a
 braced list such as `{tt ss ff sf fs}` is taken as one word, as in tclsh.
 
 A bad block or option, or an unset `PDK_ROOT`, gives a one-line error and exit

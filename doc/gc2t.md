@@ -33,41 +33,60 @@ Currents are interpolated in log |I| between the eight grid points around a bias
 For each candidate, size works out at each corner
 
 - C_SN from MR's Cgg in hold, the self capacitance of MW's SN terminal at its biases, the wiring on SN and the metal capacitor,
-- the level after a write pulse of t_write_ns (30 ns) from the sum of C_SN dV / I_MW(V), and the step at release (Cdg(MW) in hold plus the wiring to WWL) x (VDD - VNEG) / C_SN,
-- retention from those levels moved by the partner's rewrite (c_partner x VDD / C_SN) and, for a 0, by WBL rising to VDD (MW's drain-source capacitance and 24.9 aF of wiring to WBL, 24 mV), to V0_max with WBL at VDD and to V1_min with WBL at VSS, as the sum of C_SN dV / I_MW(V),
+- the level after a write pulse of t_write_ns (30 ns) from the sum of C_SN dV / I_MW(V),
+- the level after release, stepped over the WWL edge of the design (wwl_edge_ns, 20 steps from VNEG to VDD), where SN takes Cdg(MW) at each step's bias plus the wiring to WWL and MW's current pulls it back towards WBL while MW conducts, so the share of the channel charge that a 1 ns edge leaves on SN is counted,
+- retention from those levels moved by the partner's rewrite (c_partner x VDD / C_SN) and by WBL moving to the level that disturbs them (MW's drain-source capacitance and 24.9 aF of wiring to WBL, about 20 mV up for a 0 and down for a 1), to V0_max with WBL at VDD and to V1_min with WBL at VSS, as the sum of C_SN dV / I_MW(V),
 - t90 of both data over the level after 200 ns, plus half the WWL edge,
 - the read level of V1_min and V0_max after the partner's step and the RWL step, integrated over the fall of RWL with Cgs(MR) and the wiring to RWL,
-- RBL at the sense time, the clamp, the clamp current and the time to the sense trip for a column whose other 15 rows hold the fresh 1, from C_RBL dV / I(V), with the selected SN following RBL through Cgd(MR),
+- RBL at the sense time, the clamp, the clamp current and the time to the sense trip for a column whose other 15 rows hold a fresh 1 with WBL back at VSS, from C_RBL dV / I(V), with the selected SN following RBL through Cgd(MR) and the 15 unselected SNs following it through their own MR, whose channel carries them down once RBL falls below SN less Vt. The clamp is RBL at the end of the read window (t_window_ns), where the read bench measures it, or the level where RBL settles sooner,
 - the hold margins of rows hold_1 and hold_0 after a hold of -tret, with the partner rewritten, for the 0 WBL at VDD while another row is written, and for the 1 RBL pulled by another row's read to where the held 1 alone holds it up,
 - the stress, VDD - VNEG.
 
 Each figure has a nominal value and the expected worst of the bench's sample count, with MW's or MR's Vt moved by the expected largest of 40 standard normal draws (2.16) times the Pelgrom sigma from the kit's sw_mm_vth0. The plan's figure of about 2.25 sigma was an estimate. The wiring is that of the extracted tile at MW and MR 0.42/0.25 um (c_wire 0.362 fF, 53.6 aF to WWL, 24.9 aF to WBL, 64.0 aF to RWL, 10.1 aF to RBL, 13.8 aF to the partner, 0.345 fF of RBL wiring a cell, section Wiring on SN) and is held at other sizes. The precharge device and the sense inverter lie off the table grid (W 3.36 um, L 1.2 um), so their load on RBL (6.5 fF at ss to 8.7 fF at ff, `make -C sizing senseload`) and the inverter's trip (mean of `make -C sizing sensemc`) are measured at the committed sizes.
 
-The search takes every pair of MW and MR sizes that the tile generator can draw, in rising order of area, the metal capacitor at 0, 0.5, 1 and 2 fF and VNEG from -0.30 V to -0.95 V in 50 mV steps. Retention at every corner and t90 at ss are worked out first, and the candidates of one size are then tried from the longest worst-corner retention down against retention (expected worst), separation (nominal and expected worst), t90 at ss, stress and the hold margins (nominal). The first that meets them all is the pick. The generator draws no metal capacitor, so a size that needs one is only printed beside the pick (pending row bugram:size:metal_capacitor). With `-objective retention` or `access` every candidate is tried and the longest worst-corner retention or the shortest worst access wins.
+The search takes every pair of MW and MR sizes that the tile generator can draw, in rising order of area, the metal capacitor at 0, 0.5, 1 and 2 fF and VNEG from -0.30 V to -0.95 V in 50 mV steps. A size above the bitcell area goal of 6 um2 is dropped. Retention at every corner and t90 at ss are worked out first. The candidates of one size whose worst-corner retention lies within 1.2 times of the longest are then tried from the fastest write at ss, because retentions that close lie inside size's own gap to the bench, and the others follow from the longest retention down. Each is held against these limits, and the first that meets them all is the pick.
 
-The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a bit, the committed design. Of the smaller cells, MW at L = 0.15 um and 0.18 um fails the hold margin of a 1 at fs. With 1 fF of metal on SN, MW 0.42/0.15 um would meet every limit at 3.70 um2. Its prediction (nominal / expected worst of 40):
+| figure | limit | where |
+|---|---|---|
+| retention | at least -tret, expected worst | every corner |
+| t90 | at most 20 ns, nominal | ss |
+| separation | at least 200 mV, nominal and expected worst | every corner |
+| stress | at most 1.95 V | |
+| hold margins of a 1 and a 0 | at least 0, nominal, after a hold of -tret | every corner |
+| access to the sense trip | at most 40 ns (row read_access of gc16x16), nominal and expected worst, for a column of -rows rows | ss |
+| clamp | at least clamp_margin_mv (20 mV) below the sense trip of that corner, nominal and expected worst | every corner |
+| bitcell area | at most 6 um2 (goal of gc2t) | |
+
+A figure of never breaks its limit. The clamp margin of 20 mV is three sigma of the trip of the sense inverter (6.5 mV, `make -C sizing sensemc`), and size's clamp lies 8 mV to 29 mV above the bench's (below), so the margin is not spent on the model. Every objective searches within the same limits. With `-objective retention` or `access` every candidate is tried and the longest worst-corner retention or the shortest worst access wins. A call that no candidate meets exits 1 and writes nothing. Its one line counts the sizes that break each kind of limit and names every limit, at every corner, that the closest candidate breaks, the closest being the one that got furthest through the search and then broke the fewest. The periphery's trip and load were measured at 0.9 V only, so any other `-vdd` is refused. A candidate whose biases leave the device tables is counted, and the first is named with the bias that left the grid. The generator draws no metal capacitor, so a size that needs one is only printed beside the pick (pending row bugram:size:metal_capacitor). The design file carries -tret as the hold time t_hold_us of the hold bench and -rows as rows, and bench and compare refuse a design whose rows differ from the 16 of the read column.
+
+The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a bit, the committed design. Of the smaller cells, MW at L = 0.15 um and 0.18 um fails the hold margin of a 1 at fs. With 1 fF of metal on SN, MW 0.42/0.15 um would meet every limit at 3.70 um2. Its prediction (nominal / expected worst of 40), as the call writes it into designs/gc2t.tcl:
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| retention, us | 1.30e5 / 9.10e4 | 1.07e5 / 9.54e4 | 9.53e4 / 4.60e4 | 7.23e4 / 6.99e4 | 3.73e4 / 1.39e4 | >= 100 |
-| t90, ns | 4.67 / 6.87 | 8.57 / 14.6 | 2.23 / 3.65 | 17.6 / 19.5 | 1.21 / 1.71 | <= 20 at ss |
-| separation, mV | 386 / 362 | 382 / 345 | 364 / 342 | 365 / 343 | 379 / 223 | >= 200 |
-| hold_1 margin, mV | 45.1 / 42.3 | 75.1 / 73.6 | 34.7 / 22.2 | 34.5 / 34.3 | 29.7 / 6.9 | >= 0 |
-| hold_0 margin, mV | 142 | 105 | 143 | 68.3 | 155 | >= 0 |
-| access to the trip, ns | 6.87 / 14.4 | 16.6 / 37.3 | 3.04 / 5.82 | 3.96 / 8.17 | 12.8 / 30.1 | |
-| clamp, mV | 514 / 537 | 518 / 542 | 535 / 556 | 534 / 553 | 520 / 670 | |
-| clamp current, uA | 0.35 / 0.18 | 0.17 / 0.08 | 0.74 / 0.39 | 1.21 / 0.69 | 0.087 / 0.055 | |
-| 0 after release, V | 0.171 | 0.207 | 0.169 | 0.245 | 0.157 | |
-| 1 after release, V | 1.025 | 1.051 | 1.029 | 1.021 | 1.031 | |
+| retention, us | 1.14e5 / 7.99e4 | 9.22e4 / 8.22e4 | 8.00e4 / 3.86e4 | 5.84e4 / 5.64e4 | 2.91e4 / 1.09e4 | >= 100 |
+| t90, ns | 4.17 / 6.09 | 7.89 / 13.4 | 2.08 / 3.36 | 15.1 / 17.0 | 1.15 / 1.58 | <= 20 at ss |
+| separation, mV | 417 / 389 | 426 / 364 | 408 / 371 | 394 / 365 | 383 / 221 | >= 200 |
+| hold_1 margin, mV | 70.1 / 60.9 | 86.3 / 83.9 | 45.3 / 26.9 | 73.0 / 72.2 | 29.1 / 3.5 | >= 0 |
+| hold_0 margin, mV | 124 | 90.2 | 119 | 54.7 | 120 | >= 0 |
+| access to the trip, ns | 6.98 / 14.6 | 16.7 / 37.4 | 3.07 / 5.89 | 3.94 / 7.40 | 13.0 / 30.5 | <= 40 at ss |
+| clamp, mV | 482 / 511 | 474 / 505 | 492 / 525 | 505 / 531 | 485 / 585 | <= trip - 20 |
+| sense trip, mV | 664 | 624 | 706 | 561 | 772 | |
+| clamp current, uA | 0.33 / 0.17 | 0.15 / 0.07 | 0.68 / 0.36 | 1.15 / 0.66 | 0.078 / 0.044 | |
+| 0 after release, V | 0.189 | 0.223 | 0.193 | 0.258 | 0.192 | |
+| 1 after release, V | 1.084 | 1.091 | 1.079 | 1.088 | 1.096 | |
 
-Against the sign-off run of d18214b (reports/gc2t/signoff.md) these are the gaps we know of. `bugram compare` lists them against a bench run (section bugram bench and compare).
+Against the full bench call of commit e687836 (reports/gc2t/bench.md) these are the gaps we know of. `bugram compare` lists them (section bugram bench and compare).
 
-- A fresh 1 comes out 55 mV to 70 mV below the bench's 1.083 V to 1.092 V, because the step leaves out the part of MW's channel charge that a 1 ns edge still puts on SN.
-- Retention is the 0 at every corner. Nominal retention is 1.15 (ff) to 1.28 (sf) times the bench's.
-- t90 at ss is 8.6 ns against the bench's 10.2 ns.
-- The hold margin of a 1 at fs is 29.7 mV against the bench's 7.5 mV, and the expected worst of 40 is 6.9 mV against the bench's -16.9 mV (row hold_1_samples, open). The dip leaves out the coupling of the other rows' RWL and the reads that follow each other.
-- The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (223 mV) lies near the bench's worst of 40 (227.1 mV), which is the weak 1 among 0s.
-- Access is the time for RBL to reach the inverter's trip. The inverter's own delay and the RWL driver's resistance are not in it.
+- The levels after release agree within 1 % for a 1 and 9 % for a 0 (ff), and nominal retention is 0.94 (fs) to 1.10 (tt) times the bench's. Before the release was stepped over the WWL edge, the fresh 1 came out 55 mV to 70 mV low and retention 1.15 to 1.28 times long.
+- t90 at ss is 7.9 ns against the bench's 10.2 ns.
+- The clamp is 8 mV (ff) to 12 mV (sf) above the bench's at tt to sf and 29 mV at fs, where RBL of the bench has not settled at the end of the window either. Three causes were measured at sf against the read bench's own levels: size moves the selected weak 1 down by its partner's step (about 10 mV) where the bench's weak 1 starts the read at V1_min, the RWL step of size is 10 mV deeper than the bench's (0.575 V against 0.585 V after the edge), and the background 1s of the bench sit 11 mV to 22 mV below the level after release, which the WBL step explains in part. With the bench's selected level and background level the column of size gives 494.0 mV against the bench's 493.0 mV.
+- The clamp current is that of the selected cell alone. The bench's read.iclamp_ua is the current out of RWL of row 0 over the four columns in the last 10 ns of the window, so the other cells of row 0 add to it. Every corner comes out at 0.45 to 0.72 of the bench, and ss and fs cross the line.
+- The hold margin of a 1 is 1.6 to 3.9 times the bench's at every corner but ss (29.1 mV against 7.5 mV at fs), and its expected worst of 40 is 3.5 mV against the bench's -12.5 mV (row hold_1_samples, open). The dip leaves out the coupling of the other rows' RWL and the reads that follow each other. With the fresh 1 now at the bench's level this gap grew at tt, ff and sf.
+- size moves no Vt for the hold margin of a 0, so its expected worst is the nominal figure (54.7 mV at sf), while the samples of the bench at sf spread down to 36.4 mV.
+- The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (221 mV) lies near the bench's worst of 40 at fs (271.9 mV in this draw, 227.1 mV in the sign-off's).
+- Access is the time for RBL to reach the inverter's trip. The inverter's own delay and the RWL driver's resistance are not in it, so at sf it is 0.68 of the bench's.
+
+H1 of the design review found the clamp of the `-tret 1m` cell at sf 20 mV above its read bench. That was two errors of opposite sign. The 15 unselected 1s were held at their fresh level while RBL fell, where the bench's dip by 77 mV to 86 mV through MR's channel, which put the clamp high, and the fresh 1 itself came out 0.1 V low, which put it low. With only the first mended, the clamp of the `-tret 1m` pick (MW 0.42/0.35 um, VNEG -0.95 V) at sf came out 474.9 mV against 547.5 mV on its own extracted tile, optimistic by 73 mV. With both mended it is 564.1 mV, 16.6 mV above the bench, and the call refuses that VNEG (run of this issue, read bench at sf and tt nominal on the layout of that cell in a copy of the tree).
 
 The read figures that no bench prints are held against the hand column deck. `make -C sizing sizecheck` runs read.sp at fs with size's fresh 1, its load on RBL and its trip, the selected cell at V1_min, and compares the access, the clamp swing from VDD, the clamp current and the swing of RBL at the sense time. It fails outside a ratio of 1.5 either way. On the committed case (tests/cases/sizecheck) the ratios of deck over size are 0.77 (access 7.66 ns against 9.96 ns), 1.17, 1.11 and 1.16. Before the selected SN followed RBL, size gave twice the deck's clamp current and the check failed.
 
