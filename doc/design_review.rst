@@ -541,13 +541,15 @@ the findings H1 to H5 of the review of the landed size, bench and compare.
        clamp error was two errors of opposite sign: the unselected 1s did
        not follow RBL down (they dip 77 mV to 86 mV in the bench) and the
        fresh 1 came out 0.1 V low. Both are mended, and the clamp of size
-       lies 8 mV to 17 mV above the read bench at tt and sf on the committed
-       cell and on the ``-tret 1m`` pick (gc2t notes, section bugram size).
+       lies 10 mV to 17 mV above the read bench at tt and sf on the
+       committed cell and on the former ``-tret 1m`` pick (gc2t notes,
+       section bugram size).
      - tests/size.test: size-breaks-access_past (40.01 ns), -access_never,
        -clamp_past (1 mV above the bound at sf), -clamp_trip, -clamp_fs_past,
        size-area-past (6.01 um2), the cases at each limit, size-closest-*.
-       The four calls of the finding, run once on this issue's tree and
-       listed in the gc2t notes; sizing/sized.sh for the bench of the
+       The four calls of the finding, run once on commit e6cb77c and
+       listed in the gc2t notes; ``sizing/sized.sh "0.42 0.35 0.42 0.25
+       -0.95" -tret 1m`` on the same commit for the bench of the former
        ``-tret 1m`` pick.
    * - H2
      - compare exited 1 on a design holding never ("not a number") or one

@@ -19,7 +19,7 @@ rm -rf "$copy"
 mkdir -p "$copy"
 git archive HEAD | tar -x -C "$copy"
 cd "$copy"
-tclsh - "$root/build/tables" "$size" "$@" <<'TCL'
+cat >predict.tcl <<'TCL'
 lappend auto_path tcl
 package require bugram
 set arguments [lassign $argv tables size]
@@ -28,5 +28,6 @@ set result [::bugram::size::predict $options [concat $size 0]]
 ::bugram::size::write designs/gc2t.tcl $options $result
 puts -nonewline [::bugram::size::report $options $result]
 TCL
+tclsh predict.tcl "$root/build/tables" "$size" "$@"
 make layout >build.txt 2>&1 || { echo "sized: the layout failed, see $copy/build.txt" >&2; exit 1; }
-bin/bugram bench gc2t -corners tt,sf -mc 0 -benches retention,read -path ngspice
+bin/bugram bench gc2t -corners tt,sf -mc 0 -benches "retention read" -path ngspice

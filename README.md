@@ -53,6 +53,7 @@ The sizing decks and the layout sweep run outside CI:
 | `make grid` | sign-off drc, lvs and lef of the tile and the array at the sixteen corners of the size grid, in a copy of the committed tree under build/grid |
 | `sizing/pulse.sh` | the retention bench at sf with 40 samples for shortest write pulses of 20 ns to 50 ns, in a copy of the committed tree under build/pulse |
 | `sizing/sweep.sh "KEY=VALUE ..." ...` | the read bench at sf and fs with 40 samples and the hold bench at ff, sf and fs for each setting of design values given (the WWL edge, V1_min, the sense time), in a copy of the committed tree under build/sweep |
+| `sizing/sized.sh "MW_W MW_L MR_W MR_L VNEG" [size options]` | draws one size in a copy of the committed tree under build/sized with the figures that size predicts for it, and runs the nominal retention and read benches at tt and sf on its extraction, ending with compare |
 | `sizing/crossings.sh` | the read and write benches once at ss (27 C) and at ff and fs (85 C), all at 0.7 V, writing reports/gc2t/crossings.md |
 | `make -C sizing sense` | the trip of the sense inverter at the five corners |
 | `make -C sizing senseload` | the load of the precharge device and the sense inverter on RBL at the five corners, which `bugram size` uses |
