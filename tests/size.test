@@ -289,6 +289,11 @@ foreach {name corner change expected} {
     clamp_past     sf {{vclamp_mv worst} 542}        {{clamp worst 542 mV at sf, above 541 mV}}
     clamp_trip     sf {{vclamp_mv nominal} 562}      {{clamp nominal 562 mV at sf, above 541 mV}}
     clamp_fs_at    fs {{vclamp_mv worst} 752}        {}
+    hold_fs_at     fs {{margin1_mv worst} 0}         {}
+    hold_fs_past   fs {{margin1_mv worst} -0.01}     {{margin1_mv worst -0.01 mV at fs}}
+    hold_ff_past   ff {{margin1_mv worst} -0.01}     {{margin1_mv worst -0.01 mV at ff}}
+    hold_ss_worst  ss {{margin1_mv worst} -5}        {}
+    hold_ss_past   ss {{margin1_mv nominal} -0.01}   {{margin1_mv nominal -0.01 mV at ss}}
     clamp_fs_past  fs {{vclamp_mv worst} 753}        {{clamp worst 753 mV at fs, above 752 mV}}
 } {
     test size-breaks-$name "limits of one corner: $name" -body {

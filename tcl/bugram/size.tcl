@@ -19,8 +19,10 @@ namespace eval ::bugram::size {
     variable limits {t90_ns 20 t90_corner ss sep_mv 200 stress_v 1.95 tacc_ns 40 tacc_corner ss area_um2 6}
 
     # Project rows hold_1 and hold_0 (signoff/gc2t.toml), nominal devices at
-    # every corner, over a hold as long as -tret.
+    # every corner, over a hold as long as -tret, and hold_1_samples, the
+    # expected worst sample at its corners.
     variable project {margin1_mv 0 margin0_mv 0}
+    variable sampled {margin1_mv {0 {ff fs}}}
 
     # SEARCH
     variable metal_ff {0 0.5 1 2}
@@ -720,7 +722,6 @@ proc ::bugram::size::Periphery {options corner name} {
 
 proc ::bugram::size::Cell {options tables corner mw_w mw_l mr_w mr_l vneg c_metal} {
     variable wiring
-    variable periphery
     variable carried
     return [dict create \
         mw_table [dict get $tables $corner mw] mr_table [dict get $tables $corner mr] \
@@ -813,6 +814,14 @@ proc ::bugram::size::Breaks {options corner figures} {
             lappend reasons "$name nominal [Format $margin] mV at $corner"
         }
     }
+    variable sampled
+    foreach {name spec} $sampled {
+        lassign $spec bound corners
+        set margin [dict get $figures $name worst]
+        if {$corner in $corners && $margin < $bound} {
+            lappend reasons "$name worst [Format $margin] mV at $corner"
+        }
+    }
     if {[dict get $figures stress_v] > [dict get $limits stress_v]} {
         lappend reasons "stress [Format [dict get $figures stress_v]] V"
     }
@@ -892,7 +901,6 @@ proc ::bugram::size::Search {options} {
     }
     set pairs [lsort -real -index 0 $pairs]
 
-    variable limits
     set objective [dict get $options -objective]
     set best ""
     set best_metal ""

@@ -96,7 +96,8 @@ line per finished table (about 70 s a table on one core). After that the size
 call answers in about 20 s on one core (reports/gc2t/size.md).
 
 Every objective of size searches within the same limits: retention of at
-least -tret, t90 at ss, separation, stress and the hold margins of gc2t, the
+least -tret, t90 at ss, separation, stress and the hold margins of gc2t (that
+of a 1 also as the expected worst sample at ff and fs), the
 read access of a column of -rows rows at ss within 40 ns (the read_access row
 of gc16x16), the clamp of a weak 1 at every corner at least clamp_margin_mv
 (20 mV) below the sense trip of that corner, and the bitcell area within

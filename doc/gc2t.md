@@ -53,6 +53,7 @@ The search takes every pair of MW and MR sizes that the tile generator can draw,
 | separation | at least 200 mV, nominal and expected worst | every corner |
 | stress | at most 1.95 V | |
 | hold margins of a 1 and a 0 | at least 0, nominal, after a hold of -tret | every corner |
+| hold margin of a 1 | at least 0, expected worst (row hold_1_samples) | ff, fs |
 | access to the sense trip | at most 40 ns (row read_access of gc16x16), nominal and expected worst, for a column of -rows rows | ss |
 | clamp | at least clamp_margin_mv (20 mV) below the sense trip of that corner, nominal and expected worst | every corner |
 | bitcell area | at most 6 um2 (goal of gc2t) | |
@@ -85,6 +86,17 @@ Against the full bench call of commit e687836 (reports/gc2t/bench.md) these are 
 - size moves no Vt for the hold margin of a 0, so its expected worst is the nominal figure (54.7 mV at sf), while the samples of the bench at sf spread down to 36.4 mV.
 - The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (221 mV) lies near the bench's worst of 40 at fs (271.9 mV in this draw, 227.1 mV in the sign-off's).
 - Access is the time for RBL to reach the inverter's trip. The inverter's own delay and the RWL driver's resistance are not in it, so at sf it is 0.68 of the bench's.
+
+The calls of finding H1 of the design review, run once on commit e6cb77c with the committed device tables, now end as follows.
+
+| call | exit | answer |
+|---|---|---|
+| `bugram size -tret 1m` | 1 | none of 922 drawable sizes meets the limits; the closest, MW 0.42/0.35 um and MR 0.42/0.25 um at VNEG -0.9 V, breaks the clamp at sf (555 mV nominal, 580 mV expected worst, against 541 mV) and the expected worst hold margin of a 1 at fs (-9.4 mV); the longest worst-corner retention of a size that meets the other limits is 0.996 ms |
+| `bugram size -rows 64` | 1 | none of 1057 drawable sizes meets the limits; the closest, MW and MR 0.42/0.35 um at VNEG -0.9 V, breaks access at ss (57.7 ns nominal, never as the expected worst), the clamp at ss and sf and the separation at fs and ss |
+| `bugram size -v1min 0.75` | 0 | MW 1.26/0.15 um, MR 0.42/0.25 um, VNEG -0.7 V, 5.294 um2 a bit, every printed figure within its limit |
+| `bugram size -objective retention` | RETEXIT | RETANSWER |
+
+Each refused call names a further 3 candidates that left the table grid, the first being MW 0.84/0.5 um at VNEG -0.95 V, whose fresh 1 at 1.298 V needs VGS 2.23 V, past the tables' 2.2 V.
 
 H1 of the design review found the clamp of the `-tret 1m` cell at sf 20 mV above its read bench. That was two errors of opposite sign. The 15 unselected 1s were held at their fresh level while RBL fell, where the bench's dip by 77 mV to 86 mV through MR's channel, which put the clamp high, and the fresh 1 itself came out 0.1 V low, which put it low. With only the first mended, the clamp of the `-tret 1m` pick (MW 0.42/0.35 um, VNEG -0.95 V) at sf came out 474.9 mV against 547.5 mV on its own extracted tile, optimistic by 73 mV. With both mended it is 564.1 mV at sf against the bench's 547.5 mV and 540.9 mV at tt against 524.4 mV, and access at sf is never, because the clamp lies above the trip (`sizing/sized.sh "0.42 0.35 0.42 0.25 -0.95" -tret 1m` on commit e6cb77c, which draws that size in a copy of the tree and runs the nominal retention and read benches at tt and sf on its extraction, then compare). The bench's clamp at sf lies only 13.5 mV below the mean trip, inside three sigma of it, so the refusal is the right answer.
 
@@ -692,29 +704,33 @@ bench runs the five benches of the sign-off (retention, write, hold, read and se
 
 bench first writes cace/gc2t.yaml (CACE datasheet format 5.2) and runs CACE 2.13.0 from build/cace-venv. Each bench, corner and kind of run (nominal or mismatch) is one CACE parameter, 50 for this call, so that each limit of the specification applies only where its row does, for example t90 at most 20 ns only on write at ss and margin1_mv at least 0 under mismatch only at ff and fs. The conditions are the corner, VDD, the temperature, the mismatch switch and the seeds. CACE 2.13 substitutes only xschem templates and stops on a SPICE one, and netlisting benches/*.sch through CACE would bring in the schematic tile and array. Each template under build/cace/gc2t is therefore an xschem schematic with one code block that holds the same deck as the plain ngspice path, with CACE placeholders for corner, seed, mismatch switch, VDD and temperature. CACE reads only numeric columns from a file that each run writes, so the figures are read from each run's ngspice output, as in the plain path. CACE's exit status is that of the last parameter it checks, so bench reads every row of CACE's summary. Parameters run one at a time, because xschem runs started together by CACE collided on fixed /tmp folders and one crashed. The sense window rows take a 3-sigma statistic that CACE cannot compute, so trip_v has no limit in the datasheet. When CACE fails, bench says why in one line and runs the same decks through plain ngspice, one folder and one thread per run under build/bench/gc2t, as many at once as there are cores.
 
-In the CI run of commit b4259b1 on two cores the call ran through CACE in 858 s. CACE found one figure beyond its limit, margin1_mv of hold at fs under mismatch, which is the open row hold_1_samples. The 2870 figures of that run equal, line by line, those of the plain ngspice path below. `make benchcheck` holds the nominal retention at tt of both paths against the sign-off run of the same deck within 0.5 %, and both gave 104110 us in that run. In the same CI run the gc2t sign-off took 553 s, of which 164 s were the eight faults, and CI as a whole took 1795 s (.ci/run prints every step's time).
+Both paths judge their records against one set of limits, the datasheet's, which come from the `[[spec]]` rows of signoff/gc2t.toml for each bench, corner and kind of run. Every figure beyond its limit is printed in the same line on both paths, and the rows that the datasheet only notes (the 3-sigma sense window rows and the stretch rows) are printed once each as left to signoff. On the CACE path a line is added when CACE's own verdicts differ from the judged ones. bench exits by its runs. Figures beyond their limits, and the flags of compare, leave its status at 0, because the sign-off judges them.
 
-The plain ngspice path (`-path ngspice`) ran the call on commit a0e3a52 in 222 s on five cores of this machine (16.8 min of CPU). Its nominal figures equal those of the sign-off run of d18214b to every printed digit (tret_us 104110 at tt, t90_ns 10.18 at ss, margin1_mv 7.546 at fs, sep_mv 301.2 at sf). compare then printed 74 lines, of which 9 were flagged.
+The full call runs outside CI (`make benchmark`). On commit e687836 it ran through CACE in 533 s with eight runs at once on eight cores (34.5 min of CPU) and wrote reports/gc2t/bench.md and bench.csv. It printed 13 of the 40 samples of hold.margin1_mv at fs below 0 (worst -12.5 mV, sample 30), which is the open row hold_1_samples, and no other figure beyond its limit, and CACE's verdicts agreed with the judged ones. The CI run of commit b4259b1 had run the same call on two cores in 858 s. CI now runs a short form, `bugram bench gc2t -corners ss,fs -mc 2 -seed 11 -path cace` (tests/bench_call.sh, 30 runs), which passes through the datasheet, the templates, CACE, the record reader and compare, and puts the committed datasheet and reports of the full call back. It took 64 s on eight cores. `make benchcheck` holds the nominal retention at tt of both paths against the sign-off run of the same deck within 0.5 %.
+
+The plain ngspice path (`-path ngspice`) ran the call on commit a0e3a52 in 222 s on five cores of this machine (16.8 min of CPU), and its nominal figures equal those of the sign-off run of d18214b to every printed digit (tret_us 104110 at tt, t90_ns 10.18 at ss, margin1_mv 7.546 at fs, sep_mv 301.2 at sf).
+
+compare of designs/gc2t.tcl against the full call of e687836 prints 74 lines, of which 11 are flagged.
 
 | figure | line | predicted | simulated | ratio |
 |---|---|---|---|---|
-| retention_us | worst corner | 37260 at fs | 31010 at fs | 1.20 |
-| retention_us | worst sample | 13930 at fs | 10400 at fs sample 3 | 1.34 |
-| t90_ns | worst corner | 17.56 at sf | 15.85 at sf | 1.11 |
-| sep_mv | worst sample | 223.0 at fs | 271.9 at fs sample 11 | 0.82 |
-| tacc_ns | worst corner | 16.60 at ss | 19.23 at ss | 0.86 |
-| iclamp_ua | fs | 0.0868 | 0.174 | 0.50, flagged |
-| iclamp_ua | ss | 0.169 | 0.294 | 0.57, flagged |
-| margin1_mv | fs | 29.71 | 7.546 | 3.94, flagged |
-| margin1_mv | ff | 34.72 | 16.83 | 2.06, flagged |
-| margin1_mv | worst sample | 6.908 at fs | -12.51 at fs sample 30 | -0.55, flagged |
-| margin0_mv | worst sample | 68.30 at sf | 36.42 at sf sample 8 | 1.88, flagged |
+| retention_us | worst corner | 29050 at fs | 31010 at fs | 0.94 |
+| retention_us | worst sample | 10850 at fs | 10400 at fs sample 3 | 1.04 |
+| one_v | sf | 1.088 | 1.087 | 1.00 |
+| zero_v | ff | 0.193 | 0.178 | 1.09 |
+| t90_ns | worst corner | 15.09 at sf | 15.85 at sf | 0.95 |
+| sep_mv | worst sample | 220.7 at fs | 271.9 at fs sample 11 | 0.81 |
+| tacc_ns | worst corner | 16.69 at ss | 19.23 at ss | 0.87 |
+| vclamp_mv | sf | 504.8 | 493.0 | 1.02 |
+| iclamp_ua | fs | 0.0778 | 0.174 | 0.45, flagged |
+| iclamp_ua | ss | 0.152 | 0.294 | 0.52, flagged |
+| margin1_mv | fs | 29.08 | 7.546 | 3.85, flagged |
+| margin1_mv | ff | 45.25 | 16.83 | 2.69, flagged |
+| margin1_mv | sf, tt | 72.95, 70.11 | 40.82, 42.83 | 1.79, 1.64, flagged |
+| margin1_mv | worst sample | 3.522 at fs | -12.51 at fs sample 30 | -0.28, flagged |
+| margin0_mv | worst sample | 54.65 at sf | 36.42 at sf sample 8 | 1.50, flagged |
 
-The flagged lines are gaps of size that we know of, and none of them is retention.
-
-- The clamp current of size is that of the selected cell alone at the sense time. The bench's read.iclamp_ua is the current out of RWL of row 0 over the four columns in the last 10 ns of the window, so the other cells of row 0 add to it. Every corner comes out at 0.50 to 0.77 of the bench, and fs and ss cross the line.
-- The hold margin of a 1 leaves out the coupling of the other rows' RWL and reads that follow each other (section Predicted figures). The worst of the 40 samples at fs is below 0 in this draw as in the sign-off's (row hold_1_samples, open).
-- size moves no Vt for the hold margin of a 0, so its expected worst is the nominal figure, while the samples of the bench at sf spread down to 36.4 mV.
+The flagged lines are gaps of size that we know of (section bugram size), and none of them is retention. A design that holds `never` or lacks a corner is compared as far as both sides go, and compare names the rest under its table and exits 0.
 
 ### Faults size_drops_w and size_min_max
 
