@@ -547,7 +547,7 @@ the findings H1 to H5 of the review of the landed size, bench and compare.
      - tests/size.test: size-breaks-access_past (40.01 ns), -access_never,
        -clamp_past (1 mV above the bound at sf), -clamp_trip, -clamp_fs_past,
        size-area-past (6.01 um2), the cases at each limit, size-closest-*.
-       The four calls of the finding, run once on commit e6cb77c and
+       The four calls of the finding, run once on commit 48a40d8 and
        listed in the gc2t notes; ``sizing/sized.sh "0.42 0.35 0.42 0.25
        -0.95" -tret 1m`` on the same commit for the bench of the former
        ``-tret 1m`` pick.
@@ -593,6 +593,7 @@ the findings H1 to H5 of the review of the landed size, bench and compare.
        0 for t_hold_us. bench and compare refuse a design whose rows differ
        from the 16 of the read column, with one line and exit status 1.
      - tests/design.test: design-hold_*, design-rows_*;
-       tests/benches.test: benches-hold-time; tests/size.test:
+       tests/benches.test: benches-hold-time, benches-hold-time-case (a
+       design of 10 us); tests/size.test:
        size-write-load (-tret 10u -rows 32); tests/bench.test:
        bench-run-rows; tests/compare.test: compare-rows, compare-shell-rows.

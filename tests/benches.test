@@ -487,6 +487,23 @@ test benches-hold-time {the hold bench holds row 0 for t_hold_us of the design} 
         [regexp -all -line -nocase {^\.param\s.*\mt_hold\s*=} $text]
 } -result {1 1}
 
+# The design block of the schematic, substituted as xschem does, with the
+# design values of a case that holds for 10 us.
+test benches-hold-time-case {a design of another hold time sets the hold of the bench} -setup {
+    lappend ::auto_path [file join $::root tcl]
+    package require bugram
+    set saved [array get ::bugram::params]
+} -body {
+    set ::bugram::params(gc2t) [::bugram::design::load gc2t [file join $::root tests cases design_hold_10.tcl]]
+    set schematic [read_text [file join $::root benches hold.sch]]
+    regexp {name=design only_toplevel=false value="tcleval\((.*?)\)"\}} $schematic -> block
+    set text [subst -nobackslashes -novariables $block]
+    list [expr {abs([design_value $text t_hold] / 1e-6 - 10) < 1e-9}] [regexp -all -line {^\.param\s.*\mt_hold=} $text]
+} -cleanup {
+    array unset ::bugram::params
+    array set ::bugram::params $saved
+} -result {1 1}
+
 test benches-hold-sense-ports {a sense inverter without DOUT fails with one line} -body {
     stub_sense {RBL VDD VSS}
 } -returnCodes error -result {bench netlist: sense_inv has no port DOUT}

@@ -72,18 +72,17 @@ proc ::bugram::design::load {block {file ""}} {
     }
 
     # The benches hold WWL at VNEG for 200 ns, so no longer pulse can be promised.
-    if {[dict exists $design t_write_ns]} {
-        set t_write [dict get $design t_write_ns]
-        if {$t_write <= 0 || $t_write > 200} {
-            error "design file $file: t_write_ns is $t_write; allowed: above 0 up to 200"
-        }
-    }
-
     # A WWL edge is part of both pulses, and the benches leave 10 ns between events.
-    if {[dict exists $design wwl_edge_ns]} {
-        set edge [dict get $design wwl_edge_ns]
-        if {$edge <= 0 || $edge > 5} {
-            error "design file $file: wwl_edge_ns is $edge; allowed: above 0 up to 5"
+    # The hold bench steps at most 50 ns through the hold, so a hold above
+    # 1 ms would cost more than 20000 steps.
+    # The read bench carries the row driver's resistance for 16 columns, so a
+    # driver above 1 kOhm would lift RWL by tens of mV and is refused.
+    foreach {key most} {t_write_ns 200 wwl_edge_ns 5 t_hold_us 1000 r_rwl_ohm 1000} {
+        if {[dict exists $design $key]} {
+            set value [dict get $design $key]
+            if {$value <= 0 || $value > $most} {
+                error "design file $file: $key is $value; allowed: above 0 up to $most"
+            }
         }
     }
     if {[dict exists $design t_sense_ns] && [dict exists $design t_window_ns]} {
@@ -93,28 +92,10 @@ proc ::bugram::design::load {block {file ""}} {
             error "design file $file: t_sense_ns is $sense; allowed: above 0 up to t_window_ns ($window)"
         }
     }
-
-    # The hold bench steps at most 50 ns through the hold, so a hold above
-    # 1 ms would cost more than 20000 steps.
-    if {[dict exists $design t_hold_us]} {
-        set hold [dict get $design t_hold_us]
-        if {$hold <= 0 || $hold > 1000} {
-            error "design file $file: t_hold_us is $hold; allowed: above 0 up to 1000"
-        }
-    }
     if {[dict exists $design rows]} {
         set rows [dict get $design rows]
         if {![string is integer -strict $rows] || $rows < 2 || $rows > 1024} {
             error "design file $file: rows is $rows; allowed: a whole number from 2 to 1024"
-        }
-    }
-
-    # The read bench carries the row driver's resistance for 16 columns, so a
-    # driver above 1 kOhm would lift RWL by tens of mV and is refused.
-    if {[dict exists $design r_rwl_ohm]} {
-        set resistance [dict get $design r_rwl_ohm]
-        if {$resistance <= 0 || $resistance > 1000} {
-            error "design file $file: r_rwl_ohm is $resistance; allowed: above 0 up to 1000"
         }
     }
 

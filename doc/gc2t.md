@@ -87,7 +87,7 @@ Against the full bench call of commit e687836 (reports/gc2t/bench.md) these are 
 - The separation is that of a column of 1s, as the specification defines it, and not the bench's weak 1 among 0s, which is the slow read. Its expected worst at fs (221 mV) lies near the bench's worst of 40 at fs (271.9 mV in this draw, 227.1 mV in the sign-off's).
 - Access is the time for RBL to reach the inverter's trip. The inverter's own delay and the RWL driver's resistance are not in it, so at sf it is 0.68 of the bench's.
 
-The calls of finding H1 of the design review, run once on commit e6cb77c with the committed device tables, now end as follows.
+The calls of finding H1 of the design review, run once on commit 48a40d8 with the device tables of tables/gen.spice, now end as follows.
 
 | call | exit | answer |
 |---|---|---|
@@ -98,7 +98,7 @@ The calls of finding H1 of the design review, run once on commit e6cb77c with th
 
 Each refused call names a further 3 candidates that left the table grid, the first being MW 0.84/0.5 um at VNEG -0.95 V, whose fresh 1 at 1.298 V needs VGS 2.23 V, past the tables' 2.2 V.
 
-H1 of the design review found the clamp of the `-tret 1m` cell at sf 20 mV above its read bench. That was two errors of opposite sign. The 15 unselected 1s were held at their fresh level while RBL fell, where the bench's dip by 77 mV to 86 mV through MR's channel, which put the clamp high, and the fresh 1 itself came out 0.1 V low, which put it low. With only the first mended, the clamp of the `-tret 1m` pick (MW 0.42/0.35 um, VNEG -0.95 V) at sf came out 474.9 mV against 547.5 mV on its own extracted tile, optimistic by 73 mV. With both mended it is 564.1 mV at sf against the bench's 547.5 mV and 540.9 mV at tt against 524.4 mV, and access at sf is never, because the clamp lies above the trip (`sizing/sized.sh "0.42 0.35 0.42 0.25 -0.95" -tret 1m` on commit e6cb77c, which draws that size in a copy of the tree and runs the nominal retention and read benches at tt and sf on its extraction, then compare). The bench's clamp at sf lies only 13.5 mV below the mean trip, inside three sigma of it, so the refusal is the right answer.
+H1 of the design review found the clamp of the `-tret 1m` cell at sf 20 mV above its read bench. That was two errors of opposite sign. The 15 unselected 1s were held at their fresh level while RBL fell, where the bench's dip by 77 mV to 86 mV through MR's channel, which put the clamp high, and the fresh 1 itself came out 0.1 V low, which put it low. With only the first mended (commit 494ee49), the clamp of the `-tret 1m` pick (MW 0.42/0.35 um, VNEG -0.95 V) at sf came out 474.9 mV against 547.5 mV on its own extracted tile, optimistic by 73 mV. With both mended it is 564.1 mV at sf against the bench's 547.5 mV and 540.9 mV at tt against 524.4 mV, and access at sf is never, because the clamp lies above the trip (`sizing/sized.sh "0.42 0.35 0.42 0.25 -0.95" -tret 1m` on commit e6cb77c, which draws that size in a copy of the tree and runs the nominal retention and read benches at tt and sf on its extraction, then compare). The bench's clamp at sf lies only 13.5 mV below the mean trip, inside three sigma of it, so the refusal is the right answer.
 
 The read figures that no bench prints are held against the hand column deck. `make -C sizing sizecheck` runs read.sp at fs with size's fresh 1, its load on RBL and its trip, the selected cell at V1_min, and compares the access, the clamp swing from VDD, the clamp current and the swing of RBL at the sense time. It fails outside a ratio of 1.5 either way. On the committed case (tests/cases/sizecheck) the ratios of deck over size are 0.77 (access 7.66 ns against 9.96 ns), 1.17, 1.11 and 1.16. Before the selected SN followed RBL, size gave twice the deck's clamp current and the check failed.
 
