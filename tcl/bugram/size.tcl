@@ -464,7 +464,11 @@ proc ::bugram::size::Release {cell data level} {
         set coupling [expr {([Cap $mw_table p $mw_w $mw_l dg $wwl $sn $wbl $vdd] + [dict get $wiring c_wwl]) * 1e-15}]
         set c [expr {[Csn $cell $sn $wwl $wbl $vdd $vdd] * 1e-15}]
         set current [Imw $cell $sn $wwl $wbl 0]
-        set slope [expr {([Imw $cell [expr {$sn + $delta}] $wwl $wbl 0] - $current) / $delta}]
+        # below 0.1 nA MW moves SN by less than 0.1 % of a step, so no slope is needed
+        set slope 0.0
+        if {abs($current) > 1e-10} {
+            set slope [expr {([Imw $cell [expr {$sn + $delta}] $wwl $wbl 0] - $current) / $delta}]
+        }
         set sn [expr {$sn + ($coupling * $rise + $current * $interval) / ($c - $slope * $interval)}]
     }
     return $sn

@@ -64,7 +64,7 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| retention, us | 1.14e5 / 7.99e4 | 9.22e4 / 8.22e4 | 8.00e4 / 3.86e4 | 5.84e4 / 5.64e4 | 2.91e4 / 1.09e4 | >= 100 |
+| retention, us | 1.14e5 / 7.99e4 | 9.22e4 / 8.22e4 | 8.00e4 / 3.86e4 | 5.84e4 / 5.64e4 | 2.91e4 / 1.08e4 | >= 100 |
 | t90, ns | 4.17 / 6.09 | 7.89 / 13.4 | 2.08 / 3.36 | 15.1 / 17.0 | 1.15 / 1.58 | <= 20 at ss |
 | separation, mV | 417 / 389 | 426 / 364 | 408 / 371 | 394 / 365 | 383 / 221 | >= 200 |
 | hold_1 margin, mV | 70.1 / 60.9 | 86.3 / 83.9 | 45.3 / 26.9 | 73.0 / 72.2 | 29.1 / 3.5 | >= 0 |
@@ -715,7 +715,7 @@ compare of designs/gc2t.tcl against the full call of e687836 prints 74 lines, of
 | figure | line | predicted | simulated | ratio |
 |---|---|---|---|---|
 | retention_us | worst corner | 29050 at fs | 31010 at fs | 0.94 |
-| retention_us | worst sample | 10850 at fs | 10400 at fs sample 3 | 1.04 |
+| retention_us | worst sample | 10840 at fs | 10400 at fs sample 3 | 1.04 |
 | one_v | sf | 1.088 | 1.087 | 1.00 |
 | zero_v | ff | 0.193 | 0.178 | 1.09 |
 | t90_ns | worst corner | 15.09 at sf | 15.85 at sf | 0.95 |
