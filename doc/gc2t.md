@@ -94,7 +94,7 @@ The calls of finding H1 of the design review, run once on commit 48a40d8 with th
 | `bugram size -tret 1m` | 1 | none of 922 drawable sizes meets the limits; the closest, MW 0.42/0.35 um and MR 0.42/0.25 um at VNEG -0.9 V, breaks the clamp at sf (555 mV nominal, 580 mV expected worst, against 541 mV) and the expected worst hold margin of a 1 at fs (-9.4 mV); the longest worst-corner retention of a size that meets the other limits is 0.996 ms |
 | `bugram size -rows 64` | 1 | none of 1057 drawable sizes meets the limits; the closest, MW and MR 0.42/0.35 um at VNEG -0.9 V, breaks access at ss (57.7 ns nominal, never as the expected worst), the clamp at ss and sf and the separation at fs and ss |
 | `bugram size -v1min 0.75` | 0 | MW 1.26/0.15 um, MR 0.42/0.25 um, VNEG -0.7 V, 5.294 um2 a bit, every printed figure within its limit |
-| `bugram size -objective retention` | RETEXIT | RETANSWER |
+| `bugram size -objective retention` | 0 | MW and MR 0.42/0.25 um, VNEG -0.75 V, 3.895 um2 a bit, every printed figure within its limit, the longest worst-corner retention of the drawable sizes (11.1 ms at fs, expected worst) after trying 3861 candidates in 1378 s on one core of a loaded host |
 
 Each refused call names a further 3 candidates that left the table grid, the first being MW 0.84/0.5 um at VNEG -0.95 V, whose fresh 1 at 1.298 V needs VGS 2.23 V, past the tables' 2.2 V.
 
