@@ -259,6 +259,15 @@ test size-write-load {a written design loads with its predicted figures} -setup 
         [dict get $predicted ss retention_us] [dict get $predicted fs retention_us] [dict get $predicted fs zero_v]
 } -result {1 -0.80 0.42 60 10 32 20 40 3.8951 {1.296e+05 1.157e+05} {4.28e+04 never} 0.1568}
 
+test size-write-refused {a design whose hold the benches cannot run is not written} -setup {
+    set file [file join $scratch design_2ms.tcl]
+    file delete $file
+} -body {
+    set options [::bugram::size::Options {-corners {ss fs} -tret 2m}]
+    set failed [catch {::bugram::size::write $file $options $result} message]
+    list $failed $message [file exists $file] [file exists $file.tmp]
+} -match glob -result {1 {size: design file *design_2ms.tcl: t_hold_us is 2000; allowed: above 0 up to 1000} 0 0}
+
 forget_tables
 rename size_error {}
 

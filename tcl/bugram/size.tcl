@@ -1387,5 +1387,10 @@ proc ::bugram::size::write {file options result} {
     }
     append text "    }\n}\n"
     ::bugram::tables::Write $file.tmp $text
+    # the benches read the file, so one that the design loader refuses is not written
+    if {[catch {::bugram::design::load gc2t $file.tmp} message]} {
+        file delete $file.tmp
+        error "size: [string map [list $file.tmp $file] $message]"
+    }
     file rename -force $file.tmp $file
 }
