@@ -37,7 +37,7 @@ tests/edges.test fails on a bench edge without them. The read column is four
 extracted gc2t_array instances stacked to 16 rows and carries the column
 periphery of the macro, the xschem cells xschem/rbl_precharge.sch and
 xschem/sense_inv.sch, with the selected RWL driven through the row driver's
-resistance. The gc2t run takes about 8 minutes on two cores. After a sign-off run:
+resistance. The gc2t run took 1126 s on two cores in the CI run of doc/ci.md, which gives the time of every CI step. After a sign-off run:
 
 | command | does |
 |---|---|
@@ -92,8 +92,9 @@ stands in `signoff/pending`.
 
 The device tables are made on first use under build/tables, one ngspice run
 per device and corner, as many at once as there are cores, with one progress
-line per finished table (about 70 s a table on one core). After that the size
-call answers in about 20 s on one core (reports/gc2t/size.md).
+line per finished table (121 s to 148 s a table on one core in the CI run of
+doc/ci.md). After that the size call answers in about 36 s on one core
+(reports/gc2t/size.md).
 
 Every objective of size searches within the same limits: retention of at
 least -tret, t90 at ss, separation, stress and the hold margins of gc2t (that
@@ -198,7 +199,7 @@ whose device sizes come from designs/gc2t.tcl.
 | xschem/ | schematics and symbols |
 | benches/ | xschem benches, which are the signoff decks, and the report script |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | cell notes and the design review table |
+| doc/ | cell notes, the design review table and the CI time budget |
 | reports/ | bench, sign-off and size reports, each naming the run that made it |
 | cace/ | the CACE datasheet, written by `bugram bench` |
 | tests/ | tcltest suites, cases, fixtures and fault patches |

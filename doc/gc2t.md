@@ -102,7 +102,7 @@ H1 of the design review found the clamp of the `-tret 1m` cell at sf 20 mV above
 
 The read figures that no bench prints are held against the hand column deck. `make -C sizing sizecheck` runs read.sp at fs with size's fresh 1, its load on RBL and its trip, the selected cell at V1_min, and compares the access, the clamp swing from VDD, the clamp current and the swing of RBL at the sense time. It fails outside a ratio of 1.5 either way. On the committed case (tests/cases/sizecheck) the ratios of deck over size are 0.77 (access 7.66 ns against 9.96 ns), 1.17, 1.11 and 1.16. Before the selected SN followed RBL, size gave twice the deck's clamp current and the check failed.
 
-After the tables exist the call answers in about 6 s on one core of this machine. reports/gc2t/size.md gives the times of the CI run on two cores.
+After the tables exist the call answers in 36 s on one idle core (commit 09d1b9f), about 6 s of it reading the ten tables from their cache. The release stepped over the WWL edge costs about 6 s of that, and the candidates of one size are now tried from the fastest write, which tries 73 candidates where 59 were tried before. reports/gc2t/size.md gives the times of the CI run on two cores.
 
 ### Decks
 
