@@ -108,7 +108,7 @@ names every limit that the closest candidate breaks. The sense trip and the
 bit-line load of the periphery were measured at 0.9 V only, so size refuses
 any other `-vdd`. A candidate whose biases leave the device tables is counted
 and the first one is named with the bias that left the grid. `-objective retention`
-and `-objective access` try every candidate and take minutes. `make size` runs the call, fails when
+and `-objective access` try every candidate, 3861 of them, and took about 21 minutes each on one core (reports/gc2t/size.md). `make size` runs the call, fails when
 designs/gc2t.tcl is not what it writes, and checks that the calls it must
 refuse are refused. CI runs it.
 
