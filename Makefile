@@ -155,6 +155,7 @@ test:
 	@$(STEP) crosscheck $(MAKE) --no-print-directory crosscheck
 	@$(STEP) coupling $(MAKE) --no-print-directory coupling
 	@$(STEP) sizecheck $(MAKE) --no-print-directory -C sizing sizecheck
+	@$(STEP) releasecheck $(MAKE) --no-print-directory -C sizing releasecheck
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -148,6 +148,12 @@ $(foreach c,$(CORNERS),$(eval $(call deck,senseload,$(c),senseload.sp,$(c))))
 sizecheck:
 	@$(TCLSH) sizecheck.tcl $(B)/sizecheck/fs
 
+# The levels after release that bugram size predicts at fs against the
+# retention run of the last sign-off
+.PHONY: releasecheck
+releasecheck:
+	@$(TCLSH) releasecheck.tcl ../build/signoff/gc2t/spec/retention/fs fs
+
 # Trip of 1000 mismatch instances of the cell sense_inv, netlisted from its
 # schematic. A failed post step removes the figures, so that make reruns it.
 $(B)/sensemc/sense_inv.spice: ../xschem/sense_inv.sch ../xschem/sense_inv.sym $(DESIGN) ../tcl/bugram/design.tcl

@@ -57,6 +57,7 @@ The sizing decks and the layout sweep run outside CI:
 | `sizing/crossings.sh` | the read and write benches once at ss (27 C) and at ff and fs (85 C), all at 0.7 V, writing reports/gc2t/crossings.md |
 | `make -C sizing sense` | the trip of the sense inverter at the five corners |
 | `make -C sizing senseload` | the load of the precharge device and the sense inverter on RBL at the five corners, which `bugram size` uses |
+| `make -C sizing releasecheck` | after a sign-off run, the levels after release that `bugram size` predicts at fs (a 0 above VSS, the step of a 1 above VDD) against the sign-off's retention run at fs, failing outside a ratio of 1.25; CI runs it |
 | `make -C sizing sizecheck` | the access, clamp, clamp current and RBL at the sense time of `bugram size` at fs against the hand column deck read.sp with the same inputs, failing outside a ratio of 1.5; needs the device tables and the extracted tile, and CI runs it |
 
 ## Tools

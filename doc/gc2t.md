@@ -78,7 +78,7 @@ The call picks MW 0.42/0.25 um, MR 0.42/0.25 um and VNEG -0.8 V at 3.895 um2 a b
 
 Against the full bench call of commit e687836 (reports/gc2t/bench.md) these are the gaps we know of. `bugram compare` lists them (section bugram bench and compare).
 
-- The levels after release agree within 1 % for a 1 and 9 % for a 0 (ff), and nominal retention is 0.94 (fs) to 1.10 (tt) times the bench's. Before the release was stepped over the WWL edge, the fresh 1 came out 55 mV to 70 mV low and retention 1.15 to 1.28 times long.
+- The levels after release agree within 1 % for a 1 and 9 % for a 0 (ff), and nominal retention is 0.94 (fs) to 1.10 (tt) times the bench's. Before the release was stepped over the WWL edge, the fresh 1 came out 55 mV to 70 mV low and retention 1.15 to 1.28 times long. `make -C sizing releasecheck` (CI) holds the 0 after release and the step of a 1 above VDD at fs against the sign-off's retention run within a ratio of 1.25. Against the sign-off of the CI run of a88bbba the ratios of bench over size were 0.97 and 0.94, where the old release step would have given about 1.4 on the 1.
 - t90 at ss is 7.9 ns against the bench's 10.2 ns.
 - The clamp is 8 mV (ff) to 12 mV (sf) above the bench's at tt to sf and 29 mV at fs, where RBL of the bench has not settled at the end of the window either. Three causes were measured at sf against the read bench's own levels: size moves the selected weak 1 down by its partner's step (about 10 mV) where the bench's weak 1 starts the read at V1_min, the RWL step of size is 10 mV deeper than the bench's (0.575 V against 0.585 V after the edge), and the background 1s of the bench sit 11 mV to 22 mV below the level after release, which the WBL step explains in part. With the bench's selected level and background level the column of size gives 494.0 mV against the bench's 493.0 mV.
 - The clamp current is that of the selected cell alone. The bench's read.iclamp_ua is the current out of RWL of row 0 over the four columns in the last 10 ns of the window, so the other cells of row 0 add to it. Every corner comes out at 0.45 to 0.72 of the bench, and ss and fs cross the line.
