@@ -382,7 +382,7 @@ proc ::bugram::bench::judge {table records} {
         if {![dict exists $limits $name]} {
             error "bench: the datasheet has no limits of $where"
         }
-        if {![::bugram::cace::Number $value]} {
+        if {![::bugram::compare::is_number $value]} {
             error "bench: $where is '$value', not a number"
         }
         lassign [dict get $limits $name] least most rows

@@ -112,7 +112,7 @@ proc ::bugram::cace::rows {file} {
             error "cace: a \[\[spec\]\] row of $file names no figure"
         }
         foreach key {min max} {
-            if {[dict exists $row $key] && ![Number [dict get $row $key]]} {
+            if {[dict exists $row $key] && ![::bugram::compare::is_number [dict get $row $key]]} {
                 error "cace: row [Label $row] of $file has $key '[dict get $row $key]', not a number"
             }
         }
@@ -124,11 +124,6 @@ proc ::bugram::cace::rows {file} {
         }
     }
     return $rows
-}
-
-# A finite number: string is double also takes NaN and Inf.
-proc ::bugram::cace::Number {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }
 
 proc ::bugram::cace::Uncomment {line} {

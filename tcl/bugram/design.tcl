@@ -71,12 +71,10 @@ proc ::bugram::design::load {block {file ""}} {
         }
     }
 
-    # The benches hold WWL at VNEG for 200 ns, so no longer pulse can be promised.
-    # A WWL edge is part of both pulses, and the benches leave 10 ns between events.
-    # The hold bench steps at most 50 ns through the hold, so a hold above
-    # 1 ms would cost more than 20000 steps.
-    # The read bench carries the row driver's resistance for 16 columns, so a
-    # driver above 1 kOhm would lift RWL by tens of mV and is refused.
+    # Bounds of the benches: WWL sits at VNEG for 200 ns, a WWL edge fits in
+    # the 10 ns between events, the hold bench steps at most 50 ns (a 1 ms
+    # hold is 20000 steps), and a row driver above 1 kOhm would lift the RWL
+    # of 16 reading columns by tens of mV.
     foreach {key most} {t_write_ns 200 wwl_edge_ns 5 t_hold_us 1000 r_rwl_ohm 1000} {
         if {[dict exists $design $key]} {
             set value [dict get $design $key]
