@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gc2t read column bench: four columns of 16 cells, each column built from four extracted gc2t_array instances stacked by their rows and loaded by the column periphery of the macro (precharge and sense inverter). Row 0 is read. Column 0 reads a weak 1 (V1_min) and column 3 a high 0 (V0_max) with the other 15 cells at 1, column 1 a weak 1 and column 2 a high 0 with the other 15 cells at 0, so that the high 0 of column 2 sits beside the deepest falling 1 across the side of the tile.} -400 -1100 0 0 0.3 0.3 {}
+T {gc2t read column bench: four columns of 16 cells, each column built from four extracted gc2t_array instances stacked by their rows and loaded by the column periphery of the macro (precharge and sense inverter). Row 0 is read. Column 0 reads a weak 1 (V1_min) and column 3 a high 0 (V0_max) with the other 15 cells at 1, column 1 a weak 1 and column 2 a high 0 with the other 15 cells at 0, so that the high 0 of column 2 sits beside the weak 1 of column 1 across the side of the tile.} -400 -1100 0 0 0.3 0.3 {}
 T {The background is written over its opposite, the even rows first and then the odd rows, so that every even row keeps the lasting steps of its partner and its tap-row neighbour. The partner of row 0 is rewritten 1 to 0 beside a weak 1 and 0 to 1 beside a high 0 just before the read. RWL of row 0 is driven through 16 times the row driver resistance r_rwl_ohm, as if every column of a row drew the current of column 0.} -400 -1000 0 0 0.3 0.3 {}
 C {gc2t_array.sym} 0 0 0 0 {name=xa0}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l1 lab=WWL0}

@@ -401,7 +401,9 @@ the findings H1 to H5 of the review of the landed size, bench and compare.
      - The read column bench is now built from gc2t_array and reads a high
        0 among 0s beside a weak 1 among 0s across the tile side (G3), and
        the listed row ``bugram:gc2t:rbl_neighbour`` is closed. The access
-       bench of *gc16x16 macro* must read the same case.
+       bench of *gc16x16 macro* must read a high 0 among 0s beside a strong
+       1 across the tile side, which droops further than beside the weak 1
+       (gc2t notes, section Read column).
    * - B3
      - A precharge device that never turns off is not caught by the hold
        bench. RBL of a 1 still falls to 0.35 V, so every read counts.

@@ -15,8 +15,9 @@ designs/gc2t.tcl is written by `bugram size` from device tables (section bugram 
 | wwl_edge_ns | 1.0 | the edge of every WWL pulse, which the macro's row driver must give. A faster release leaves a fresh 1 higher and lifts the read clamp at sf, and a slower one leaves less hold margin of a 1 at ff (see Trip, clamp and the WWL edge) |
 | v1_min | 0.82 V | a 1 held for 100 us dips by up to 0.18 V while other rows of its column read a 1, and at fs it has decayed to 1.007 V by then, so 0.82 V leaves hold_1 7.5 mV at fs. At 0.85 V hold_1 is -22.5 mV at fs and -13.2 mV at ff (see Hold and the weakest 1) |
 | v0_max | 0.35 V | a 0 stays off during a read, and has 0.17 V to 0.19 V of allowed loss |
-| t_sense_ns | 60 | the slowest read is a weak 1 among 0s at fs, which nothing clamps and which the high 0 beside it across the tile side must not follow. At V1_min = 0.82 V the worst of 40 samples at fs separates by 130 mV at 30 ns, 183 mV at 45 ns and 227 mV at 60 ns (see Hold and the weakest 1) |
+| t_sense_ns | 60 | the slowest read of the read bench is a weak 1 among 0s at fs, which nothing clamps. With the bench's high 0 among 0s beside that weak 1 across the tile side, the worst of 40 samples at fs at V1_min = 0.82 V separates by 130 mV at 30 ns, 183 mV at 45 ns and 227 mV at 60 ns (see Hold and the weakest 1). These among-0s figures hold only for a high 0 beside the weak 1. A high 0 among 0s beside a strong 1 droops further (see Read column) |
 | t_window_ns | 100 | RBL reading a 0 at V0_max stays above 0.877 V for 2 us at every corner in the sizing deck. On the read column bench no DOUT is wrong at the end of the window |
+| precharge before a read | bench timing, not a design value | the hold bench pulls PRE_N low 10 ns after RWL of a read is back at VDD, holds it low for 72.2 ns, through the write of the next row, and lets the next RWL fall 10 ns after PRE_N is high again. Its last read, of row 0, reads a 0 on RBL0 right after a read of a 1 there, and RBL0 stood at 0.90 V at the sense time of that read at every corner in the sign-off run of commit d18214b (see Results). The read bench reads once, after a precharge held from the start of the run through the writes of the other rows (225 ns), which turns off 5 ns before RWL falls. A read needs RBL back near VDD: a much shorter precharge after a read of a 1 leaves RBL low, and the next 0 reads as a 1. The macro, not built yet, sets this time |
 | pre_w / pre_l | 0.42 / 0.15 um | the RBL precharge pfet_01v8, the smallest device, so that its drain adds little to RBL |
 | sense_p_w / sense_p_l | 3.36 / 0.35 um | the sense inverter's pfet_01v8_lvt pull-up (finding R3), which sets the trip together with the pull-down (see Sense inverter) |
 | sense_n_w / sense_n_l | 0.42 / 1.2 um | the sense inverter's single nfet_01v8 pull-down, long to raise the trip and cut its mismatch |
@@ -572,7 +573,7 @@ Row 0 is read, and its cells start at the weakest readable levels through `.ic`.
 | column | selected cell | other 15 cells | case |
 |---|---|---|---|
 | 0 | weak 1 | 1s, the partner a 0 | the separation row |
-| 1 | weak 1 | 0s | C1 of the second review, the deepest falling neighbour |
+| 1 | weak 1 | 0s | the slow read of a 1, beside column 2 across the tile side |
 | 2 | high 0 | 0s, the partner a 1 | C1 of the second review, beside column 1 across the tile side |
 | 3 | high 0 | 1s | the separation row |
 
@@ -582,7 +583,7 @@ RWL of row 0 is driven through a resistor of 16 times r_rwl_ohm (1.6 kOhm), so t
 
 | figure | meaning |
 |---|---|
-| read.sep_mv | the lowest RBL of a high 0 minus the highest RBL of a weak 1, over both backgrounds, at the sense time. The trip of the sense inverter is fixed, so the figure pairs the worst of either background |
+| read.sep_mv | the lowest RBL of a high 0 minus the highest RBL of a weak 1, over both backgrounds, at the sense time. The trip of the sense inverter is fixed, so the figure pairs the lowest 0 and the highest 1 of the bench's two backgrounds. Its 0 among 0s sits beside the weak 1 (see below the table) |
 | sep_ones_mv, sep_zeros_mv | the same within one background (sep_ones_mv is the specification's own case) |
 | read.vclamp_mv | RBL of the weak 1 among 1s at the end of the read window |
 | read.iclamp_ua | current out of RWL of row 0 over the four columns, the mean of the last 10 ns of the window. Column 0 carries the clamp current |
@@ -592,13 +593,15 @@ RWL of row 0 is driven through a resistor of 16 times r_rwl_ohm (1.6 kOhm), so t
 | read.errors | DOUT on the wrong side of VDD/2 at the sense time and at the end of the read window, over the four columns (eight checks) |
 | access_ns | from the RWL edge until DOUT of a weak 1 rises through VDD/2, the slower background |
 
+The figures among 0s (read.sep_mv, sep_zeros_mv and rbl0_zeros_low_v) hold for a high 0 beside the weak 1 of column 1, and so do the figures of the t_sense_ns row of the design values table. A weak 1 pulls its RBL down slowly, and so it is a slow aggressor. A high 0 among 0s beside a strong 1, such as a freshly written one, droops further, because that RBL falls faster and further. At fs with mismatch that case separates by less than the 200 mV of the separation row at the sense time, although no bit reads wrong in it. That was seen on a column like this bench's, run outside the project's committed decks, so no figure of it stands in this note, and no bench of the project holds the case. The separation row of the specification is the column of 1s (sep_ones_mv), which that case does not touch.
+
 The partner of the weak 1 among 0s is printed as partner1_zeros_read_v, the partner of that 1, although it holds a 0 at the read.
 
 signoff/gc2t.toml runs the bench at the five corners with 40 samples each (rows separation and read_errors) and nominal at every corner (rows separation_nominal and read_errors_nominal).
 
 ### Sense inverter
 
-A weak 1 reads correctly only while its RBL lies below the trip of the sense inverter, and a high 0 only while its RBL stays above it. Both ends of that window move with the corner, and the trip moves too. At sf the fast NMOS of the other 15 cells holds the RBL of a weak 1 up, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest, and the lowest 0 is the high 0 among 0s beside the falling weak 1 across the tile side. The window of the read column, over the nominal run and 40 samples at each corner in the sign-off runs of commits cccf1c8, 61234c7 and d18214b (the run below), which printed the same read figures, is
+A weak 1 reads correctly only while its RBL lies below the trip of the sense inverter, and a high 0 only while its RBL stays above it. Both ends of that window move with the corner, and the trip moves too. At sf the fast NMOS of the other 15 cells holds the RBL of a weak 1 up, while the fast NMOS of the inverter pulls its trip down. At fs the trip is highest. The window of the read column, over the nominal run and 40 samples at each corner in the sign-off runs of commits cccf1c8, 61234c7 and d18214b (the run below), which printed the same read figures, is
 
 | corner | highest RBL of a weak 1 at the sense time | lowest RBL of a high 0 over the window |
 |---|---|---|
