@@ -583,7 +583,7 @@ RWL of row 0 is driven through a resistor of 16 times r_rwl_ohm (1.6 kOhm), so t
 
 | figure | meaning |
 |---|---|
-| read.sep_mv | the lowest RBL of a high 0 minus the highest RBL of a weak 1, over both backgrounds, at the sense time. The trip of the sense inverter is fixed, so the figure pairs the lowest 0 and the highest 1 of the bench's two backgrounds. Its 0 among 0s sits beside the weak 1 (see below the table) |
+| read.sep_mv | the lowest RBL of a high 0 minus the highest RBL of a weak 1, over both backgrounds, at the sense time. The trip of the sense inverter is fixed, so the figure pairs the lowest 0 and the highest 1 of the bench's two backgrounds (see below the table) |
 | sep_ones_mv, sep_zeros_mv | the same within one background (sep_ones_mv is the specification's own case) |
 | read.vclamp_mv | RBL of the weak 1 among 1s at the end of the read window |
 | read.iclamp_ua | current out of RWL of row 0 over the four columns, the mean of the last 10 ns of the window. Column 0 carries the clamp current |
@@ -593,7 +593,7 @@ RWL of row 0 is driven through a resistor of 16 times r_rwl_ohm (1.6 kOhm), so t
 | read.errors | DOUT on the wrong side of VDD/2 at the sense time and at the end of the read window, over the four columns (eight checks) |
 | access_ns | from the RWL edge until DOUT of a weak 1 rises through VDD/2, the slower background |
 
-The figures among 0s (read.sep_mv, sep_zeros_mv and rbl0_zeros_low_v) hold for a high 0 beside the weak 1 of column 1, and so do the figures of the t_sense_ns row of the design values table. A weak 1 pulls its RBL down slowly, and so it is a slow aggressor. A high 0 among 0s beside a strong 1, such as a freshly written one, droops further, because that RBL falls faster and further. At fs with mismatch that case separates by less than the 200 mV of the separation row at the sense time, although no bit reads wrong in it. That was seen on a column like this bench's, run outside the project's committed decks, so no figure of it stands in this note, and no bench of the project holds the case. The separation row of the specification is the column of 1s (sep_ones_mv), which that case does not touch.
+The figures among 0s (read.sep_mv, sep_zeros_mv and rbl0_zeros_low_v) hold for a high 0 beside the weak 1 of column 1. A weak 1 pulls its RBL down slowly, and so it is a slow aggressor. A high 0 among 0s beside a strong 1, such as a freshly written one, droops further, because that RBL falls faster and further. At fs with mismatch that case separates by less than the 200 mV of the separation row at the sense time, although no bit reads wrong in it. That was seen on a column like this bench's, run outside the project's committed decks, so no figure of it stands in this note, and no bench of the project holds the case. The separation row of the specification is the column of 1s (sep_ones_mv), which that case does not touch.
 
 The partner of the weak 1 among 0s is printed as partner1_zeros_read_v, the partner of that 1, although it holds a 0 at the read.
 
